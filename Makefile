@@ -1,0 +1,47 @@
+# nesbit-ladder
+#   make setup   the Python environment of the measurement code and plots
+#   make main    the main job at typical: the whole circuit's response (.ac
+#                at the picked trim code, docs/img/response_tt.png) and the
+#                func transient (power-up, wanted and adjacent tones)
+#   make check   the tests: pytest, then `signoff run` on each configuration
+#                in signoff/, then the pending list (what .ci/run calls)
+#   make synth   the conductance-aware synthesis: the cell and bank benches
+#                at tt (model/cell_params.json), then model/synth.py rewrites
+#                the capacitor banks of cells/nl_ladder.spice
+VENV    := .venv
+PY      := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup main check test signoff pending synth clean
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+main: setup
+	signoff sim signoff/nesbit.toml ac --corner tt
+	$(PY) benches/plot_response.py build/signoff/nesbit.sim.ac/spec/ac/tt docs/img/response_tt.png
+	signoff sim signoff/nesbit.toml func --corner tt
+
+test: setup
+	$(PY) -m pytest -q tests
+
+# each configuration whole; a FAIL or ERROR stops make, OPEN and PASS go on
+signoff: setup
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: test signoff pending
+
+synth: setup
+	$(PY) model/cell_params.py signoff/nesbit.toml --corner tt
+	$(PY) model/synth.py
+
+clean:
+	rm -rf build

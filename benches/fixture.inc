@@ -1,0 +1,32 @@
+* fixture.inc: nl_top as the receiver sees it, shared by the whole-circuit
+* benches. Included by plain decks and by benches/run.py.
+*
+* Supply: ramps from 0 V in {tramp} for a transient (power-up), {vdd} for
+* .op/.ac/.noise. The mixer model: a differential EMF v(vin) split about a
+* common mode of vdd/2 (which follows the supply ramp, as the mixer's own
+* does), 1 kOhm a side (2 kOhm differential source). Loads: 2 pF a side on
+* the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm; the trim
+* drivers sit on the same supply and follow its ramp. Test pins are the
+* bench's own business (left open unless a bench drives them).
+* The including deck sets .param tramp f1 a1 f2 a2 tdel b2 b1 b0.
+Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vcm cmsrc 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
+* differential EMF: two tones in series; the .ac/.noise input is vin1
+Vin1 vin vin2 dc 0 ac 1 sin(0 {a1} {f1} {tdel})
+Vin2 vin2 0 dc 0 sin(0 {a2} {f2} {tdel})
+Esp sp cmsrc vin 0 0.5
+Esn sn cmsrc vin 0 -0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+XDUT vdd 0 inp inn outp outn trim2 trim1 trim0 test_en test_short test_sel tpadp tpadn bias_ok nl_top
+COP outp 0 2p
+CON outn 0 2p
+CPP tpadp 0 10p
+CPN tpadn 0 10p
+* trim drivers: CMOS outputs on the same supply, through 1 kOhm
+Vtr2 tr2s 0 dc {b2*vdd} pwl(0 0 {tramp} {b2*vdd})
+Vtr1 tr1s 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})
+Vtr0 tr0s 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
+Rtr2 tr2s trim2 1k
+Rtr1 tr1s trim1 1k
+Rtr0 tr0s trim0 1k

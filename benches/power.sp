@@ -1,0 +1,30 @@
+power: supply power of the whole circuit, test path off, from a settled transient
+* nl_top from a power-up ramp (supply 0 -> {vdd} in 10 us), test pins open
+* (their on-chip pull-downs hold normal mode), trim at code 3 (the capacitors
+* draw no DC current, so the code does not matter here). A dead bias loop
+* would read as low power, so the bench checks the ibn bus first. Power is vdd times
+* the mean supply current over the last 100 us of 1 ms; the trim drivers and
+* the source are the bench's, not the IP's, and are not counted.
+.param tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
+.include $ROOT/cells/nl_ladder.spice
+.include $ROOT/cells/nl_top.spice
+.include $ROOT/benches/fixture.inc
+.option method=gear reltol=1e-4
+.save i(vdd) v(xdut.ibn) v(outp) v(outn)
+.control
+set num_threads=1
+tran 1u 1m 0 2u
+let vv = @vdd[dc]
+meas tran iavg avg i(vdd) from=0.9m to=1m
+meas tran vbn avg v(xdut.ibn) from=0.9m to=1m
+* a dead bias draws almost nothing and would pass: print no figure then
+if vbn < 0.25
+  echo "power: bias dead (ibn = $&vbn V), no figure"
+else
+  let p_mw = -iavg * vv * 1e3
+  let i_ua = -iavg * 1e6
+  echo "p_mw = $&p_mw"
+  echo "i_ua = $&i_ua"
+end
+.endc
+.end

@@ -1,0 +1,493 @@
+"""Command benches of nesbit-ladder: the whole-circuit benches that need a
+trim code, and the ladder's common-mode stability bench.
+
+    python3 benches/run.py ac|noise|thd|func|testpath|stab_gm_cm
+
+signoff runs this once for each corner (and sample) with SIGNOFF_HEADER
+(models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the leaf cells)
+and SIGNOFF_DIR (this run's folder) set. Each bench writes its ngspice decks
+into SIGNOFF_DIR, runs them, and prints its figures as `name = number`.
+
+Every bench that needs a trim code finds it itself: it runs .ac at codes
+0..7 in the circuit it simulates and applies the shared pick rule
+(measure.pick_trim_code: the code whose -3 dB frequency is nearest 9.15 kHz on a
+log scale). No bench reads another's result. A simulation that fails, or a
+measure that cannot be made, ends the run with a non-zero exit and prints
+no figure for it.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+
+# ngspice lines that make a run's results worthless
+_ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|Timestep too small|no such command|"
+                     r"^Undefined parameter|Unable to open input file", re.M)
+
+PARAMS = dict(tramp="10u", f1="2k", a1=0, f2="25k", a2=0, tdel=0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this through signoff (signoff sim or signoff run)")
+    return value
+
+
+def deck(title, body, code=3, params=None, extra="", ladder=None):
+    """A whole-circuit deck: models and corner, leaf cells, the levels above
+    them, the fixture, then the bench's own lines."""
+    p = dict(PARAMS, **(params or {}))
+    p.update(b2=(code >> 2) & 1, b1=(code >> 1) & 1, b0=code & 1)
+    return "\n".join([
+        f"{title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {ladder or ROOT / 'cells/nl_ladder.spice'}",
+        f".include {ROOT}/cells/nl_top.spice",
+        ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
+        f".include {ROOT}/benches/fixture.inc",
+        extra,
+        body,
+        ".end",
+        "",
+    ])
+
+
+def ngspice(name, text):
+    """Run one deck in SIGNOFF_DIR; return its log, or raise on any error."""
+    folder = Path(env("SIGNOFF_DIR"))
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = _ERRORS.search(log)
+    if run.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {bad.group(0).strip() if bad else 'exit ' + str(run.returncode)} "
+                         f"(see {folder / (name + '.log')})")
+    return log
+
+
+def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100):
+    """.ac of the whole circuit at trim codes 0..7: {code: (f, H)} with H the
+    differential output over the differential source EMF."""
+    body = f"""{pins}
+.control
+set num_threads=1
+let vv = @vdd[dc]
+let code = 0
+while code < 8
+  let b2v = floor(code/4) * vv
+  let b1v = (floor(code/2) - 2*floor(code/4)) * vv
+  let b0v = (code - 2*floor(code/2)) * vv
+  alter vtr2 dc = b2v
+  alter vtr1 dc = b1v
+  alter vtr0 dc = b0v
+  ac dec {per_decade} {lo} {hi}
+  set fn = "{name}_{{$&code}}.txt"
+  wrdata $fn v(outp,outn)
+  let code = code + 1
+end
+.endc"""
+    ngspice(name, deck(f"{name}: .ac at trim codes 0 to 7", body))
+    folder = Path(env("SIGNOFF_DIR"))
+    out = {}
+    for code in range(8):
+        f, (h,) = measure.read_wrdata(folder / f"{name}_{code}.txt", complex_data=True)
+        out[code] = (f, h)
+    return out
+
+
+def db(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def pick(responses):
+    code, f3 = measure.pick_trim_code({c: (f, db(h)) for c, (f, h) in responses.items()})
+    print("# -3 dB frequency by code: " + ", ".join(f"{c}: {f3[c] / 1e3:.3f} kHz" for c in sorted(f3)))
+    print(f"code = {code}")
+    return code
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name}: no valid value")
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+
+def bench_ac():
+    resp = sweep_codes("ac")
+    code = pick(resp)
+    f, h = resp[code]
+    mag = db(h)
+    emit("gain_db", measure.gain_at_db(f, mag, 2e3))
+    emit("ripple_db", measure.ripple_db(f, mag))
+    emit("atten_db", measure.attenuation_db(f, mag))
+    emit("f3db_khz", measure.f3db_hz(f, mag) / 1e3)
+    n1, n2 = measure.notch_frequencies_hz(f, mag)
+    emit("notch1_khz", n1 / 1e3)
+    emit("notch2_khz", n2 / 1e3)
+    emit("dc_gain_db", measure.gain_at_db(f, mag, f[0]))
+
+
+BLOCKS = {"xbias": "bias", "xin": "input", "xlad": "ladder", "xtp": "testpath"}
+
+
+def bench_noise():
+    code = pick(sweep_codes("noise_pick", lo=1e3, hi=1e5, per_decade=50))
+    body = """
+.control
+set num_threads=1
+noise v(outp,outn) vin1 lin 141 1k 8k 1
+wrdata noise_in.txt noise1.inoise_spectrum
+setplot noise2
+print all
+.endc"""
+    log = ngspice("noise", deck("noise: .noise at the picked code, 1 to 8 kHz", body, code))
+    f, (dens,) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / "noise_in.txt")
+    emit("in_uvrms", measure.integrated_noise_uvrms(f, dens))
+    # each block's share, from ngspice's per-device integrals over 1-8 kHz
+    # ngspice prints, for each device, its input-referred integral (rms) and
+    # then each of its noise sources under the device's name plus a suffix;
+    # the device lines add in squares to the total, so only they are summed.
+    share = {}
+    found = dict(re.findall(r"^inoise_total(\S*) = (\S+)", log, re.M))
+    total = float(found.pop("")) if "" in found else None
+    for name, value in found.items():
+        cuts = [i for i, ch in enumerate(name) if ch == "_"]
+        if any(name[:i] in found for i in cuts):
+            continue                    # one noise source of a device listed whole
+        v = float(value)
+        m = re.search(r"xdut\.(x\w+)", name)
+        block = BLOCKS.get(m.group(1), m.group(1)) if m else "source"
+        share[block] = share.get(block, 0.0) + v * v
+    if not total:
+        raise BenchError("noise: ngspice printed no inoise_total")
+    for block, p in sorted(share.items()):
+        emit(f"in_{block}_uv", 1e6 * math.sqrt(p))
+    covered = math.sqrt(sum(share.values()))
+    if abs(covered / total - 1) > 0.02:
+        raise BenchError(f"noise: the blocks' shares add to {covered:.4g} V, not the total {total:.4g} V")
+
+
+def tran_settled(name, title, code, params, stop, save, pins=""):
+    body = f"""{pins}
+.option method=gear reltol=1e-4
+.save {save}
+.control
+set num_threads=1
+tran 0.5u {stop} 0 0.5u
+wrdata {name}.txt v(outp,outn) v(xdut.ibn)
+.endc"""
+    ngspice(name, deck(title, body, code, params))
+    t, (vout, vbn) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / f"{name}.txt")
+    if np.mean(vbn[t > 0.8 * t[-1]]) < 0.25:
+        raise BenchError(f"{name}: the bias is dead at the end of the run (ibn low)")
+    return t, vout
+
+
+def bench_thd():
+    resp = sweep_codes("thd_pick", lo=1e3, hi=1e5, per_decade=50)
+    code = pick(resp)
+    f, h = resp[code]
+    g = 10 ** (measure.gain_at_db(f, db(h), 2e3) / 20)
+    amp = 0.1 / g              # 100 mV peak = 200 mVpp differential at the output
+    t, v = tran_settled("thd", "thd: 2 kHz for 200 mVpp differential output", code,
+                        dict(a1=f"{amp:.6g}"), "4.5m", "v(outp) v(outn) v(xdut.ibn)")
+    thd, hd = measure.thd_dbc(t, v, 2e3, harmonics=5, settle=2.5e-3)
+    emit("thd_dbc", thd)
+    emit("hd3_dbc", hd[3])
+    emit("vout_mvpp", 2e3 * measure.tone_amplitudes(t, v, [2e3], settle=2.5e-3)[2e3])
+
+
+def bench_func():
+    code = pick(sweep_codes("func_pick", lo=1e3, hi=1e5, per_decade=50))
+    a = 0.01
+    t, v = tran_settled("func", "func: power-up, 2 kHz wanted and 25 kHz adjacent tones, test pins open",
+                        code, dict(a1=a, a2=a), "4.5m", "v(outp) v(outn) v(xdut.ibn)")
+    amp = measure.tone_amplitudes(t, v, [2e3, 25e3], settle=2.5e-3)
+    w, adj = amp[2e3], amp[25e3]
+    emit("gain_db", 20 * math.log10(w / a))
+    emit("adjacent_dbc", 20 * math.log10(adj / w))
+
+
+def bench_testpath():
+    pins = """* test pins driven through 1 kOhm: test_en high, short off, mux on the ladder
+Vten ten 0 dc {vdd}
+Rten ten test_en 1k
+Vtsh tsh 0 dc 0
+Rtsh tsh test_short 1k
+Vtsl tsl 0 dc 0
+Rtsl tsl test_sel 1k"""
+    code = pick(sweep_codes("testpath_pick", pins=pins, lo=1e3, hi=1e5, per_decade=50))
+    body = pins + """
+.control
+set num_threads=1
+ac lin 1 4k 4k
+let rel = abs(v(tpadp,tpadn)) / abs(v(outp,outn))
+let rel_db = 20*log10(rel)
+echo "rel_gain_db = $&rel_db"
+let gopen = abs(v(tpadp,tpadn))
+set gopen_s = "$&gopen"
+alter vtsl dc = @vdd[dc]
+ac lin 1 4k 4k
+let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon))
+let rel1_db = 20*log10(rel1)
+echo "rel_gain_sel1_db = $&rel1_db"
+* the shorted-input state that the test procedure reads (second review of
+* the plan, case 3): short on, mux on the ladder
+alter vtsl dc = 0
+alter vtsh dc = @vdd[dc]
+ac lin 1 4k 4k
+let gshort = abs(v(tpadp,tpadn))
+let gopen = $gopen_s
+let short_db = 20*log10(gshort / gopen)
+echo "short_rel_db = $&short_db"
+noise v(tpadp,tpadn) vin1 lin 141 1k 8k
+let onz = onoise_total * 1e6
+echo "short_onoise_uvrms = $&onz"
+.endc"""
+    log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
+                                   "the shorted-input state", body, code))
+    for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
+        m = re.search(rf"^{name} = (\S+)", log, re.M)
+        if not m:
+            raise BenchError(f"testpath: {name} missing from the log")
+        emit(name, float(m.group(1)))
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading, for the benches that look inside the blocks
+
+def read_subckts(*paths):
+    """{name: (ports, [lines])} of every .subckt in the files; continuation
+    lines joined, comments dropped."""
+    out = {}
+    for path in paths:
+        text = Path(path).read_text().replace("\n+", " ")
+        name = None
+        for raw in text.split("\n"):
+            line = raw.split(" $ ")[0].split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name = words[1].lower()
+                ports = [w.lower() for w in words[2:] if "=" not in w]
+                out[name] = (ports, [])
+            elif words[0].lower().startswith(".ends"):
+                name = None
+            elif name:
+                out[name][1].append(line)
+    return out
+
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def mos_paths(subckts, top, prefix):
+    """Every MOS below the instance `prefix` of `top`: [(path, kind)],
+    path as ngspice names the PSP device (n.<prefix>.<...>.xm1.nsg13_lv_nmos),
+    kind its model, or "diode" where its drain is its gate."""
+    found = []
+    for line in subckts[top][1]:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        args = [w for w in words[1:] if "=" not in w]
+        model = args[-1].lower()
+        inst = f"{prefix}.{words[0].lower()}"
+        if model in MOS:
+            diode = args[0].lower() == args[1].lower()
+            found.append((f"n.{inst}.n{model}", "diode" if diode else model))
+        elif model in subckts:
+            found += mos_paths(subckts, model, inst)
+    return found
+
+
+# Devices that are not meant to be in saturation, so have no Vds - Vdsat
+# margin to keep: (regex on the device path, reason). Every other MOS of the
+# IP counts.
+EXEMPT = [
+    (r"\.xlad\.xc\w+\.", "nl_capbank: trim switches and their inverters, in triode or off by design"),
+    (r"\.xlad\.xg\w+\.xtr[a-d]\.", "nl_gm: the CMFB's sense and replica devices, in triode by design"),
+    (r"\.xbias\.xm(pu|nd|st|op|on|nts|pto)\.", "nl_bias: start-up pull-up, detector and start device, "
+     "the bias_ok inverter, the tbias switches: triode, off or logic by design"),
+    (r"\.xtp\.xm(pd_\w+|i\d[pn]|n\d[pn][ab]|sh[np]|m[01][pn][pn]|pk\w*)\.|\.xtp\.xslp\.",
+     "nl_testpath: pull-downs, gating logic, input short, mux and park switches, pad-load switch: "
+     "triode, off or logic by design"),
+]
+# Devices that carry current only in test mode; judged in the test-mode operating point.
+TEST_MODE = r"^n\.xdut\.xtp\.|^n\.xdut\.xbias\.xm(pt|nt)\."
+
+BLOCK_OF = [(r"^n\.xdut\.xbias\.xm(pt|nt)\.", "testpath"), (r"^n\.xdut\.xbias\.", "bias"), (r"^n\.xdut\.xin\.", "input"),
+            (r"^n\.xdut\.xlad\.xg", "gm"), (r"^n\.xdut\.xtp\.", "testpath")]
+
+
+def bench_op_margins():
+    subckts = read_subckts(env("SIGNOFF_NETLIST"), ROOT / "cells/nl_ladder.spice", ROOT / "cells/nl_top.spice")
+    # a diode-connected device is saturated by construction (Vds = Vgs >
+    # Vgs - Vth); PSP's vdss, about 4 kT/q and more in weak inversion, would
+    # read a false miss there
+    devices = [(p, m) for p, m in mos_paths(subckts, "nl_top", "xdut")
+               if m != "diode" and not any(re.search(rx, p) for rx, _ in EXEMPT)]
+    normal = [p for p, _ in devices if not re.search(TEST_MODE, p)]
+    test = [p for p, _ in devices if re.search(TEST_MODE, p)]
+
+    def prints(paths):
+        return "\n".join(f"print @{p}[vds] @{p}[vdss]" for p in paths)
+
+    body = f"""* test pins driven through 1 kOhm: normal mode first, then test_en high
+Vten ten 0 dc 0 pwl(0 0 1 0)
+Rten ten test_en 1k
+Vtsh tsh 0 dc 0
+Rtsh tsh test_short 1k
+Vtsl tsl 0 dc 0
+Rtsl tsl test_sel 1k
+.option method=gear
+.save v(xdut.ibn)
+.control
+set num_threads=1
+tran 1u 0.5m 0 2u
+meas tran vbn_tran avg v(xdut.ibn) from=0.45m to=0.5m
+echo "vbn_tran = $&vbn_tran"
+op
+let vbn_op = v(xdut.ibn)
+echo "vbn_op = $&vbn_op"
+echo "BEGIN normal"
+{prints(normal)}
+alter vten dc = @vdd[dc]
+op
+echo "BEGIN test"
+{prints(test)}
+.endc"""
+    log = ngspice("op_margins", deck("op_margins: least Vds - Vdsat of every block, normal mode and test mode", body))
+    vt = float(re.search(r"^vbn_tran = (\S+)", log, re.M).group(1))
+    vo = float(re.search(r"^vbn_op = (\S+)", log, re.M).group(1))
+    if vt < 0.25 or abs(vo - vt) > 0.02 * vt:
+        raise BenchError(f"op_margins: the operating point (ibn {vo:.4g} V) is not the settled transient's ({vt:.4g} V)")
+    values = {}
+    for path, par, val in re.findall(r"^@(\S+)\[(vds|vdss)\] = (\S+)", log, re.M):
+        values.setdefault(path, {})[par] = float(val)
+    worst = {}
+    for path, _ in devices:
+        v = values.get(path)
+        if not v or len(v) != 2:
+            raise BenchError(f"op_margins: ngspice printed no vds/vdss for {path}")
+        margin = abs(v["vds"]) - abs(v["vdss"])
+        block = next((b for rx, b in BLOCK_OF if re.search(rx, path)), None)
+        if block is None:
+            raise BenchError(f"op_margins: {path} belongs to no known block")
+        if block not in worst or margin < worst[block][0]:
+            worst[block] = (margin, path)
+    for block, (margin, path) in sorted(worst.items()):
+        print(f"# least margin in {block}: {path}")
+        emit(f"{block}_v", margin)
+    emit("least_v", min(m for m, _ in worst.values()))
+
+
+# The common-mode loops of the unit cells, judged in place per group of
+# nodes that the capacitors tie together at high frequency (design review
+# DR-3): {V1, V3, V5} (bridged by C2 and C4), {VL2}, {VL4}.
+GROUPS = {"v135": ("v1", "v3", "v5"), "l2": ("l2",), "l4": ("l4",)}
+
+
+def ladder_with_break(nodes):
+    """A copy of nl_ladder in which the sense pins (cmsp, cmsn) of every cell
+    that drives one of `nodes` are cut from its outputs: each pin takes its
+    node's voltage through a buffer and a 1e6 s low-pass (closed at DC, so
+    the operating point is the ladder's own; open at every test frequency),
+    plus the global probe cminj (one probe for the group). Buffers, unlike a
+    large inductor, leave the operating point as easy to find as the
+    ladder's own.
+    Returns the netlist and {node: number of cells sensing it}."""
+    text = (ROOT / "cells/nl_ladder.spice").read_text()
+    out, cut, count = [], set(), {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].upper().startswith("XG") and words[-1] == "nl_gm":
+            sp, sn = words[7], words[8]
+            if sp[:-1] in nodes:
+                words[7], words[8] = f"s_{sp}", f"s_{sn}"
+                cut.update((sp, sn))
+                count[sp[:-1]] = count.get(sp[:-1], 0) + 1
+                line = " ".join(words)
+        if line.startswith(".ends"):
+            for node in sorted(cut):
+                out += [f"Ebuf_{node} xb_{node} 0 {node} 0 1", f"Rlp_{node} xb_{node} xl_{node} 1",
+                        f"Clp_{node} xl_{node} 0 1e6", f"Es_{node} s_{node} cminj xl_{node} 0 1"]
+        out.append(line)
+    if len(cut) != 2 * len(nodes):
+        raise BenchError(f"stab_gm_cm: found sense pins for {sorted(cut)}, wanted every node of {nodes}")
+    return ".global cminj\n" + "\n".join(out), count
+
+
+def bench_stab_gm_cm():
+    """The probe drives every sense pin of the group; what returns is the
+    common mode that those pins would have sensed, averaged over the cells
+    (a node sensed by four cells counts four times). The loop gain is
+    T = -return / probe."""
+    folder = Path(env("SIGNOFF_DIR"))
+    worst = None
+    for group, nodes in GROUPS.items():
+        path = folder / f"ladder_cmbreak_{group}.spice"
+        text, count = ladder_with_break(nodes)
+        path.write_text(text)
+        ends = {n: (f"xdut.xlad.{n}p", f"xdut.xlad.{n}n") if n != "v5" else ("outp", "outn") for n in nodes}
+        ret = " + ".join(f"{count[n]}*(v({p})+v({q}))/2" for n, (p, q) in ends.items())
+        group_pm = None
+        for code in (0, 7):
+            fn = f"cm_{group}_{code}"
+            body = f"""Vinj cminj 0 dc 0 ac 1
+.control
+set num_threads=1
+alter vin1 ac = 0
+ac dec 40 100 1g
+let t = -({ret}) / {sum(count.values())}
+wrdata {fn}.txt t
+.endc"""
+            ngspice(fn, deck(f"stab_gm_cm: common-mode loops of group {group}, trim code {code}", body, code,
+                             ladder=path))
+            f, (t,) = measure.read_wrdata(folder / f"{fn}.txt", complex_data=True)
+            pm = measure.phase_margin_deg(f, t)
+            print(f"# group {group}, trim code {code}: pm {pm:.1f} deg, loop gain {abs(t[0]):.3g} at {f[0]:g} Hz")
+            group_pm = pm if group_pm is None else min(group_pm, pm)
+        emit(f"pm_{group}_deg", group_pm)
+        worst = group_pm if worst is None else min(worst, group_pm)
+    emit("pm_deg", worst)
+
+
+BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
+           "testpath": bench_testpath, "op_margins": bench_op_margins,
+           "stab_gm_cm": bench_stab_gm_cm}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: run.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (BenchError, ValueError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,118 @@
+* nl_input: input stage of nesbit-ladder, gain x10.35 (20.3 dB) from the
+* mixer's EMF (1 kOhm a side), non-inverting: v(outp)-v(outn) = +A*(v(inp)-v(inn)).
+*
+* Fully differential folded cascode: NMOS pair in weak inversion (gm/ID ~ 28)
+* over a degenerated tail, folding into rhigh-degenerated PMOS sources; PMOS
+* and NMOS cascodes biased by replicas inside the cell (DR-5); rppd Rin, Rf;
+* continuous-time resistive-sense CMFB against vcm, acting on a small
+* undegenerated share of the PMOS sources.
+* Loop gain T ~ gm1*(Rin + 1 kOhm) ~ 10 (DR-1), so Rf/(Rin + 1k) ~ 11.4.
+* Currents in units of IREF (2.5 uA tt): tail 50, each PMOS source 30 + 2 (CMFB),
+* each NMOS sink 7, CMFB tail 4, cascode replicas 1 + 1: 70 IREF = 175 uA
+* (173 uA simulated at tt; ~99 uA slow, ~342 uA fast since IREF ~ T/R_rhigh).
+*
+* Ports: vdd vss inp inn outp outn vcm ibn ibp
+.subckt nl_input vdd vss inp inn outp outn vcm ibn ibp
+
+* ---- feedback network (rppd, no DC current at nominal source CM) ----
+* RINP, RINN: Rin = 6 kOhm: T ~ gm1*(Rin+1k) >= 8 at slow; Rin's noise ~1.2 uVrms
+XRINP inp  gx   vss rppd w=2u l=46.2u
+XRINN inn  gy   vss rppd w=2u l=46.2u
+* RFP, RFN: Rf ~ 80 kOhm (l=60u, 10 legs), THE GAIN TRIM: Rf/(Rin+1k) ~ 11.35
+* with T ~ 10 gives x10.35 (20.3 dB) at tt. The lead trims the gain at
+* integration by this one length, both sides alike (+1u of l ~ +1.3 kOhm ~ +0.14 dB).
+XRFP  outn gx   vss rppd w=2u l=60u b=9
+XRFN  outp gy   vss rppd w=2u l=60u b=9
+* CF: 2 x 37 fF across Rf: lead against the input-node pole (the pair's
+* ~pF gate load); two halves of opposite orientation a side (floating MIM)
+XCFP1 outn gx   cap_cmim w=5u l=5u
+XCFP2 gx   outn cap_cmim w=5u l=5u
+XCFN1 outp gy   cap_cmim w=5u l=5u
+XCFN2 gy   outp cap_cmim w=5u l=5u
+
+* ---- input pair and tail ----
+* MN1X, MN1Y: 1000u/2u: weak inversion at 62.5 uA (gm ~ 1.8 mS, T ~ 10);
+* 2000 um2 each for the 1/f budget (~0.45 uVrms a device 1-8 kHz); l=2u
+* rather than 1u halves neither gds nor noise much, but helps both
+XMN1X fn   g1x  tl   vss sg13_lv_nmos w=1000u l=2u ng=40
+XMN1Y fp   g1y  tl   vss sg13_lv_nmos w=1000u l=2u ng=40
+* RGX, RGY: ~80 Ohm gate stoppers between the feedback node and the pair
+* (1.5 % of Rin's noise); stab_input opens them to break the loop here
+XRGX  gx   g1x  vss  rppd w=4u l=1u
+XRGY  gy   g1y  vss  rppd w=4u l=1u
+* MNT: tail, 50 ibn units (125 uA), copy of the ibn master with its rhigh
+XMNT  tl   ibn  stl  vss sg13_lv_nmos w=4u l=2u m=50
+XRNT  stl  vss  vss  rhigh w=1u l=35u m=50
+
+* ---- PMOS sources (fold nodes fn, fp) ----
+* MPSX, MPSY: 30 ibp units (75 uA) each, copies of the ibp master with rhigh
+XMPSX fn   ibp  spx  vdd sg13_lv_pmos w=8u l=2u m=30
+XRPSX vdd  spx  vss  rhigh w=1u l=35u m=30
+XMPSY fp   ibp  spy  vdd sg13_lv_pmos w=8u l=2u m=30
+XRPSY vdd  spy  vss  rhigh w=1u l=35u m=30
+* MPCFX, MPCFY: CMFB-controlled share, 5 uA nominal (0..10 uA): mirrors of MPD2,
+* undegenerated so the vcf node is low-impedance (CM loop pole ~15 MHz)
+XMPCFX fn  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
+XMPCFY fp  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
+
+* ---- cascodes ----
+* MPCX, MPCY: PMOS cascodes, 17.5 uA, 7 x the vpc replica's MPB2 (same density);
+* wide for gm (the pair's signal current splits between it and the fold node)
+* and a low Vdsat at fast
+XMPCX outn vpc  fn   vdd sg13_lv_pmos w=20u l=0.5u m=7
+XMPCY outp vpc  fp   vdd sg13_lv_pmos w=20u l=0.5u m=7
+* MNCX, MNCY: NMOS cascodes, 17.5 uA, 7 x the vnc replica's MNB2; wide for a
+* low Vdsat at fast
+XMNCX outn vnc  dnx  vss sg13_lv_nmos w=8u l=0.5u m=7
+XMNCY outp vnc  dny  vss sg13_lv_nmos w=8u l=0.5u m=7
+* MNSX, MNSY: NMOS sinks, 7 ibn units (17.5 uA) each
+XMNSX dnx  ibn  snx  vss sg13_lv_nmos w=4u l=2u m=7
+XRNSX snx  vss  vss  rhigh w=1u l=35u m=7
+XMNSY dny  ibn  sny  vss sg13_lv_nmos w=4u l=2u m=7
+XRNSY sny  vss  vss  rhigh w=1u l=35u m=7
+
+* ---- cascode biases, referenced to the stacks they bias (DR-5) ----
+* vpc = vdd - IREF*RPB - Vsg: RPB = 2.9 x the master's rhigh, so the PMOS
+* sources keep IREF*(2.9-1)*R_master ~ 0.24 V (tt; ~T) across them; 2.9
+* balances the sources' margin at slow against the cascodes' at fast
+XMPB2 vpc  vpc  spb  vdd sg13_lv_pmos w=20u l=0.5u
+XRPB  vdd  spb  vss  rhigh w=1u l=102u
+* MNB1: IREF sink for the vpc replica (ibn unit)
+XMNB1 vpc  ibn  snb1 vss sg13_lv_nmos w=4u l=2u
+XRNB1 snb1 vss  vss  rhigh w=1u l=35u
+* vnc = IREF*RNB + Vgs, RNB = 2.7 x: the NMOS sinks keep ~0.22 V (tt; ~T)
+XMNB2 vnc  vnc  snb  vss sg13_lv_nmos w=8u l=0.5u
+XRNB  snb  vss  vss  rhigh w=1u l=95u
+* MPB1: IREF source for the vnc replica (ibp unit)
+XMPB1 vnc  ibp  spb1 vdd sg13_lv_pmos w=8u l=2u
+XRPB1 vdd  spb1 vss  rhigh w=1u l=35u
+
+* ---- CMFB: resistive sense, NMOS pair against vcm ----
+* RSX, RSY: ~2 MOhm rhigh each (>= 500 kOhm): loads the output 30x less than
+* the feedback network (T loses ~3 %)
+XRSX  outp cms  vss  rhigh w=0.5u l=68u b=9
+XRSY  outn cms  vss  rhigh w=0.5u l=68u b=9
+* CSX, CSY: 2 x 50 fF across each sense resistor (opposite halves): CM
+* feed-forward above ~1.6 MHz for the CM loop's phase
+XCSX1 outp cms  cap_cmim w=5.8u l=5.8u
+XCSX2 cms  outp cap_cmim w=5.8u l=5.8u
+XCSY1 outn cms  cap_cmim w=5.8u l=5.8u
+XCSY2 cms  outn cap_cmim w=5.8u l=5.8u
+* MC1, MC2: CMFB pair, weak inversion for gain, 20 um2 for offset
+XMC1  dc1  cmg  tc   vss sg13_lv_nmos w=20u l=1u
+* RCG: stopper to MC1's gate; stab_input_cm opens it to break the CM loop here
+XRCG  cms  cmg  vss  rppd w=2u l=1u
+XMC2  vcf  vcm  tc   vss sg13_lv_nmos w=20u l=1u
+* MNCT: CMFB tail, 4 ibn units (10 uA)
+XMNCT tc   ibn  stc  vss sg13_lv_nmos w=4u l=2u m=4
+XRNCT stc  vss  vss  rhigh w=1u l=35u m=4
+* MPD1, MPD2: diode loads; MPD2 sets vcf (cms up -> vcf up -> less PMOS current)
+XMPD1 dc1  dc1  vdd  vdd sg13_lv_pmos w=40u l=2u
+XMPD2 vcf  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
+
+* ---- output compensation (to vss) ----
+* COX, COY: 2 pF a side: dominant pole of both loops at the output (PM > 120 deg
+* for 0.3 pF of ladder; leaves room for the real ladder load and wiring)
+XCOX  outp vss  cap_cmim w=36u l=36u
+XCOY  outn vss  cap_cmim w=36u l=36u
+.ends nl_input

@@ -1,0 +1,32 @@
+* nl_top: the nesbit-ladder channel-select filter, one I (or Q) channel.
+*
+*  inp/inn -> nl_input (x10) -> aop/aon -> nl_ladder (elliptic, gain 1) -> outp/outn
+*                         \-> nl_testpath <-/  (test_en: short, mux, followers -> tpadp/tpadn)
+*  nl_bias: beta multiplier (rhigh, weak inversion) -> vcm, ibn, ibp, tbias, bias_ok
+*
+* Ports, in the architecture's order (Top-level ports), and one more at the
+* end: bias_ok, the bias block's power-on flag, brought out so that the
+* test-control logic, which sits outside nl_top, can hold its register in
+* reset until the bias runs (second review of the plan, case 1).
+.subckt nl_top vdd vss inp inn outp outn trim2 trim1 trim0 test_en test_short test_sel tpadp tpadn bias_ok
+XBIAS vdd vss vcm ibn ibp bias_ok test_en tbias nl_bias
+XIN   vdd vss inp inn aop aon vcm ibn ibp nl_input
+XLAD  vdd vss aop aon outp outn vcm trim2 trim1 trim0 ibn ibp nl_ladder
+XTP   vdd vss inp inn aop aon outp outn tpadp tpadn test_en test_short test_sel tbias nl_testpath
+*
+* Estimated wire loads between the blocks (schematic only):
+* aop/aon run from the input stage to the two input cells of the ladder and
+* to the test mux: about 0.4 mm of Metal2 at 0.08 fF/um.
+CWAP aop vss 32f
+CWAN aon vss 32f
+* the ladder's outputs to the test mux and the output pins: about 0.3 mm
+CWOP outp vss 24f
+CWON outn vss 24f
+* the inputs to the test-path short: about 0.2 mm
+CWIP inp vss 16f
+CWIN inn vss 16f
+* bias and vcm from nl_bias to nl_input and the ladder: about 0.5 mm each
+CWBN ibn vss 40f
+CWBP ibp vss 40f
+CWCM vcm vss 40f
+.ends nl_top

@@ -1,0 +1,23 @@
+"""Measurement code of the nesbit-ladder benches.
+
+Every function takes plain numpy arrays, checks them, and raises ValueError
+with the reason rather than return a number from malformed data: no data in
+the band, a NaN, an unsorted or repeated axis, too few points, no -3 dB
+point. The command line (python3 -m measure ...) prints `name = number`.
+"""
+from .checks import check_axis
+from .wrdata import read_wrdata
+from .noise import integrated_noise_uvrms
+from .response import (mag_db, gain_at_db, ripple_db, attenuation_db,
+                       f3db_hz, notch_frequencies_hz)
+from .thd import thd_dbc
+from .trim import pick_trim_code
+from .tones import tone_amplitudes
+from .loop import phase_margin_deg
+
+__all__ = [
+    "check_axis", "read_wrdata", "integrated_noise_uvrms", "mag_db",
+    "gain_at_db", "ripple_db", "attenuation_db", "f3db_hz",
+    "notch_frequencies_hz", "thd_dbc", "pick_trim_code",
+    "tone_amplitudes", "phase_margin_deg",
+]

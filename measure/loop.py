@@ -1,0 +1,35 @@
+"""Phase margin of a loop gain."""
+import numpy as np
+
+from .checks import check_axis
+
+
+def phase_margin_deg(f, t):
+    """Phase margin of the loop gain T(f) (complex; the loop is broken so
+    that negative feedback reads as T > 0): 180 deg plus the phase of T
+    where |T| first falls through 1, the phase followed continuously from
+    the lowest frequency, where it is taken in (-360, 0] deg.
+
+    A loop whose open-loop gain has a real right-half-plane pole (T negative
+    at the lowest frequency, rising in phase towards -90 deg) then reads its
+    true margin, and one that is positive feedback with a left-half-plane
+    pole (T negative, falling in phase) reads negative. Refuses a loop whose
+    gain is under 1 at the lowest frequency, or never falls through 1."""
+    f, t = check_axis(f, t, name="frequency", min_points=4)
+    t = np.asarray(t, dtype=complex)
+    mag = np.abs(t)
+    if mag[0] <= 1:
+        raise ValueError(f"loop gain {mag[0]:.3g} at {f[0]:g} Hz: under 1, no loop to judge")
+    below = np.nonzero(mag < 1)[0]
+    if below.size == 0:
+        raise ValueError(f"loop gain never falls through 1 up to {f[-1]:g} Hz")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(t[:k + 1])))
+    start = phase[0] % 360.0
+    phase += (start - 360.0 if start > 0 else 0.0) - phase[0]
+    # interpolate the crossing on log |T| against log f
+    x = np.log(f[k - 1:k + 1])
+    y = np.log(mag[k - 1:k + 1])
+    fx = np.interp(0.0, y[::-1], x[::-1])
+    ph = np.interp(fx, x, phase[k - 1:k + 1])
+    return float(180.0 + ph)

@@ -1,0 +1,50 @@
+# Interfaces between the blocks
+
+The contract that every block of nesbit-ladder is designed to; the ports and
+budgets themselves are those of the architecture (Top-level ports; Blocks and
+budgets). This page fixes what the architecture leaves to the designers.
+
+## Supply, levels, polarity
+
+- vdd 1.2 V (1.14 slow, 1.32 fast), vss 0 V. All signal nodes sit at
+  vcm = vdd/2.
+- Differential transconductance of nl_gm: the short-circuit current that
+  flows out of outp (and into outn) is i = Gu * (v(inp) - v(inn)), so a
+  floating resistor R between outp and outn gives
+  v(outp) - v(outn) = +Gu * R * (v(inp) - v(inn)). Gu = 20 uS at tt.
+- nl_input is non-inverting: v(outp) - v(outn) = +A * (v(inp) - v(inn)).
+
+## Bias buses: ibn, ibp
+
+nl_bias makes one PTAT reference current, IREF = 2.5 uA at tt
+(IREF is proportional to T / R_rhigh: about 1.5 uA at slow, 4.6 uA at fast),
+and hands it to the blocks as the gate voltages of two degenerated masters:
+
+| bus | master device in nl_bias | source degeneration | carries |
+|---|---|---|---|
+| ibn | sg13_lv_nmos w=4u l=2u, source to vss through the resistor | rhigh w=1u l=35u (about 50 kOhm at tt), bn to vss | IREF into its drain |
+| ibp | sg13_lv_pmos w=8u l=2u, source to vdd through the resistor, bulk vdd | rhigh w=1u l=35u (about 50 kOhm at tt), bn to vss | IREF out of its drain |
+
+A block sinks k * IREF with an nl_bias-identical NMOS whose width (or finger
+count) is k times the master's, same l, and whose source goes to vss through
+rhigh w=1u l=35u divided by k (k parallel copies, or w=k*1u): the same
+degeneration drop IREF*R (about 0.125 V at tt, proportional to T) as the
+master, so the copy is exact. Sources are made the same way from ibp. A
+block that wants a plain (undegenerated) or otherwise different current
+source mirrors a current from the bus into a local master of its own.
+Cascode gate biases are made inside each block, referenced to the stack that
+they bias (design review DR-5); no cascode bias crosses a block boundary.
+
+## vcm, bias_ok, tbias
+
+- vcm: vdd/2 from an rhigh divider in nl_bias (at most 1 uA), filtered;
+  gates only (no DC current may be drawn from it by any block).
+- bias_ok: CMOS level, high once the bias loop runs, low while it is dead.
+- tbias: gate voltage for the PMOS current sources of nl_testpath's
+  followers, made like ibp (same master, same degeneration rule); it is
+  pulled to vdd (sources off) while test_en is low.
+
+## Trim
+
+t2 t1 t0 (trim2..0 at the top): CMOS levels, binary code 0..7, bit high =
+that unit switched in. Each nl_capbank is C0 + code*Cu, Cu = 0.25*C0.
