@@ -5,8 +5,9 @@
 * .op/.ac/.noise. The mixer model: a differential EMF v(vin) split about a
 * common mode of vdd/2 (which follows the supply ramp, as the mixer's own
 * does), 1 kOhm a side (2 kOhm differential source). Loads: 2 pF a side on
-* the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm; the trim
-* drivers sit on the same supply and follow its ramp. Test pins are the
+* the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm by CMOS
+* drivers that rise with 10 ns edges once the supply is up (at {tramp}).
+* Test pins are the
 * bench's own business (left open unless a bench drives them).
 * The including deck sets .param tramp f1 a1 f2 a2 tdel b2 b1 b0.
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -23,10 +24,10 @@ COP outp 0 2p
 CON outn 0 2p
 CPP tpadp 0 10p
 CPN tpadn 0 10p
-* trim drivers: CMOS outputs on the same supply, through 1 kOhm
-Vtr2 tr2s 0 dc {b2*vdd} pwl(0 0 {tramp} {b2*vdd})
-Vtr1 tr1s 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})
-Vtr0 tr0s 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
+* trim drivers: CMOS outputs, 10 ns edges, through 1 kOhm
+Vtr2 tr2s 0 dc {b2*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b2*vdd})
+Vtr1 tr1s 0 dc {b1*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b1*vdd})
+Vtr0 tr0s 0 dc {b0*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b0*vdd})
 Rtr2 tr2s trim2 1k
 Rtr1 tr1s trim1 1k
 Rtr0 tr0s trim0 1k

@@ -59,13 +59,15 @@ alter vop dc = -0.05
 alter von dc = 0.05
 op
 let ib = (i(vop) - i(von))/2
-* differential: i into outp = g_o * (v(outp)-v(outn)); r_out = 1/g_o
-let rout = 0.1/abs($ias - ib)/1e6
+* differential: i into outp = g_o * (v(outp)-v(outn)); r_out = 1/g_o. The step in
+* v(outp)-v(outn) is 0.2 V (+0.1 to -0.1), so g_o = |ias - ib|/0.2
+let rout = 0.2/abs($ias - ib)/1e6
 echo "rout_mohm = $&rout"
-* ---- headroom: least Vds - Vdsat with the outputs at vcm +/- 0.1 V, both ways ----
+* ---- headroom: least Vds - Vdsat of every saturated device (diodes excepted) with the
+* outputs at vcm +/- 0.08 V, both ways (the ladder's largest swing, 300 mVpp differential) ----
 set least = 1
-alter vop dc = 0.1
-alter von dc = -0.1
+alter vop dc = 0.08
+alter von dc = -0.08
 op
 let mg = abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
 if mg < $least
@@ -107,7 +109,39 @@ let mg = abs(@n.xdut.xmpmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmb.nsg13_lv_nmos
 if mg < $least
   set least = $&mg
 end
-let mg = abs(@n.xdut.xma.nsg13_lv_nmos[vds]) - abs(@n.xdut.xma.nsg13_lv_nmos[vdss])
+let mg = abs(@n.xdut.xmpmk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmk.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsa.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsb.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsa1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa1.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsa2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa2.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsb1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb1.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb2.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmf.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmfk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmfk.nsg13_lv_nmos[vdss])
 if mg < $least
   set least = $&mg
 end
@@ -128,10 +162,6 @@ if mg < $least
   set least = $&mg
 end
 let mg = abs(@n.xdut.xmbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmbp.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmrp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmrp.nsg13_lv_pmos[vdss])
 if mg < $least
   set least = $&mg
 end
@@ -143,8 +173,8 @@ let mg = abs(@n.xdut.xpa2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpa2.nsg13_lv_pmos[v
 if mg < $least
   set least = $&mg
 end
-alter vop dc = -0.1
-alter von dc = 0.1
+alter vop dc = -0.08
+alter von dc = 0.08
 op
 let mg = abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
 if mg < $least
@@ -186,7 +216,39 @@ let mg = abs(@n.xdut.xmpmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmb.nsg13_lv_nmos
 if mg < $least
   set least = $&mg
 end
-let mg = abs(@n.xdut.xma.nsg13_lv_nmos[vds]) - abs(@n.xdut.xma.nsg13_lv_nmos[vdss])
+let mg = abs(@n.xdut.xmpmk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmk.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsa.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsb.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsa1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa1.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsa2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa2.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsb1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb1.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xsb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb2.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmf.nsg13_lv_nmos[vdss])
+if mg < $least
+  set least = $&mg
+end
+let mg = abs(@n.xdut.xmfk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmfk.nsg13_lv_nmos[vdss])
 if mg < $least
   set least = $&mg
 end
@@ -207,10 +269,6 @@ if mg < $least
   set least = $&mg
 end
 let mg = abs(@n.xdut.xmbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmbp.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmrp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmrp.nsg13_lv_pmos[vdss])
 if mg < $least
   set least = $&mg
 end

@@ -1,6 +1,6 @@
 input_block: nl_input with nl_bias, gain, noise, current, headroom, offset
 * Source: the mixer's EMF vsig (differential, floating) behind 1 kOhm a side,
-* CM vdd/2; each output carries 0.3 pF, a placeholder for the ladder input
+* CM vdd/2; each output carries 6.4 pF, the estimated ladder input (two cells)
 * until integration.
 * Figures:
 *   gain_db    .ac, v(outp,outn)/EMF at 2 kHz; phase_2k_deg its phase (0: non-inverting)
@@ -25,9 +25,10 @@ rsn sn inn 1k noisy=0
 rsp2 sp2 inp2 1k
 rsn2 sn inn2 1k
 vsig2 sp2 sn dc 0 ac 0
-* placeholder for the ladder input until integration
-clp outp 0 0.3p
-cln outn 0 0.3p
+* the ladder's input, estimated: two nl_gm inputs (gm_cell c_in_ff, 3.09 pF
+* each at tt) plus the test mux and 0.4 mm of wire, 6.4 pF a side
+clp outp 0 6.4p
+cln outn 0 6.4p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -469,7 +469,39 @@ wrdata {fn}.txt t
             group_pm = pm if group_pm is None else min(group_pm, pm)
         emit(f"pm_{group}_deg", group_pm)
         worst = group_pm if worst is None else min(worst, group_pm)
+        emit(f"step_{group}_overshoot_pct", cm_step(folder, group, nodes, ends))
     emit("pm_deg", worst)
+
+
+def cm_step(folder, group, nodes, ends):
+    """DR-3's transient check: with every loop closed, a 100 nA common-mode
+    current step into each node of the group (trim code 0, the least
+    capacitance) at 150 us, after the bias (about 50 us) and the loops have
+    settled; returns the overshoot of the
+    group's mean common mode over its final shift, in percent."""
+    text = (ROOT / "cells/nl_ladder.spice").read_text()
+    inj = [f"Ginj_{n}{side} 0 {n}{side} cmstep 0 100n" for n in nodes for side in "pn"]
+    text = ".global cmstep\n" + text.replace(".ends nl_ladder", "\n".join(inj) + "\n.ends nl_ladder")
+    path = folder / f"ladder_cmstep_{group}.spice"
+    path.write_text(text)
+    mean = " + ".join(f"v({p})+v({q})" for p, q in ends.values())
+    body = f"""Vstep cmstep 0 dc 0 pwl(0 0 150u 0 150.01u 1)
+.option method=gear
+.control
+set num_threads=1
+tran 0.1u 200u 0 0.1u
+let cm = ({mean}) / {2 * len(ends)}
+wrdata cmstep_{group}.txt cm
+.endc"""
+    ngspice(f"cmstep_{group}", deck(f"stab_gm_cm: common-mode current step into group {group}", body, 0,
+                                    ladder=path))
+    t, (cm,) = measure.read_wrdata(folder / f"cmstep_{group}.txt")
+    before = np.mean(cm[(t > 140e-6) & (t < 150e-6)])
+    after = cm[t > 150e-6] - before
+    final = np.mean(after[-20:])
+    if abs(final) < 1e-6:
+        raise BenchError(f"stab_gm_cm: the step moved group {group}'s common mode by {final:.3g} V, too little to judge")
+    return 100.0 * max(0.0, (np.max(after * np.sign(final)) - abs(final)) / abs(final))
 
 
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,

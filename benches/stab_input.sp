@@ -1,6 +1,7 @@
 stab_input: differential loop gain of nl_input, real source and load
-* The mixer is 1 kOhm a side at CM vdd/2 (its EMF at AC ground); each output
-* carries 0.3 pF, a placeholder for the ladder input until integration.
+* The whole nl_top in the receiver's fixture (benches/fixture.inc): the mixer's
+* 1 kOhm a side at CM vdd/2 (its EMF at AC ground), and the real load, the
+* ladder's two input cells, the test mux and the wires; trim code 3.
 * Loop break: nl_input has an ~80 Ohm rppd gate stopper (xrgx, xrgy) between
 * each feedback node gx/gy and its input-pair gate g1x/g1y. The bench opens
 * both stoppers (their r3_cmc length set to 1 m: ~100 MOhm) and closes the
@@ -14,28 +15,23 @@ stab_input: differential loop gain of nl_input, real source and load
 * return), each taken as the p-minus-n difference.
 * Figures: t_2k (|T| at 2 kHz), t_ph_100 (phase of T at 100 Hz, deg: 0 for
 * negative feedback), fu_mhz (unity-gain frequency), pm_deg (180 + phase at fu).
-vdd vdd 0 {vdd}
-vte te 0 0
-xb vdd 0 vcm ibn ibp ok te tb nl_bias
-vcms cms 0 {vdd/2}
-rsp cms inp 1k
-rsn cms inn 1k
-xi vdd 0 inp inn outp outn vcm ibn ibp nl_input
-* placeholder for the ladder input until integration
-clp outp 0 0.3p
-cln outn 0 0.3p
-vinjx xi.g1x xi.gx dc 0 ac 0.5
-vinjy xi.g1y xi.gy dc 0 ac 0.5 180
-iinjx 0 xi.g1x dc 0 ac 0
-iinjy 0 xi.g1y dc 0 ac 0
+.param tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
+.include $ROOT/cells/nl_ladder.spice
+.include $ROOT/cells/nl_top.spice
+.include $ROOT/benches/fixture.inc
+vinjx xdut.xin.g1x xdut.xin.gx dc 0 ac 0.5
+vinjy xdut.xin.g1y xdut.xin.gy dc 0 ac 0.5 180
+iinjx 0 xdut.xin.g1x dc 0 ac 0
+iinjy 0 xdut.xin.g1y dc 0 ac 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-alter @n.xi.xrgx.nr1[l] = 1
-alter @n.xi.xrgy.nr1[l] = 1
+alter vin1 acmag=0
+alter @n.xdut.xin.xrgx.nr1[l] = 1
+alter @n.xdut.xin.xrgy.nr1[l] = 1
 op
 ac dec 40 100 1e9
-let tv = -(v(xi.gx)-v(xi.gy))/(v(xi.g1x)-v(xi.g1y))
+let tv = -(v(xdut.xin.gx)-v(xdut.xin.gy))/(v(xdut.xin.g1x)-v(xdut.xin.g1y))
 alter vinjx acmag=0
 alter vinjy acmag=0
 alter iinjx acmag=0.5

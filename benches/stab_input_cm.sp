@@ -1,6 +1,7 @@
 stab_input_cm: common-mode loop gain of nl_input's CMFB, real source and load
-* Source 1 kOhm a side at CM vdd/2, 0.3 pF on each output (placeholder for
-* the ladder input until integration).
+* The whole nl_top in the receiver's fixture (benches/fixture.inc): source
+* 1 kOhm a side at CM vdd/2, and the real load, the ladder's two input cells,
+* the test mux and the wires; trim code 3.
 * Loop break: nl_input has an rppd stopper (xrcg) between the CMFB sense node
 * cms and the gate cmg of the CMFB pair. The bench opens it (length 1 m) and
 * closes the loop through the probe, keeping the closed loop's DC point.
@@ -10,25 +11,20 @@ stab_input_cm: common-mode loop gain of nl_input's CMFB, real source and load
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)
 * Figures: t_1k (|T| at 1 kHz), t_ph_100 (phase at 100 Hz, deg: 0 for
 * negative feedback), fu_mhz, pm_deg (180 + phase at fu).
-vdd vdd 0 {vdd}
-vte te 0 0
-xb vdd 0 vcm ibn ibp ok te tb nl_bias
-vcms cms 0 {vdd/2}
-rsp cms inp 1k
-rsn cms inn 1k
-xi vdd 0 inp inn outp outn vcm ibn ibp nl_input
-* placeholder for the ladder input until integration
-clp outp 0 0.3p
-cln outn 0 0.3p
-vinj xi.cmg xi.cms dc 0 ac 1
-iinj 0 xi.cmg dc 0 ac 0
+.param tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
+.include $ROOT/cells/nl_ladder.spice
+.include $ROOT/cells/nl_top.spice
+.include $ROOT/benches/fixture.inc
+vinj xdut.xin.cmg xdut.xin.cms dc 0 ac 1
+iinj 0 xdut.xin.cmg dc 0 ac 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-alter @n.xi.xrcg.nr1[l] = 1
+alter vin1 acmag=0
+alter @n.xdut.xin.xrcg.nr1[l] = 1
 op
 ac dec 40 100 1e9
-let tv = -v(xi.cms)/v(xi.cmg)
+let tv = -v(xdut.xin.cms)/v(xdut.xin.cmg)
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 40 100 1e9

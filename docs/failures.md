@@ -22,3 +22,116 @@ Figures name the run that showed them (all schematic unless said).
    push the relative gain over 0 dB. Fix: an rhigh load across the pads
    (switched off with test_en), so the loss is gm*R/2, which the rhigh bias
    (I proportional to T/R_rhigh) holds near -1.6 dB at every corner.
+
+## nl_bias
+
+1. **The start-up bench read 20 pA.** The bench's copy of the ibn master
+   that reads IREF had its drain at 0 V (startup bench, first run). Fix: the
+   ammeter holds the copy's drain at v(ibn), the master's own Vds.
+2. **IREF 9 % low in the blocks (2.29 uA).** The core resistor had been set
+   against a copy with its drain at vdd, which reads about 10 % high through
+   the DIBL of an l = 2u NMOS. Fix: the core rhigh at 18.9 um; the blocks
+   now carry 2.49 uA at tt.
+
+## nl_input
+
+1. **Loop gain T at 2 kHz 7.4 at tt and 6.8 at slow in the first cut**
+   (stab_input, under the DR-1 floor of 8). The pair (500u/1u, gds 55 uS)
+   and a narrow PMOS cascode (gm 187 uS) sent only 71 % of the signal
+   current into the cascode at the folding node. Fix: pair 1000u/2u, a wider
+   cascode, folding current 6 -> 7 IREF, Rin 5 -> 6 kOhm, CMFB sense
+   resistors 1 -> 2 MOhm: T is 10.4 at tt and 8.38 at slow.
+2. **Cascodes in triode at fast** (input_block margins: NMOS cascode
+   -0.010 V, PMOS 0.027 V). The replicas' I*R_rhigh drops grow 1.28x at fast
+   while vcm only rises from 0.60 to 0.66 V. Fix: replica ratios 3.1 -> 2.9
+   (P) and 2.7 (N), cascodes twice as wide: least margin 0.053 V at fast.
+
+## nl_gm
+
+1. **The telescopic cell of the plan has no cascode headroom at fast**
+   (second review of the plan, case 2, confirmed): one telescopic pair with
+   its NMOS cascode, output at vcm - 0.08 V, best cascode bias: least
+   Vds - Vdsat -0.070 V and r_out 0.59 MOhm single-ended at fast, -0.023 V
+   at tt (a one-cell deck at fast). Fix: the pair folds into rhigh-degenerated
+   PMOS sources, the output between P and N cascodes.
+2. **HD3 -36 dBc in the first folded cut.** Its 2.5 uA output branch was
+   below the 3 uA signal peak at 300 mVpp. Fix: 5 uA output branches and
+   8.75 uA tails: -54 dBc at tt.
+3. **Noise 156 nV/rtHz in the first folded cut.** 1/f of the small copies
+   of the bus masters (8-64 um2) that made the current sources. Fix: large
+   local masters: 69 nV/rtHz, then given back to 92 for headroom in the
+   first cut; the second cut's 880 um2 fold sources with 0.14 V of
+   degeneration, whose Vdsat in PSP falls to about 0.13 V at that W/L, give
+   74 nV/rtHz at tt and room for the stack (gm_cell, .noise).
+4. **Cascodes in triode at +/-0.1 V output**: 0.2 V of degeneration plus
+   PSP's Vdsat of about 0.14 V did not fit (first cut). Fix: wide, long
+   sources (above) and headroom judged at the ladder's real swing,
+   +/-0.08 V a side (300 mVpp differential at the largest node).
+5. **Output common mode -74 mV, then -38 mV, off vcm** (first cut): the
+   fold, tail and sink currents came from masters fed by different buses
+   and copies of other finger widths and Vds, against a proportional CMFB of
+   about 16 uA/V. Fix (second cut): every signal current from one local
+   master, the tail master, so fold = pair + sink (11 = 7 + 4 units) holds
+   by ratio; copies repeat their master's finger: -8.9 mV at tt, -4.4 slow,
+   -15.1 fast.
+6. **The CMFB replica starved at fast** (op_margins -0.132 V at fast, XMRP):
+   the 0.5u/18u triode sense devices carried 1.06 uA, about their saturation
+   current, putting the replica's source and the sense device in triode.
+   Fix: a differential-pair sense, whose gain follows I/(n*UT) at every
+   corner.
+7. **Copies 3-4 % strong**: rhigh of k units drawn as w = k*1u ignores the
+   kit's 0.08 um loss of width. Fix: w = 0.92u*k + 0.08u.
+8. **Local masters fed from different buses disagreed by 8 %**: a
+   half-width ibn copy against an ibp copy (narrow width, Vds, gm/gds of
+   about 26). Fix: every signal current from the tail master (item 5).
+9. **Half units 11 % low**: copies of another finger width (8u against
+   16u) do not match. Fix: one finger width across the family.
+10. **The P master's low-voltage cascode out of room at fast**
+    (op_margins -0.008 V). Fix: a plain diode; the 1 % copy skew costs
+    about 2 mV of common mode.
+11. **The first differential-pair CMFB was unstable in place**: with a bare
+    1:2 mirror its gain was about 70 uA/V and stab_gm_cm read 16.6 deg at
+    fast. Fix: a fixed 1.5 units through the mirror's diode cut the gain
+    about 4x, to about 18 uA/V a side: 62 deg at fast.
+12. **The cell bench read r_out at half its value**: it divided 0.1 V by
+    the current change of a 0.2 V differential step (first cut: the 28.3
+    MOhm at tt was 56.6 in truth). Fix: divide by 0.2 V, the definition
+    that DR-10 and synth.py use.
+
+## nl_ladder
+
+1. **The cells' common-mode loops had about 20 deg of margin** (stab_gm_cm
+   at tt, group {V1, V3, V5}; 40 deg with 4 pF). The floating banks give the
+   state nodes almost no capacitance to ground, so the loops crossed over
+   near 1.3 MHz among the CMFB's own poles. Fix: 10 pF of cap_cmim from
+   each node side to vss (100 pF in all), which the synthesis counts: 57 deg
+   at tt, 64 slow, 45.5 fast.
+2. **The fitted second notch drifted to 22.4-23.5 kHz** (synth.py, then the
+   ac bench at tt), away from the adjacent channel: the least-squares fit
+   weighed only the complex error, which is tiny in the stopband. Fix: a
+   log-magnitude stopband term (13-40 kHz) in the fit: notches 16.65 and
+   25.91 kHz at tt against the prototype's 16.74 and 25.90.
+
+## Benches
+
+1. **stab_gm_cm refused every loop**: with one probe on all sense pins of
+   the group, node V3 alone reads T = -299 at DC. V3's common mode has a
+   negative open-loop conductance (V3 -> the cells it feeds -> VL2, VL4 ->
+   the cells that feed V3, two inversions), so its open loop has a
+   right-half-plane pole and T is negative at DC while the closed loop is
+   stable. Fix: the phase margin is read as 180 deg plus the phase at
+   crossover followed from the lowest frequency in (-360, 0] deg, which is
+   right for both an open-loop right-half-plane pole and true positive
+   feedback (tests in tests/test_measure.py); the group's return is the
+   cell-weighted mean of its nodes' common mode.
+2. **The operating point failed at slow with a 1 GH / 1 F loop break**
+   (stab_gm_cm, code 0, gmin and source stepping failed). Fix: each cut sense
+   pin takes its node's voltage through a buffer and a 1e6 s low-pass plus
+   the probe, so the operating point is the ladder's own.
+3. **The noise shares summed to more than the total.** ngspice lists, for
+   each OSDI device, its integral and then each of its noise sources under
+   the device's name plus a suffix; summing all double-counted. Fix: only
+   the device lines are summed, and the bench checks that the shares add to
+   the total within 2 %.
+4. **ngspice vectors vanish with a new analysis**: a figure measured in a
+   transient is kept as a string before .op or .ac (offset, op_margins).
