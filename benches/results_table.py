@@ -12,6 +12,7 @@ what. A row with no figure in the run is printed as not measured.
 import csv
 import datetime
 import json
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -40,7 +41,7 @@ def limit(r):
 
 
 def fmt(v):
-    return f"{v:.3g}" if abs(v) < 1000 else f"{v:.0f}"
+    return f"{v:.4g}" if abs(v) < 10000 else f"{v:.0f}"
 
 
 def main(run):
@@ -59,8 +60,11 @@ def main(run):
                 values[key] = [v]          # a figure printed twice: the last
             netlist[rec["row"]] = rec["netlist"]
     report = json.loads((run / "report.json").read_text())
+    tree = run.resolve().parents[2]
+    commit = subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
     lines = [BEGIN, "",
-             f"From `signoff run signoff/nesbit.toml` ({report['verdict'] if 'verdict' in report else '?'}), "
+             f"From `signoff run signoff/nesbit.toml` on commit {commit} (SIGNOFF {report['verdict']}), "
              f"written {datetime.date.today().isoformat()}; every figure is from the transistor-level "
              "circuit in ngspice, netlist as the last column says; noise figures come from .noise. "
              "Rows marked own are the project's, each guarding a finding of the design review.", "",
@@ -72,13 +76,15 @@ def main(run):
         for c in CORNERS:
             v = values.get((r["name"], c))
             if v is None:
-                cells.append("not measured" if c == "tt" or "corners" not in r else "-")
+                cells.append("not measured")
             elif len(v) == 2:
                 cells.append(f"{fmt(v[0])} .. {fmt(v[1])} (3 sigma, 30 samples)")
             else:
                 cells.append(fmt(v[0]))
-        if "corners" in r:
-            cells = [x if c in r["corners"] else "-" for x, c in zip(cells, CORNERS)]
+        # a row limited to some corners, or a mismatch row (samples at the
+        # typical corner), has no figure elsewhere by design
+        only = r.get("corners", ["tt"] if "samples" in r else CORNERS)
+        cells = [x if c in only else "-" for x, c in zip(cells, CORNERS)]
         lines.append(f"| {name} | {limit(r)} | {' | '.join(cells)} | {netlist.get(r['name'], '-')} | "
                      f"{r['figure'].split('.')[0]} |")
     lines += ["", END]

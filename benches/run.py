@@ -47,7 +47,7 @@ def env(name):
     return value
 
 
-def deck(title, body, code=3, params=None, extra="", ladder=None):
+def deck(title, body, code=3, params=None, ladder=None):
     """A whole-circuit deck: models and corner, leaf cells, the levels above
     them, the fixture, then the bench's own lines."""
     p = dict(PARAMS, **(params or {}))
@@ -60,7 +60,6 @@ def deck(title, body, code=3, params=None, extra="", ladder=None):
         f".include {ROOT}/cells/nl_top.spice",
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
         f".include {ROOT}/benches/fixture.inc",
-        extra,
         body,
         ".end",
         "",
@@ -142,7 +141,7 @@ def bench_ac():
     n1, n2 = measure.notch_frequencies_hz(f, mag)
     emit("notch1_khz", n1 / 1e3)
     emit("notch2_khz", n2 / 1e3)
-    emit("dc_gain_db", measure.gain_at_db(f, mag, f[0]))
+    emit("gain_100hz_db", measure.gain_at_db(f, mag, 100.0))
 
 
 BLOCKS = {"xbias": "bias", "xin": "input", "xlad": "ladder", "xtp": "testpath"}

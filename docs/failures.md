@@ -133,5 +133,10 @@ Figures name the run that showed them (all schematic unless said).
    the device's name plus a suffix; summing all double-counted. Fix: only
    the device lines are summed, and the bench checks that the shares add to
    the total within 2 %.
-4. **ngspice vectors vanish with a new analysis**: a figure measured in a
+4. **The input stage's stability benches had a stale load**: a 0.3 pF
+   placeholder a side, while the second cut of nl_gm has 3.09 pF at each
+   input and the ladder puts two of them on each output. Fix: the benches
+   simulate the whole nl_top in the receiver's fixture; the margin reads
+   127 deg at tt (141 with the placeholder).
+5. **ngspice vectors vanish with a new analysis**: a figure measured in a
    transient is kept as a string before .op or .ac (offset, op_margins).
