@@ -4,7 +4,7 @@ The project's own record of each fault found in the plan: the ten findings
 of the design review of the architecture (DR-1 to DR-10) and the three cases
 of the second review of the plan. Each names the fix in this design, the run
 or row that guards it, and what that run shows now. Figures are from the
-whole `signoff run signoff/nesbit.toml` of commit 747a7f2, run by .ci/run on
+whole `signoff run signoff/nesbit.toml` of commit cecbb6f, run by .ci/run on
 a clean clone (values in build/signoff/nesbit/spec/values.csv and each
 bench's command.log), on the schematics with estimated
 wire loads (nothing is drawn yet), at tt / slow / fast unless a corner is
