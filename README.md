@@ -112,7 +112,10 @@ cecbb6f); the table of results above is written from that run by
   (`make synth`).
 
 Blocks (one file each in `cells/`; interfaces in
-[docs/interfaces.md](docs/interfaces.md)):
+[docs/interfaces.md](docs/interfaces.md)). Figures below are schematic, at
+tt: nl_gm's from the gm_cell bench of the CI run named above, nl_bias's
+current from its startup bench, nl_input's gain and current from the
+input_block bench (a block bench that `signoff sim` runs; no row uses it):
 
 | block | what it is |
 |---|---|

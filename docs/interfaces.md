@@ -17,7 +17,9 @@ budgets). This page fixes what the architecture leaves to the designers.
 ## Bias buses: ibn, ibp
 
 nl_bias makes one PTAT reference current, IREF = 2.5 uA at tt
-(IREF is proportional to T / R_rhigh: about 1.5 uA at slow, 4.6 uA at fast),
+(IREF is proportional to T / R_rhigh: the plan's estimate was about 1.5 uA
+at slow and 4.6 uA at fast; the startup bench reads 2.49 / 1.44 / 4.87 uA at
+tt / slow / fast on the schematic),
 and hands it to the blocks as the gate voltages of two degenerated masters:
 
 | bus | master device in nl_bias | source degeneration | carries |
