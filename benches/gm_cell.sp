@@ -66,219 +66,24 @@ echo "rout_mohm = $&rout"
 * ---- headroom: least Vds - Vdsat of every saturated device (diodes excepted) with the
 * outputs at vcm +/- 0.08 V, both ways (the ladder's largest swing, 300 mVpp differential) ----
 set least = 1
+set devs = ( xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmt1.nsg13_lv_nmos xmt2.nsg13_lv_nmos xmnc1.nsg13_lv_nmos xmnc2.nsg13_lv_nmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmbn.nsg13_lv_nmos xmpmb.nsg13_lv_nmos xmpmk.nsg13_lv_nmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xsa1.nsg13_lv_nmos xsa2.nsg13_lv_nmos xsb1.nsg13_lv_nmos xsb2.nsg13_lv_nmos xmf.nsg13_lv_nmos xmfk.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos xmpc1.nsg13_lv_pmos xmpc2.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmtb.nsg13_lv_pmos xpa2.nsg13_lv_pmos )
 alter vop dc = 0.08
 alter von dc = -0.08
 op
-let mg = abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmt1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmt2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmt2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmnc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmnc1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmnc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmnc2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmn1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmn2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmn2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmbn.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmb.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpmk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmk.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsa.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsb.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsa1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsa2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsb1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmf.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmfk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmfk.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmp2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpc1.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpc2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmbp.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtb.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xpa2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpa2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
+foreach dev $devs
+  let mg = abs(@n.xdut.{$dev}[vds]) - abs(@n.xdut.{$dev}[vdss])
+  if mg < $least
+    set least = $&mg
+  end
 end
 alter vop dc = -0.08
 alter von dc = 0.08
 op
-let mg = abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmt1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmt1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmt2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmt2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmnc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmnc1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmnc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmnc2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmn1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmn2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmn2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmbn.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmb.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpmk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmpmk.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsa.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsb.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsa1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsa2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsa2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsb1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb1.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xsb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsb2.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmf.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmfk.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmfk.nsg13_lv_nmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmp2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpc1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpc1.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmpc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpc2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmbp.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtb.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
-end
-let mg = abs(@n.xdut.xpa2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpa2.nsg13_lv_pmos[vdss])
-if mg < $least
-  set least = $&mg
+foreach dev $devs
+  let mg = abs(@n.xdut.{$dev}[vds]) - abs(@n.xdut.{$dev}[vdss])
+  if mg < $least
+    set least = $&mg
+  end
 end
 echo "margin_v = $least"
 alter vop dc = 0
