@@ -426,14 +426,21 @@ def ladder_with_break(nodes):
                 cut.update((sp, sn))
                 count[sp[:-1]] = count.get(sp[:-1], 0) + 1
                 line = " ".join(words)
-        if line.startswith(".ends"):
-            for node in sorted(cut):
-                out += [f"Ebuf_{node} xb_{node} 0 {node} 0 1", f"Rlp_{node} xb_{node} xl_{node} 1",
-                        f"Clp_{node} xl_{node} 0 1e6", f"Es_{node} s_{node} cminj xl_{node} 0 1"]
         out.append(line)
     if len(cut) != 2 * len(nodes):
         raise BenchError(f"stab_gm_cm: found sense pins for {sorted(cut)}, wanted every node of {nodes}")
-    return ".global cminj\n" + "\n".join(out), count
+    probe = [line for node in sorted(cut) for line in (
+        f"Ebuf_{node} xb_{node} 0 {node} 0 1", f"Rlp_{node} xb_{node} xl_{node} 1",
+        f"Clp_{node} xl_{node} 0 1e6", f"Es_{node} s_{node} cminj xl_{node} 0 1")]
+    return ladder_variant("\n".join(out), "cminj", probe), count
+
+
+def ladder_variant(text, global_node, lines):
+    """nl_ladder's text with `lines` added inside the subcircuit, before its
+    .ends, and `global_node` declared global for the bench to drive."""
+    if text.count(".ends nl_ladder") != 1:
+        raise BenchError("nl_ladder.spice: no single '.ends nl_ladder' to add a bench's probe before")
+    return f".global {global_node}\n" + text.replace(".ends nl_ladder", "\n".join(lines) + "\n.ends nl_ladder")
 
 
 def bench_stab_gm_cm():
@@ -478,11 +485,9 @@ def cm_step(folder, group, nodes, ends):
     capacitance) at 150 us, after the bias (about 50 us) and the loops have
     settled; returns the overshoot of the
     group's mean common mode over its final shift, in percent."""
-    text = (ROOT / "cells/nl_ladder.spice").read_text()
     inj = [f"Ginj_{n}{side} 0 {n}{side} cmstep 0 100n" for n in nodes for side in "pn"]
-    text = ".global cmstep\n" + text.replace(".ends nl_ladder", "\n".join(inj) + "\n.ends nl_ladder")
     path = folder / f"ladder_cmstep_{group}.spice"
-    path.write_text(text)
+    path.write_text(ladder_variant((ROOT / "cells/nl_ladder.spice").read_text(), "cmstep", inj))
     mean = " + ".join(f"v({p})+v({q})" for p, q in ends.values())
     body = f"""Vstep cmstep 0 dc 0 pwl(0 0 150u 0 150.01u 1)
 .option method=gear
