@@ -1,7 +1,7 @@
 # nesbit-ladder
 #   make setup   the Python environment of the measurement code and plots
 #   make main    the main job at typical: the whole circuit's response (.ac
-#                at the picked trim code, docs/img/response_tt.png) and the
+#                at the picked trim code, doc/img/response_tt.png) and the
 #                func transient (power-up, wanted and adjacent tones)
 #   make check   the tests: pytest, then `signoff run` on each configuration
 #                in signoff/, then the pending list (what .ci/run calls)
@@ -23,7 +23,7 @@ $(VENV)/.done: requirements.txt
 
 main: setup
 	signoff sim signoff/nesbit.toml ac --corner tt
-	$(PY) benches/plot_response.py build/signoff/nesbit.sim.ac/spec/ac/tt docs/img/response_tt.png
+	$(PY) benches/plot_response.py build/signoff/nesbit.sim.ac/spec/ac/tt doc/img/response_tt.png
 	signoff sim signoff/nesbit.toml func --corner tt
 
 test: setup

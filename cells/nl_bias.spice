@@ -6,7 +6,7 @@
 * degeneration drop IREF*R_rhigh in the IP scales with T alone
 * (simulated 2.49 uA at tt, 1.44 uA slow, 4.87 uA fast, read by a copy of the
 * ibn master at its own Vds; RC = 18.9 um sets the tt value).
-* The core's PMOS mirror is two ibp masters (docs/interfaces.md): MP1 is the
+* The core's PMOS mirror is two ibp masters (Interfaces between the blocks): MP1 is the
 * ibp master itself, so ibp carries IREF by construction. MN3 is the ibn
 * master, fed by MP3, a third copy of the ibp master.
 *

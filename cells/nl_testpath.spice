@@ -80,7 +80,7 @@ xmfn vss gn tpadn tpadn sg13_lv_pmos w=80u l=0.5u ng=16 ; follower n, own well
 * (w=8u l=2u over rhigh w=1u l=35u) takes IREF from tbias; the degeneration
 * drop (0.11 V at tt) does not fit under the follower at slow, so IREF is
 * turned by a local NMOS mirror into a plain, undegenerated PMOS master
-* (docs/interfaces.md: a block mirrors the bus into a master of its own)
+* (Interfaces between the blocks: a block mirrors the bus into a master of its own)
 * whose copies (4 x IREF = 10 uA a side at tt) bias the followers
 xmc0 nd tbias s0 vdd sg13_lv_pmos w=8u l=2u              ; ibp master copy, k = 1: IREF
 xrc0 s0 vdd vss rhigh w=1u l=35u                         ; master's degeneration, k = 1

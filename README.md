@@ -75,12 +75,12 @@ From `signoff run signoff/nesbit.toml` on commit cecbb6f (SIGNOFF OPEN), written
 The response at typical, from `make main` (ac bench, schematic, every trim
 code in grey, the picked one in colour):
 
-![response at tt](docs/img/response_tt.png)
+![response at tt](doc/img/response_tt.png)
 
 ## Commands
 
     make main     # sets up the Python environment, then the main job at typical:
-                  # the whole circuit's .ac at the picked trim code (docs/img/response_tt.png)
+                  # the whole circuit's .ac at the picked trim code (doc/img/response_tt.png)
                   # and the func transient (power-up, 2 kHz wanted and 25 kHz adjacent tones)
     make check    # the tests, as CI runs them (.ci/run): pytest, then signoff run on each
                   # configuration in signoff/, then the pending list
@@ -112,7 +112,7 @@ cecbb6f); the table of results above is written from that run by
   (`make synth`).
 
 Blocks (one file each in `cells/`; interfaces in
-[docs/interfaces.md](docs/interfaces.md)). Figures below are schematic, at
+[doc/interfaces.md](doc/interfaces.md)). Figures below are schematic, at
 tt: nl_gm's from the gm_cell bench of the CI run named above, nl_bias's
 current from its startup bench, nl_input's gain and current from the
 input_block bench (a block bench that `signoff sim` runs; no row uses it):
@@ -161,7 +161,7 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
     model/      synth.py (capacitor synthesis) and cell_params.py/.json (its inputs, generated)
     signoff/    nesbit.toml (configuration), nesbit.limits.toml (locked copy), pending
     tests/      pytest; tests/cases/ made-up spectra and their generator
-    docs/       interfaces.md, review.md (design-review table), failures.md, img/
+    doc/        interfaces.md, design_review.rst (the review table), failures.md, img/
 
 ## Not built yet
 

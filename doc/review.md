@@ -18,7 +18,7 @@ named; noise figures come from .noise.
 | DR-2 | one two-terminal bank per bridge capacitor halves the bridge and moves the zeros to 23.6/36.6 kHz | nine banks: the bridges C2 and C4 are matched p-p and n-n pairs of twice the value a side (XC2P/XC2N, XC4P/XC4N), written by synth.py per side | ac prints both notches; atten row; own row notch_adjacent (upper zero 23-29 kHz) | notches 16.87 and 25.91 kHz at tt (prototype 16.74, 25.90); upper 23.87 slow, 27.63 fast; atten 59.7 / 59.8 / 59.6 dB |
 | DR-3 | the CMFB senses inside the cell, so no bench can break its loop in place; VL2, VL4 have almost no CM capacitance | sense pins cmsp/cmsn on nl_gm, tied to the outputs in nl_ladder; 10 pF of cap_cmim from every node side to vss (a finding of this landing: about 20 deg without them) | stab_gm_cm row (all sense pins of a group broken by one probe, groups {V1,V3,V5}, {VL2}, {VL4}, trim codes 0 and 7); the same bench's CM current step in a transient | worst group 67.0 / 71.1 / 62.2 deg; step overshoot at most 11.2 % (fast, VL4), 0.6 % slow, 3.9 % tt |
 | DR-4 | short-channel trim switches at vdd/2 on 1.14 V leave no overdrive; tens of kOhm in series with Cu droop the passband | long-channel transmission gates (l = 1u) sized from the unit they switch for R_on ≤ 1/(300·ω_p·C_unit) at slow; R_on in synth.py's model | ripple and gain rows at slow; own row trim_ron (capbank bench) | R_on of the bench's largest unit 230 Ohm at slow against 624; ripple 0.265 / 0.268 / 0.248 dB |
-| DR-5 | one cascode bias for nl_input and nl_gm has no window at slow or fast | every block makes its own cascode biases from the ibn/ibp buses, referenced to its own stack (docs/interfaces.md) | own row margins (op_margins, every corner) | least Vds - Vdsat 0.048 / 0.033 / 0.039 V (input stage 0.05 at fast, its NMOS cascodes) |
+| DR-5 | one cascode bias for nl_input and nl_gm has no window at slow or fast | every block makes its own cascode biases from the ibn/ibp buses, referenced to its own stack (Interfaces between the blocks) | own row margins (op_margins, every corner) | least Vds - Vdsat 0.048 / 0.033 / 0.039 V (input stage 0.05 at fast, its NMOS cascodes) |
 | DR-6 | currents follow the rhigh bias, 3x from slow to fast, so rppd degeneration drops grow to 0.5-1 V at fast | weak-inversion bias, IREF ∝ T/R_rhigh (1.44 / 2.49 / 4.87 uA), every degeneration in rhigh so I·R ∝ T | op_margins at slow and fast; func and thd rows at fast | margins as DR-5; func 20.04 dB and -67.4 dBc at fast; THD -59.1 dBc at fast |
 | DR-7 | nl_testctl reaches normal mode only through trst_n: the receiver can power up deaf | weak pull-downs on test_* in nl_testpath (an open pin is normal mode); bias_ok brought out of nl_top for nl_testctl's reset | func bench with test pins open; the whole-circuit power-up with nl_testctl is in signoff/pending (testctl_powerup), as nl_testctl is not built | func with pins open: 20.03 / 19.88 / 20.04 dB, adjacent -77.9 / -72.9 / -67.4 dBc |
 | DR-8 | the block noise caps summed to 3.9 uV, over the stretch row with DR-1 | budgets input stage ≤ 2.5 uV, ladder ≤ 2.0 uV | noise row; the noise bench prints each block's share; own rows noise_input_share, noise_ladder_share | total 2.02 / 2.01 / 2.07 uVrms; input stage 1.59, ladder 1.14, source 0.48, bias and test path under 1 nV at tt |

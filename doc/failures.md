@@ -10,7 +10,7 @@ Figures name the run that showed them (all schematic unless said).
    tt: 0.11 V of degeneration plus the follower's 0.44 V gate-source voltage
    did not fit under vdd - (vcm + Vsg). The test-pad gain read -2.08 dB at tt
    and worse at slow (testpath_block bench). Fix: a plain local PMOS mirror
-   fed by a k = 1 copy of the master (docs/interfaces.md allows a local
+   fed by a k = 1 copy of the master (Interfaces between the blocks allows a local
    master), and a follower of narrow fingers.
 2. **One wide finger raises the threshold.** A single 80 um finger (ng = 1)
    needed 0.63 V of gate-source voltage at tt against 0.38 V for 5 um
