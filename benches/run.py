@@ -47,15 +47,16 @@ def env(name):
     return value
 
 
-def deck(title, body, code=3, params=None, ladder=None):
-    """A whole-circuit deck: models and corner, leaf cells, the levels above
-    them, the fixture, then the bench's own lines."""
+def deck(title, body, code=3, params=None, ladder=None, netlist=None):
+    """A whole-circuit deck: models and corner, leaf cells (SIGNOFF_NETLIST,
+    or a bench's rewritten copy of it), the levels above them, the fixture,
+    then the bench's own lines."""
     p = dict(PARAMS, **(params or {}))
     p.update(b2=(code >> 2) & 1, b1=(code >> 1) & 1, b0=code & 1)
     return "\n".join([
         f"{title}",
         f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {netlist or env('SIGNOFF_NETLIST')}",
         f".include {ladder or ROOT / 'cells/nl_ladder.spice'}",
         f".include {ROOT}/cells/nl_top.spice",
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
@@ -302,7 +303,10 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 def mos_paths(subckts, top, prefix):
     """Every MOS below the instance `prefix` of `top`: [(path, kind)],
     path as ngspice names the PSP device (n.<prefix>.<...>.xm1.nsg13_lv_nmos),
-    kind its model, or "diode" where its drain is its gate."""
+    kind its model, "diode" where its drain is its gate, or "dummy" where
+    its drain is its source (a layout's dummy: it carries no current and has
+    no margin to keep; design review R2-6). The subcircuits are those of the
+    netlist simulated, so an extracted block's renumbered devices count."""
     found = []
     for line in subckts[top][1]:
         words = line.split()
@@ -312,8 +316,9 @@ def mos_paths(subckts, top, prefix):
         model = args[-1].lower()
         inst = f"{prefix}.{words[0].lower()}"
         if model in MOS:
-            diode = args[0].lower() == args[1].lower()
-            found.append((f"n.{inst}.n{model}", "diode" if diode else model))
+            d, g, src = (a.lower() for a in args[:3])
+            kind = "dummy" if d == src else "diode" if d == g else model
+            found.append((f"n.{inst}.n{model}", kind))
         elif model in subckts:
             found += mos_paths(subckts, model, inst)
     return found
@@ -343,8 +348,12 @@ def bench_op_margins():
     # a diode-connected device is saturated by construction (Vds = Vgs >
     # Vgs - Vth); PSP's vdss, about 4 kT/q and more in weak inversion, would
     # read a false miss there
-    devices = [(p, m) for p, m in mos_paths(subckts, "nl_top", "xdut")
-               if m != "diode" and not any(re.search(rx, p) for rx, _ in EXEMPT)]
+    every = mos_paths(subckts, "nl_top", "xdut")
+    dummies = [p for p, m in every if m == "dummy"]
+    print(f"# {len(every)} MOS in the netlist simulated; {len(dummies)} dummies (drain tied to source) "
+          f"left out")
+    devices = [(p, m) for p, m in every
+               if m not in ("diode", "dummy") and not any(re.search(rx, p) for rx, _ in EXEMPT)]
     normal = [p for p, _ in devices if not re.search(TEST_MODE, p)]
     test = [p for p, _ in devices if re.search(TEST_MODE, p)]
 
@@ -508,9 +517,142 @@ wrdata cmstep_{group}.txt cm
     return 100.0 * max(0.0, (np.max(after * np.sign(final)) - abs(final)) / abs(final))
 
 
+# ---------------------------------------------------------------------------
+# Loop gain of the input stage's loops (design review R2-1, R2-6)
+#
+# Each loop is broken at an rppd gate stopper of nl_input, found by its
+# connections (model rppd between the feedback node and the gate), never by
+# its name: the extracted netlist is flat and renumbers devices. In a copy
+# of the netlist that the bench simulates, the stopper's gate end moves to a
+# new node brk_<gate>, and a probe closes the loop again between brk_<gate>
+# (y, the feedback side) and the gate (x, the amplifier's input), so the
+# operating point is the closed loop's. Middlebrook's double injection:
+# run 1 a series voltage (Tv = -v_y/v_x), run 2 a shunt current into x
+# (Ti = +i_y/i_x); measure.double_injection combines them.
+
+def break_stoppers(netlist, subckt, pairs):
+    """Text of `netlist` with, inside .subckt `subckt`, the rppd between each
+    (feedback node, gate) pair of `pairs` re-connected from the gate to a
+    new node brk_<gate>. Exactly one rppd must join each pair."""
+    lines = Path(netlist).read_text().replace("\n+", " ").split("\n")
+    inside, hits = False, {pair: 0 for pair in pairs}
+    for k, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == subckt
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("x"):
+            args = [w for w in words[1:] if "=" not in w]
+            if not args or args[-1].lower() != "rppd":
+                continue
+            ends = [a.lower() for a in args[:2]]
+            for fb, gate in pairs:
+                if sorted(ends) == sorted((fb, gate)):
+                    at = 1 + ends.index(gate)
+                    words[at] = f"brk_{gate}"
+                    lines[k] = " ".join(words)
+                    hits[(fb, gate)] += 1
+    for pair, n in hits.items():
+        if n != 1:
+            raise BenchError(f"loop break: {n} rppd between {pair[0]} and {pair[1]} in {subckt} "
+                             f"(wanted exactly one)")
+    return "\n".join(lines)
+
+
+def loop_gain(name, probes, make_deck, control=""):
+    """Loop gain T(f) of a loop broken at `probes`: [(gate node, sign)],
+    hierarchical names of the gates (x sides), each with its brk_ twin (the
+    y side); a differential loop has two probes of opposite sign, each
+    driven at 0.5 so that the differential injection is 1. make_deck(body)
+    returns the deck around the bench's lines; `control` holds .control
+    lines run before the operating point. Returns (f, T)."""
+    def node(gate, side):
+        head, _, tail = gate.rpartition(".")
+        return gate if side == "x" else f"{head}.brk_{tail}"
+    amp = 1.0 / len(probes)
+    src = "\n".join(
+        f"vinj{k} {node(g, 'x')} {node(g, 'y')} dc 0 ac {amp} {0 if sg > 0 else 180}\n"
+        f"iinj{k} 0 {node(g, 'x')} dc 0 ac 0" for k, (g, sg) in enumerate(probes))
+    vx = " + ".join(f"({sg})*v({node(g, 'x')})" for g, sg in probes)
+    vy = " + ".join(f"({sg})*v({node(g, 'y')})" for g, sg in probes)
+    iy = " + ".join(f"({sg})*i(vinj{k})" for k, (g, sg) in enumerate(probes))
+    swap = "\n".join(f"alter vinj{k} acmag=0\nalter iinj{k} acmag={amp}\n"
+                      f"alter iinj{k} acphase={0 if sg > 0 else 180}" for k, (g, sg) in enumerate(probes))
+    body = f"""{src}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+{control}
+op
+ac dec 40 100 1e9
+let vx = {vx}
+let vy = {vy}
+wrdata {name}_v.txt vx vy
+{swap}
+ac dec 40 100 1e9
+let iy = {iy}
+wrdata {name}_i.txt iy
+.endc"""
+    ngspice(name, make_deck(body))
+    folder = Path(env("SIGNOFF_DIR"))
+    f, (vxs, vys) = measure.read_wrdata(folder / f"{name}_v.txt", complex_data=True)
+    f2, (iys,) = measure.read_wrdata(folder / f"{name}_i.txt", complex_data=True)
+    if len(f2) != len(f) or np.any(f2 != f):
+        raise BenchError(f"{name}: the two injections ran on different frequency axes")
+    tv, ti = measure.injection_ratios(vxs, vys, iys, i_inj=1.0)
+    return f, measure.double_injection(tv, ti)
+
+
+def emit_loop(f, t, at_hz, tname):
+    """Figures of a loop gain: |T| at `at_hz`, its phase at the lowest
+    frequency (0 deg for negative feedback), unity-gain frequency, phase
+    margin."""
+    mag = np.abs(t)
+    emit(tname, float(np.interp(np.log(at_hz), np.log(f), mag)))
+    emit("t_ph_100", float(np.degrees(np.angle(t[0]))))
+    k = np.nonzero(mag < 1)[0]
+    if k.size == 0:
+        raise BenchError("the loop gain never falls through 1")
+    emit("fu_mhz", float(np.exp(np.interp(0.0, np.log(mag[k[0] - 1:k[0] + 1])[::-1],
+                                          np.log(f[k[0] - 1:k[0] + 1])[::-1]))) / 1e6)
+    emit("pm_deg", measure.phase_margin_deg(f, t))
+
+
+def whole_circuit_loop(name, pairs, probes):
+    """A loop of nl_input inside the whole nl_top, in the receiver's fixture
+    (the mixer's 1 kOhm a side with its EMF at AC ground, the real ladder,
+    test mux and wires), trim code 3."""
+    folder = Path(env("SIGNOFF_DIR"))
+    cut = folder / f"cells_{name}.spice"
+    cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", pairs))
+    return loop_gain(name, probes, lambda body: deck(
+        f"{name}: loop gain of nl_input by double injection, in the whole circuit",
+        body, 3, netlist=cut), control="alter vin1 acmag=0")
+
+
+def bench_stab_input():
+    """The input stage's differential loop, broken at both gate stoppers
+    (gx-g1x, gy-g1y), driven antisymmetrically; T at 2 kHz is DR-1's figure."""
+    f, t = whole_circuit_loop("stab_input", [("gx", "g1x"), ("gy", "g1y")],
+                              [("xdut.xin.g1x", +1), ("xdut.xin.g1y", -1)])
+    emit_loop(f, t, 2e3, "t_2k")
+
+
+def bench_stab_input_cm():
+    """The input stage's common-mode loop, broken at the CMFB pair's gate
+    stopper (cms-cmg)."""
+    f, t = whole_circuit_loop("stab_input_cm", [("cms", "cmg")], [("xdut.xin.cmg", +1)])
+    emit_loop(f, t, 1e3, "t_1k")
+
+
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
            "testpath": bench_testpath, "op_margins": bench_op_margins,
-           "stab_gm_cm": bench_stab_gm_cm}
+           "stab_gm_cm": bench_stab_gm_cm, "stab_input": bench_stab_input,
+           "stab_input_cm": bench_stab_input_cm}
 
 
 def main(argv):

@@ -33,3 +33,38 @@ def phase_margin_deg(f, t):
     fx = np.interp(0.0, y[::-1], x[::-1])
     ph = np.interp(fx, x, phase[k - 1:k + 1])
     return float(180.0 + ph)
+
+
+def double_injection(tv, ti):
+    """Loop gain from Middlebrook's double injection, one place for every
+    bench that breaks a loop:
+
+        T = (Tv*Ti - 1) / (Tv + Ti + 2)
+
+    with Tv = -v_y/v_x from the series voltage injection and Ti = +i_y/i_x
+    from the shunt current injection (architecture, Closing the corners;
+    design review R2-1). x is the amplifier's input side of the break, y the
+    feedback side. Exact for any impedance on either side."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape:
+        raise ValueError(f"Tv has {tv.size} points against {ti.size} for Ti")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise ValueError("Tv or Ti holds a NaN or an infinity")
+    den = tv + ti + 2
+    if np.any(den == 0):
+        raise ValueError("Tv + Ti + 2 is zero: the two injections do not describe one loop")
+    return (tv * ti - 1) / den
+
+
+def injection_ratios(vx, vy, iy, i_inj=1.0):
+    """Tv and Ti from the probe's readings: vx, vy the voltages on the
+    amplifier's and the feedback side during the series voltage injection;
+    iy the part of the shunt current i_inj (injected at x) that flows into
+    the feedback side, so that i_x = i_inj - iy flows into the amplifier."""
+    vx = np.asarray(vx, dtype=complex)
+    vy = np.asarray(vy, dtype=complex)
+    iy = np.asarray(iy, dtype=complex)
+    if np.any(vx == 0) or np.any(iy == i_inj):
+        raise ValueError("no signal on the amplifier's side of the break")
+    return -vy / vx, iy / (i_inj - iy)

@@ -1,0 +1,100 @@
+"""The loop-gain arithmetic of the input stage's stability benches
+(design review R2-1): Middlebrook's double injection, tested on a loop of
+known gain, both in closed form and through the benches' own probe code run
+in ngspice on the ideal loop of tests/cases/known_loop.cir; and the loop
+break by connections (R2-6) on a made-up netlist."""
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import measure as m  # noqa: E402
+import run  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def ideal_probe(a, zin, zs):
+    """Readings of the two injections on an amplifier -a whose input sees
+    zin and whose output drives the break through zs (closed form)."""
+    vx = 1 / (1 + a + zs / zin)             # series source of 1 V, x minus y = 1
+    vy = vx - 1
+    v = 1 / (1 / zin + (1 + a) / zs)        # shunt current of 1 A into x
+    iy = v * (1 + a) / zs
+    return vx, vy, iy
+
+
+def test_double_injection_known_loop_reads_5():
+    # the review's case: a loop of T = 5 must read 5, whatever the impedances
+    for zin, zs in [(2000.0, 400.0), (1e3, 1e3), (1e6, 10.0), (50.0, 1e4)]:
+        a = 5 * (zin + zs) / zin
+        tv, ti = m.injection_ratios(*ideal_probe(np.array([a]), np.array([zin]), np.array([zs])))
+        assert m.double_injection(tv, ti)[0] == pytest.approx(5.0, rel=1e-12)
+
+
+def test_wrong_sign_of_ti_is_caught():
+    # the first benches took Ti = -i_y/i_x: on the same loop that reads
+    # nowhere near 5 (the fault of R2-1)
+    a, zin, zs = 6.0, 2000.0, 400.0
+    vx, vy, iy = ideal_probe(a, zin, zs)
+    tv, ti = m.injection_ratios(vx, vy, iy)
+    assert m.double_injection(tv, -ti) != pytest.approx(5.0, rel=0.5)
+
+
+def test_refuses_malformed():
+    with pytest.raises(ValueError):
+        m.double_injection([1, 2], [1])
+    with pytest.raises(ValueError):
+        m.double_injection([np.nan], [1])
+    with pytest.raises(ValueError):
+        m.injection_ratios([0.0], [1.0], [0.5])
+
+
+def test_bench_probe_on_ideal_loop(tmp_path, monkeypatch):
+    # the whole path of the benches: probe sources, the two .ac runs,
+    # wrdata, reading, combination; against the closed form
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing: the loop-gain test cannot run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sub = open(os.path.join(CASES, "known_loop.cir")).read()
+    deck = lambda body: f"known loop\n{sub}\nx1 known_loop\n{body}\n.end\n"  # noqa: E731
+    f, t = run.loop_gain("known", [("x1.g", +1)], deck)
+    s = 2j * np.pi * f
+    zin = 1 / (1 / 2e3 + s * 10e-12)
+    expect = 6 / (1 + s / (2 * np.pi * 1e6)) * zin / (zin + 400)
+    assert np.allclose(t, expect, rtol=1e-3)
+    assert abs(t[0]) == pytest.approx(5.0, rel=1e-3)
+    assert m.phase_margin_deg(f, t) == pytest.approx(m.phase_margin_deg(f, expect), abs=0.1)
+
+
+def test_differential_probe_on_two_ideal_loops(tmp_path, monkeypatch):
+    # two equal loops driven antisymmetrically, as stab_input drives the
+    # input stage: the differential loop gain is each one's
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing: the loop-gain test cannot run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sub = open(os.path.join(CASES, "known_loop.cir")).read()
+    deck = lambda body: f"two known loops\n{sub}\nx1 known_loop\nx2 known_loop\n{body}\n.end\n"  # noqa: E731
+    f, t = run.loop_gain("known2", [("x1.g", +1), ("x2.g", -1)], deck)
+    assert abs(t[0]) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_break_stoppers_by_connections(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text("* made up\n.subckt nl_input vdd vss gx gy\n"
+                   "X7 g1x gx vss rppd w=4u\n+ l=1u\n"
+                   "X8 gy g1y vss rppd w=4u l=1u\n"
+                   "X9 gx g1x vss sg13_lv_nmos w=1u l=1u\n"
+                   ".ends nl_input\n.subckt other a\nX1 gx g1x vss rppd w=4u l=1u\n.ends other\n")
+    out = run.break_stoppers(net, "nl_input", [("gx", "g1x"), ("gy", "g1y")])
+    assert "X7 brk_g1x gx vss rppd w=4u l=1u" in out
+    assert "X8 gy brk_g1y vss rppd w=4u l=1u" in out
+    assert "X9 gx g1x vss sg13_lv_nmos" in out          # not a resistor: untouched
+    assert "X1 gx g1x vss rppd" in out                  # another subcircuit: untouched
+    with pytest.raises(run.BenchError):
+        run.break_stoppers(net, "nl_input", [("cms", "cmg")])
