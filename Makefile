@@ -11,7 +11,7 @@
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup main check test signoff pending synth clean
 

@@ -18,17 +18,20 @@
 * RINP, RINN: Rin = 6 kOhm: T ~ gm1*(Rin+1k) >= 8 at slow; Rin's noise ~1.2 uVrms
 XRINP inp  gx   vss rppd w=2u l=46.2u
 XRINN inn  gy   vss rppd w=2u l=46.2u
-* RFP, RFN: Rf ~ 80 kOhm (l=60u, 10 legs), THE GAIN TRIM: Rf/(Rin+1k) ~ 11.35
-* with T ~ 10 gives x10.35 (20.3 dB) at tt. The lead trims the gain at
-* integration by this one length, both sides alike (+1u of l ~ +1.3 kOhm ~ +0.14 dB).
+* RFP, RFN: Rf ~ 80 kOhm (l=60u, 10 legs): Rf/(Rin+1k) ~ 11.35 with T ~ 10
+* gives x10.35 (20.3 dB) at tt; the gain moves with this one length, both
+* sides alike (+1u of l ~ +1.3 kOhm ~ +0.14 dB)
 XRFP  outn gx   vss rppd w=2u l=60u b=9
 XRFN  outp gy   vss rppd w=2u l=60u b=9
-* CF: 2 x 37 fF across Rf: lead against the input-node pole (the pair's
-* ~pF gate load); two halves of opposite orientation a side (floating MIM)
-XCFP1 outn gx   cap_cmim w=5u l=5u
-XCFP2 gx   outn cap_cmim w=5u l=5u
-XCFN1 outp gy   cap_cmim w=5u l=5u
-XCFN2 gy   outp cap_cmim w=5u l=5u
+* CF: 2 x 216 fF across Rf: Rf*CF matches (Rin+1k || Rf) times the pair's
+* gate load, so the feedback divider stays flat past fu and the input-node
+* pole (about 5 MHz) no longer eats the margin: stab_input bench, schematic,
+* 88 / 95 / 79 deg (tt / slow / fast) against 64 / 73 / 55 with 2 x 37 fF,
+* room for Rf's substrate capacitance; halves of opposite orientation a side
+XCFP1 outn gx   cap_cmim w=12u l=12u
+XCFP2 gx   outn cap_cmim w=12u l=12u
+XCFN1 outp gy   cap_cmim w=12u l=12u
+XCFN2 gy   outp cap_cmim w=12u l=12u
 
 * ---- input pair and tail ----
 * MN1X, MN1Y: 1000u/2u: weak inversion at 62.5 uA (gm ~ 1.8 mS, T ~ 10);
@@ -37,7 +40,7 @@ XCFN2 gy   outp cap_cmim w=5u l=5u
 XMN1X fn   g1x  tl   vss sg13_lv_nmos w=1000u l=2u ng=40
 XMN1Y fp   g1y  tl   vss sg13_lv_nmos w=1000u l=2u ng=40
 * RGX, RGY: ~80 Ohm gate stoppers between the feedback node and the pair
-* (1.5 % of Rin's noise); stab_input opens them to break the loop here
+* (1.5 % of Rin's noise); the stability benches break the loop at their gate end
 XRGX  gx   g1x  vss  rppd w=4u l=1u
 XRGY  gy   g1y  vss  rppd w=4u l=1u
 * MNT: tail, 50 ibn units (125 uA), copy of the ibn master with its rhigh
@@ -100,7 +103,7 @@ XCSY1 outn cms  cap_cmim w=5.8u l=5.8u
 XCSY2 cms  outn cap_cmim w=5.8u l=5.8u
 * MC1, MC2: CMFB pair, weak inversion for gain, 20 um2 for offset
 XMC1  dc1  cmg  tc   vss sg13_lv_nmos w=20u l=1u
-* RCG: stopper to MC1's gate; stab_input_cm opens it to break the CM loop here
+* RCG: stopper to MC1's gate; stab_input_cm breaks the CM loop at its gate end
 XRCG  cms  cmg  vss  rppd w=2u l=1u
 XMC2  vcf  vcm  tc   vss sg13_lv_nmos w=20u l=1u
 * MNCT: CMFB tail, 4 ibn units (10 uA)
