@@ -1,7 +1,8 @@
 """Command benches of nesbit-ladder: the whole-circuit benches that need a
-trim code, and the ladder's common-mode stability bench.
+trim code, the loops of the input stage and the ladder's common-mode loops,
+and the headroom bench.
 
-    python3 benches/run.py ac|noise|thd|func|testpath|stab_gm_cm
+    python3 benches/run.py ac|noise|thd|func|testpath|op_margins|stab_gm_cm|stab_input|stab_input_cm|input_loop
 
 signoff runs this once for each corner (and sample) with SIGNOFF_HEADER
 (models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the leaf cells)
@@ -649,10 +650,61 @@ def bench_stab_input_cm():
     emit_loop(f, t, 1e3, "t_1k")
 
 
+def bench_input_loop():
+    """The input stage's differential loop on the block alone (the drawn
+    block's own row, input_loop.pm_deg): nl_input from the netlist that
+    signoff simulates (extracted where drawn), fed by nl_bias, driven from
+    the mixer's 2 kOhm differential source at vdd/2 (EMF at AC ground), and
+    loaded as in the receiver: the ladder's two input cells (nl_gm, their
+    outputs held at the common mode, as the ladder's V1 node does for the
+    input), the test path with test_en low (its mux and short on aop/aon
+    and inp/inn), and nl_top's estimated wires. Blocks that the
+    configuration does not list come from their schematics in cells/."""
+    folder = Path(env("SIGNOFF_DIR"))
+    listed = read_subckts(env("SIGNOFF_NETLIST"))
+    if "nl_input" not in listed:
+        raise BenchError("input_loop: SIGNOFF_NETLIST holds no nl_input")
+    cut = folder / "cells_input_loop.spice"
+    cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x"), ("gy", "g1y")]))
+    extra = [f".include {ROOT / 'cells' / (c + '.spice')}" for c in ("nl_bias", "nl_gm", "nl_testpath")
+             if c not in listed]
+
+    def make(body):
+        return "\n".join([
+            "input_loop: differential loop gain of nl_input alone, real source and receiver load",
+            f".include {env('SIGNOFF_HEADER')}",
+            f".include {cut}",
+            *extra,
+            "Vdd vdd 0 dc {vdd}",
+            "Vcm cmsrc 0 dc {vdd/2}",
+            "Vin vin 0 dc 0 ac 0",
+            "Esp sp cmsrc vin 0 0.5",
+            "Esn sn cmsrc vin 0 -0.5",
+            "Rsp sp inp 1k",
+            "Rsn sn inn 1k",
+            "XBIAS vdd 0 vcm ibn ibp bias_ok 0 tbias nl_bias",
+            "XIN vdd 0 inp inn aop aon vcm ibn ibp nl_input",
+            "* the ladder's two input cells (the Norton source into V1)",
+            "XGI1 vdd 0 aop aon v1p v1n v1p v1n vcm ibn ibp nl_gm",
+            "XGI2 vdd 0 aop aon v1p v1n v1p v1n vcm ibn ibp nl_gm",
+            "Vv1p v1p cmsrc dc 0",
+            "Vv1n v1n cmsrc dc 0",
+            "* the test path, off (test_en low): short on inp/inn, mux on aop/aon",
+            "XTP vdd 0 inp inn aop aon cmsrc cmsrc tpadp tpadn 0 0 0 tbias nl_testpath",
+            "CPP tpadp 0 10p",
+            "CPN tpadn 0 10p",
+            "* nl_top's estimated wires on these nets",
+            "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
+            "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
+            body, ".end", ""])
+    f, t = loop_gain("input_loop", [("xin.g1x", +1), ("xin.g1y", -1)], make)
+    emit_loop(f, t, 2e3, "t_2k")
+
+
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
            "testpath": bench_testpath, "op_margins": bench_op_margins,
            "stab_gm_cm": bench_stab_gm_cm, "stab_input": bench_stab_input,
-           "stab_input_cm": bench_stab_input_cm}
+           "stab_input_cm": bench_stab_input_cm, "input_loop": bench_input_loop}
 
 
 def main(argv):
