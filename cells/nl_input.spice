@@ -8,8 +8,9 @@
 * undegenerated share of the PMOS sources.
 * Loop gain T ~ gm1*(Rin + 1 kOhm) ~ 10 (DR-1), so Rf/(Rin + 1k) ~ 11.4.
 * Currents in units of IREF (2.5 uA tt): tail 50, each PMOS source 30 + 2 (CMFB),
-* each NMOS sink 7, CMFB tail 4, cascode replicas 1 + 1: 70 IREF = 175 uA
-* (173 uA simulated at tt; ~99 uA slow, ~342 uA fast since IREF ~ T/R_rhigh).
+* each NMOS sink 7, CMFB tail 4, cascode replicas 1 + 1 and their local
+* mirror 1: 71 IREF = 178 uA (176 uA at tt, input_block bench, schematic;
+* it scales with IREF ~ T/R_rhigh, about x0.6 at slow and x2 at fast).
 *
 * Ports: vdd vss inp inn outp outn vcm ibn ibp
 .subckt nl_input vdd vss inp inn outp outn vcm ibn ibp
@@ -75,17 +76,26 @@ XMNSY dny  ibn  sny  vss sg13_lv_nmos w=4u l=2u m=7
 XRNSY sny  vss  vss  rhigh w=1u l=35u m=7
 
 * ---- cascode biases, referenced to the stacks they bias (DR-5) ----
-* vpc = vdd - IREF*RPB - Vsg: RPB = 2.9 x the master's rhigh, so the PMOS
-* sources keep IREF*(2.9-1)*R_master ~ 0.24 V (tt; ~T) across them; 2.9
-* balances the sources' margin at slow against the cascodes' at fast
+* Each output stack runs from a rail to the output at vcm: a degenerated
+* source (P) or sink (N) and a cascode share the room between. The replicas
+* split it evenly at the tightest crossing, ff / 85 C / 1.14 V (design review
+* R2-2): op_margins bench, schematic, there 0.036 / 0.049 V (P source /
+* cascode) and 0.041 / 0.042 V (N sink / cascode) against 0.082 / -0.001
+* and 0.085 / -0.001 with the first ratios (2.9, 2.7); ss / -20 C / 1.14 V
+* keeps 0.037 and 0.042 V in the sources and sinks.
+* vpc = vdd - IREF*RPB - Vsg: RPB = 2.14 x the master's rhigh
 XMPB2 vpc  vpc  spb  vdd sg13_lv_pmos w=20u l=0.5u
-XRPB  vdd  spb  vss  rhigh w=1u l=102u
-* MNB1: IREF sink for the vpc replica (ibn unit)
-XMNB1 vpc  ibn  snb1 vss sg13_lv_nmos w=4u l=2u
-XRNB1 snb1 vss  vss  rhigh w=1u l=35u
-* vnc = IREF*RNB + Vgs, RNB = 2.7 x: the NMOS sinks keep ~0.22 V (tt; ~T)
+XRPB  vdd  spb  vss  rhigh w=1u l=75u
+* MNB1: IREF sink for the vpc replica from a local undegenerated mirror
+* (MNL fed by an ibp copy): vpc falls to 0.25 V at ff / 85 C / 1.14 V, under
+* the 0.28 V that a degenerated ibn copy needs there
+XMNB1 vpc  vnl  vss  vss sg13_lv_nmos w=16u l=2u
+XMNL  vnl  vnl  vss  vss sg13_lv_nmos w=16u l=2u
+XMPL  vnl  ibp  spl  vdd sg13_lv_pmos w=8u l=2u
+XRPL  vdd  spl  vss  rhigh w=1u l=35u
+* vnc = IREF*RNB + Vgs, RNB = 2.4 x: the NMOS sinks keep ~0.2 V (tt; ~T)
 XMNB2 vnc  vnc  snb  vss sg13_lv_nmos w=8u l=0.5u
-XRNB  snb  vss  vss  rhigh w=1u l=95u
+XRNB  snb  vss  vss  rhigh w=1u l=84u
 * MPB1: IREF source for the vnc replica (ibp unit)
 XMPB1 vnc  ibp  spb1 vdd sg13_lv_pmos w=8u l=2u
 XRPB1 vdd  spb1 vss  rhigh w=1u l=35u
