@@ -45,6 +45,28 @@ Figures name the run that showed them (all schematic unless said).
    -0.010 V, PMOS 0.027 V). The replicas' I*R_rhigh drops grow 1.28x at fast
    while vcm only rises from 0.60 to 0.66 V. Fix: replica ratios 3.1 -> 2.9
    (P) and 2.7 (N), cascodes twice as wide: least margin 0.053 V at fast.
+3. **Phase margin 55 deg at fast, printed as 131 deg** (design review
+   R2-1). The stability benches combined Middlebrook's injections with
+   Ti = -i_y/i_x; with i_y the current into the feedback side it is
+   +i_y/i_x. With the sign mended (one function, measure.double_injection,
+   tested on a loop of known T = 5) stab_input read 64.4 / 54.9 deg at tt /
+   fast (signoff sim, schematic). Cause: the pair's gate load (several pF)
+   against (Rin + 1 kOhm) || Rf puts a pole near 5 MHz, which 2 x 37 fF of CF
+   across Rf did not cancel. Fix: CF 2 x 216 fF a side (tried 2 x 96, 2 x 181,
+   2 x 294 fF at fast: 63.9, 75.2, 86.5 deg): 87.9 / 95.1 / 79.1 deg.
+4. **Cascodes at -0.001 V and the vpc replica's sink at -0.039 V at
+   ff / 85 C / 1.14 V** (design review R2-2; op_margins with
+   `--corner fast --at vdd=1.14`, schematic). Each output stack shares the
+   room between its rail and vcm between a source (or sink) and a cascode;
+   the first ratios gave the sources 0.08 V and the cascodes nothing there,
+   and the cascodes 0.2 V at slow. Fix: the replica ratios set for an even
+   split at that crossing, and the vpc replica's sink from a local
+   undegenerated mirror (vpc is 0.25 V there). A first try (RPB 2.5x, RNB
+   2.3x) overshot to 0.032 / 0.029 V in the sources and sinks; and once the
+   replica's sink was saturated the P split moved again (cascode -0.014 V),
+   since the starved sink had been lowering the replica's current. Final
+   RPB 2.14x, RNB 2.4x: least 0.036 V (P source) at that crossing and
+   0.037 V at ss / -20 C / 1.14 V.
 
 ## nl_gm
 
@@ -140,3 +162,9 @@ Figures name the run that showed them (all schematic unless said).
    127 deg at tt (141 with the placeholder).
 5. **ngspice vectors vanish with a new analysis**: a figure measured in a
    transient is kept as a string before .op or .ac (offset, op_margins).
+6. **The input stage's loop break named devices** (design review R2-6):
+   `alter` on xrgx, xrgy and xrcg names nothing in an extracted netlist,
+   which is flat and renumbered. Fix: the benches rewrite, in a copy of the
+   netlist they simulate, the rppd found between the feedback node and the
+   gate (tested on a made-up netlist), and probe only labelled nets.
+
