@@ -8,12 +8,17 @@
 #   make synth   the conductance-aware synthesis: the cell and bank benches
 #                at tt (model/cell_params.json), then model/synth.py rewrites
 #                the capacitor banks of cells/nl_ladder.spice
+#   make layout  the input stage's layout: build/gds/nl_input.gds from
+#                layout/nl_input.py (KLayout in batch, the kit's PCells) and
+#                its picture doc/img/nl_input_layout.png
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main check test signoff pending synth clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: setup main check test signoff pending synth layout clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -42,6 +47,14 @@ check: test signoff pending
 synth: setup
 	$(PY) model/cell_params.py signoff/nesbit.toml --corner tt
 	$(PY) model/synth.py
+
+layout: build/gds/nl_input.gds doc/img/nl_input_layout.png
+
+build/gds/nl_input.gds: layout/nl_input.py
+	$(KLAYOUT) -r layout/nl_input.py -rd out=$@
+
+doc/img/nl_input_layout.png: build/gds/nl_input.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
