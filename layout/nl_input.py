@@ -93,6 +93,9 @@ CAP = {
     "COY":  (36,  36,  "outn", "vss"),
 }
 PORTS = "vdd vss inp inn outp outn vcm ibn ibp gx gy g1x g1y cms cmg".split()
+# Nets whose wiring capacitance moves the input loop's phase margin: their
+# rails and links get a quiet net or an empty track on each side.
+SENSITIVE = "g1x g1y gx gy outp outn fn fp cms cmg".split()
 
 # How each device is cut for the floorplan: fingers per PCell (MOS) or
 # straight segments in series (resistors longer than their row).
@@ -510,11 +513,24 @@ need = {n for n, k in count.items() if k > 1 or n in PORTS or n in cap_nets}
 for b in bands:
     b.stubs = [s for s in b.stubs if s[0] in need]
 
+def spread(nets):
+    """Order tracks so that no two sensitive nets are neighbours: quiet nets
+    between them where there are enough, else an empty track (None)."""
+    sens = [n for n in nets if n in SENSITIVE]
+    quiet = [n for n in nets if n not in SENSITIVE]
+    out = []
+    for n in sens:
+        if out and out[-1] in SENSITIVE:
+            out.append(quiet.pop(0) if quiet else None)
+        out.append(n)
+    return out + quiet
+
+
 nb = len(bands)
 chan = []   # channel k lies above band k (k = nb: below the last band)
 for k in range(nb + 1):
-    upper = [] if k == 0 else sorted({s[0] for s in bands[k - 1].stubs if s[3] == "down"})
-    lower = [] if k == nb else sorted({s[0] for s in bands[k].stubs if s[3] == "up"})
+    upper = [] if k == 0 else spread(sorted({s[0] for s in bands[k - 1].stubs if s[3] == "down"}))
+    lower = [] if k == nb else spread(sorted({s[0] for s in bands[k].stubs if s[3] == "up"}))
     chan.append((upper, lower))
 
 y = 0.0
@@ -533,9 +549,11 @@ rails = {}   # (k, net, half) -> [y, xmin, xmax]
 for k, (upper, lower) in enumerate(chan):
     y0, y1 = chan_y[k]
     for i, n in enumerate(lower):
-        rails[(k, n, "lo")] = [y0 + 1.0 + i * PITCH, 1e9, -1e9]
+        if n:
+            rails[(k, n, "lo")] = [y0 + 1.0 + i * PITCH, 1e9, -1e9]
     for i, n in enumerate(upper):
-        rails[(k, n, "up")] = [y1 - 1.0 - i * PITCH, 1e9, -1e9]
+        if n:
+            rails[(k, n, "up")] = [y1 - 1.0 - i * PITCH, 1e9, -1e9]
 
 W = Band("wires")   # shapes in absolute coordinates
 for k, b in enumerate(bands):
@@ -551,12 +569,17 @@ for k, b in enumerate(bands):
 per_net = {}
 for (k, n, h), r in rails.items():
     per_net.setdefault(n, []).append(r)
-linked = sorted(n for n in per_net if len(per_net[n]) > 1 or n in cap_nets)
-xl0 = xmax + 6.0
-xlink = {n: xl0 + i * LINKP for i, n in enumerate(linked)}
+order = spread(sorted(n for n in per_net if len(per_net[n]) > 1 or n in cap_nets))
+linked = [n for n in order if n]
+# the links and the capacitors sit right of the narrow middle rows (from the
+# PMOS cascodes to the NMOS cascodes); the wide rows pass under the links
+NARROW = ("pmos_casc", "pair_a", "pair_b", "rppd", "nmos_casc")
+mid = [b for b in bands if b.name in NARROW]
+xl0 = max(max(s[4] for s in b.shapes) for b in mid) + 6.0
+xlink = {n: xl0 + i * LINKP for i, n in enumerate(order) if n}
 for (k, n, h), r in rails.items():
     if n in xlink:
-        r[2] = max(r[2], xlink[n])
+        r[1], r[2] = min(r[1], xlink[n]), max(r[2], xlink[n])
         W.via("v4", n, xlink[n], r[0], "m4", "m5")
     W.box("m4", n, r[1] - 0.3, r[0] - BUS / 2, r[2] + 0.3, r[0] + BUS / 2)
 link_span = {n: [min(r[0] for r in per_net[n]), max(r[0] for r in per_net[n])] for n in linked}
@@ -570,8 +593,9 @@ def tv1(band, net, x, y):
     band.box("tm1", net, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
-xc = xl0 + len(linked) * LINKP + 6.0
-yc = y - 4.0
+xc = xl0 + len(order) * LINKP + 6.0
+yc = max(b.y + b.yhi for b in mid)
+ystop = min(b.y + b.ylo for b in mid)
 for name in ("COX", "CFP1", "CFP2", "CSX1", "CSX2", "CSY1", "CSY2", "CFN1", "CFN2", "COY"):
     w, l, tnet, bnet = CAP[name]
     c = pcell("cmim", w=um(w), l=um(l))
@@ -591,7 +615,8 @@ for name in ("COX", "CFP1", "CFP2", "CSX1", "CSX2", "CSY1", "CSY2", "CFN1", "CFN
     tv1(W, bnet, xlink[bnet], yt)
     for n, yy in ((tnet, ys), (bnet, yt)):
         link_span[n] = [min(link_span.get(n, [yy, yy])[0], yy), max(link_span.get(n, [yy, yy])[1], yy)]
-    yc = yt - 1.0 - 4.0
+    yc = yt - 1.0 - 3.0
+    assert yc > ystop, "the capacitor column is taller than the middle rows"
 for n in linked:
     lo, hi = link_span[n]
     W.box("m5", n, xlink[n] - LINKW / 2, lo - 0.5, xlink[n] + LINKW / 2, hi + 0.5)

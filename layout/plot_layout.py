@@ -21,4 +21,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 900, 1100)     # noqa: F821  (-rd png=...)
+bb = view.active_cellview().layout().top_cell().dbbox()
+h = 1000
+view.save_image(png, int(h * bb.width() / bb.height()) + 20, h + 20)  # noqa: F821
