@@ -50,7 +50,9 @@ MOS = {
     "MNSX":  ("nmos", 4,    2,   1,  7,  "dnx",  "ibn", "snx"),
     "MNSY":  ("nmos", 4,    2,   1,  7,  "dny",  "ibn", "sny"),
     "MPB2":  ("pmos", 20,   0.5, 1,  1,  "vpc",  "vpc", "spb"),
-    "MNB1":  ("nmos", 4,    2,   1,  1,  "vpc",  "ibn", "snb1"),
+    "MNB1":  ("nmos", 16,   2,   1,  1,  "vpc",  "vnl", "vss"),
+    "MNL":   ("nmos", 16,   2,   1,  1,  "vnl",  "vnl", "vss"),
+    "MPL":   ("pmos", 8,    2,   1,  1,  "vnl",  "ibp", "spl"),
     "MNB2":  ("nmos", 8,    0.5, 1,  1,  "vnc",  "vnc", "snb"),
     "MPB1":  ("pmos", 8,    2,   1,  1,  "vnc",  "ibp", "spb1"),
     "MC1":   ("nmos", 20,   1,   1,  1,  "dc1",  "cmg", "tc"),
@@ -72,19 +74,19 @@ RES = {
     "RPSY": ("rhigh", 1,   35,   0, 30, "vdd",  "spy"),
     "RNSX": ("rhigh", 1,   35,   0, 7,  "snx",  "vss"),
     "RNSY": ("rhigh", 1,   35,   0, 7,  "sny",  "vss"),
-    "RPB":  ("rhigh", 1,   102,  0, 1,  "vdd",  "spb"),
-    "RNB1": ("rhigh", 1,   35,   0, 1,  "snb1", "vss"),
-    "RNB":  ("rhigh", 1,   95,   0, 1,  "snb",  "vss"),
+    "RPB":  ("rhigh", 1,   75,   0, 1,  "vdd",  "spb"),
+    "RPL":  ("rhigh", 1,   35,   0, 1,  "vdd",  "spl"),
+    "RNB":  ("rhigh", 1,   84,   0, 1,  "snb",  "vss"),
     "RPB1": ("rhigh", 1,   35,   0, 1,  "vdd",  "spb1"),
     "RSX":  ("rhigh", 0.5, 68,   9, 1,  "outp", "cms"),
     "RSY":  ("rhigh", 0.5, 68,   9, 1,  "outn", "cms"),
     "RNCT": ("rhigh", 1,   35,   0, 4,  "stc",  "vss"),
 }
 CAP = {
-    "CFP1": (5,   5,   "outn", "gx"),
-    "CFP2": (5,   5,   "gx",   "outn"),
-    "CFN1": (5,   5,   "outp", "gy"),
-    "CFN2": (5,   5,   "gy",   "outp"),
+    "CFP1": (12,  12,  "outn", "gx"),
+    "CFP2": (12,  12,  "gx",   "outn"),
+    "CFN1": (12,  12,  "outp", "gy"),
+    "CFN2": (12,  12,  "gy",   "outp"),
     "CSX1": (5.8, 5.8, "outp", "cms"),
     "CSX2": (5.8, 5.8, "cms",  "outp"),
     "CSY1": (5.8, 5.8, "outn", "cms"),
@@ -101,11 +103,11 @@ SENSITIVE = "g1x g1y gx gy outp outn fn fp cms cmg".split()
 # straight segments in series (resistors longer than their row).
 FINGERS = {"MN1X": 10, "MN1Y": 10, "MNT": 25, "MPSX": 6, "MPSY": 6,
            "MPCFX": 5, "MPCFY": 5, "MPCX": 7, "MPCY": 7, "MNCX": 7,
-           "MNCY": 7, "MNSX": 1, "MNSY": 1, "MPB2": 1, "MNB1": 1,
-           "MNB2": 1, "MPB1": 1, "MC1": 1, "MC2": 1, "MNCT": 4,
+           "MNCY": 7, "MNSX": 1, "MNSY": 1, "MPB2": 1, "MNB1": 2, "MNL": 2,
+           "MNB2": 1, "MPL": 1, "MPB1": 1, "MC1": 1, "MC2": 1, "MNCT": 4,
            "MPD1": 5, "MPD2": 5}
 # single devices cut into equal fingers (MC1/MC2: two of w/2 each, ABBA)
-SPLIT_W = {"MC1": 2, "MC2": 2, "MPCFX": 5, "MPCFY": 5, "MPD1": 5, "MPD2": 5}
+SPLIT_W = {"MNB1": 2, "MNL": 2, "MC1": 2, "MC2": 2, "MPCFX": 5, "MPCFY": 5, "MPD1": 5, "MPD2": 5}
 SEGMENTS = {"RFP": 10, "RFN": 10, "RPB": 3, "RNB": 3}
 
 # ---------------------------------------------------------------------------
@@ -394,17 +396,18 @@ bands = []
 b1 = Band("rhigh_p")
 px = res_items("RPSX")
 py = res_items("RPSY")
-items = [res_dummy("rhigh", 1, 35)] + res_items("RPB1") + \
+items = [res_dummy("rhigh", 1, 35)] + res_items("RPB1") + res_items("RPL") + \
     interleave(px, py, "ABBA" * (len(px) // 2)) + res_items("RPB") + [res_dummy("rhigh", 1, 35)]
 res_row(b1, items)
 bands.append(b1)
 
-# 2. PMOS sources, interdigitated, with MPB1; ntap strip on top
+# 2. PMOS sources, interdigitated, with MPB1 and MPL (the replicas' ibp
+#    copies); ntap strip on top
 b2 = Band("pmos_src", nwell=True)
 sx, sy = mos_items("MPSX"), mos_items("MPSY")
 xe = mos_row(b2, [[dummy("pmos", 8, 2)] + interleave(sx, sy, "ABABABABAB") + [dummy("pmos", 8, 2)],
-                  mos_items("MPB1")],
-             up=("spx", "spy", "spb1", "vdd"))
+                  mos_items("MPB1") + mos_items("MPL")],
+             up=("spx", "spy", "spb1", "spl", "vdd"))
 bands.append(b2)
 
 # 3. PMOS cascodes, CMFB share, replica and CMFB loads
@@ -439,29 +442,31 @@ xr = res_row(b6, res_items("RGX") + res_items("RGY") + res_items("RCG"), x0=xr +
 res_row(b6, res_items("RSX") + res_items("RSY"), x0=xr + 2)
 bands.append(b6)
 
-# 7. NMOS cascodes, replicas and the CMFB pair (ABBA, dummies)
+# 7. NMOS cascodes, the vnc replica, the vpc replica's sink and its local
+#    mirror (MNB1 beside MNL), and the CMFB pair (ABBA, dummies)
 b7 = Band("nmos_casc")
 c1, c2 = mos_items("MC1"), mos_items("MC2")
 mos_row(b7, [mos_items("MNCX") + mos_items("MNCY"),
              mos_items("MNB2"),
+             mos_items("MNB1") + mos_items("MNL"),
              [dummy("nmos", 10, 1)] + [c1[0], c2[0], c2[1], c1[1]] + [dummy("nmos", 10, 1)]],
-        up=("outn", "outp", "vnc", "dc1", "vcf"))
+        up=("outn", "outp", "vnc", "vnl", "dc1", "vcf"))
 bands.append(b7)
 
-# 8. NMOS sinks (interdigitated), tail, replica sink and CMFB tail
+# 8. NMOS sinks (interdigitated), tail and CMFB tail
 b8 = Band("nmos_sink")
 mos_row(b8, [[dummy("nmos", 4, 2)], interleave(mos_items("MNSX"), mos_items("MNSY"), "AB" * 7),
              [dummy("nmos", 4, 2)],
              mos_items("MNT"),
-             mos_items("MNB1") + mos_items("MNCT")],
-        up=("dnx", "dny", "tl", "vpc", "tc"))
+             mos_items("MNCT")],
+        up=("dnx", "dny", "tl", "tc"))
 bands.append(b8)
 
 # 9. rhigh of the NMOS sinks, tail, replicas: vss at the bottom
 b9 = Band("rhigh_n")
 nx, ny = res_items("RNSX"), res_items("RNSY")
 items = [res_dummy("rhigh", 1, 35)] + interleave(nx, ny, "AB" * 7) + res_items("RNT") + \
-    res_items("RNB1") + res_items("RNCT") + res_items("RNB") + [res_dummy("rhigh", 1, 35)]
+    res_items("RNCT") + res_items("RNB") + [res_dummy("rhigh", 1, 35)]
 res_row(b9, items)
 bands.append(b9)
 
