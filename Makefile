@@ -8,12 +8,19 @@
 #   make synth   the conductance-aware synthesis: the cell and bank benches
 #                at tt (model/cell_params.json), then model/synth.py rewrites
 #                the capacitor banks of cells/nl_ladder.spice
+#   make crossings  each block's shortest bench and the whole circuit's
+#                op_margins, ac and stab_input at the crossings the corners
+#                leave out (architecture, Closing the corners): doc/crossings.md
+#   make mismatch   the offset at slow and fast and the test path's shorted
+#                state at every corner, 30 fixed seeds (architecture,
+#                Mismatch): doc/mismatch.md
+#   (crossings and mismatch run outside CI, for tens of minutes: not in check)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main check test signoff pending synth clean
+.PHONY: setup main check test signoff pending synth crossings mismatch clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -42,6 +49,12 @@ check: test signoff pending
 synth: setup
 	$(PY) model/cell_params.py signoff/nesbit.toml --corner tt
 	$(PY) model/synth.py
+
+crossings: setup
+	$(PY) benches/crossings.py
+
+mismatch: setup
+	$(PY) benches/mismatch.py
 
 clean:
 	rm -rf build

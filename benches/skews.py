@@ -98,6 +98,20 @@ def bench_entry(name):
     raise SkewError(f"there is no bench {name} in {CONFIG.relative_to(ROOT)}")
 
 
+def drawn_cells():
+    """The cells that have a layout key in the configuration (signoff then
+    simulates their extracted netlists)."""
+    cfg = config()
+    lib = cfg.get("library", {})
+    found = [c for c in lib.get("cells", []) if lib.get("layout")]
+    for cell in cfg.get("cell", []):
+        if cell.get("layout"):
+            found.append(cell["name"])
+        elif "layout" in cell and cell.get("name") in found:
+            found.remove(cell["name"])
+    return sorted(set(found))
+
+
 def figures(text):
     """{name: [values]} of the lines 'name = number' in a log or a command's
     output, read as signoff reads them."""
@@ -113,7 +127,8 @@ def figures(text):
 def _check_log(text, where, temp):
     bad = _ERRORS.search(text)
     if bad:
-        raise SkewError(f"ngspice failed in {where}: {bad.group(0).strip()}")
+        line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n")[0].strip()
+        raise SkewError(f"ngspice failed in {where}: {line[:200]}")
     failed = [a or b for a, b in _FAILED_MEASURE.findall(text)]
     if failed:
         raise SkewError(f"{where}: the measure {', '.join(failed)} found nothing")
@@ -166,7 +181,8 @@ def run_bench(bench, name, folder, netlist):
             raise SkewError(f"{bench} at {name} exited {run.returncode}: {last}")
         bad = _ERRORS.search(run.stdout)
         if bad:
-            raise SkewError(f"{bench} at {name} printed: {bad.group(0).strip()}")
+            line = run.stdout[run.stdout.rfind("\n", 0, bad.start()) + 1:].split("\n")[0].strip()
+            raise SkewError(f"{bench} at {name} printed: {line[:200]}")
         temps = set()
         for log in sorted(folder.glob("*.log")):
             if log.name != "command.log":
@@ -175,8 +191,16 @@ def run_bench(bench, name, folder, netlist):
             raise SkewError(f"{bench} at {name}: no ngspice log in {folder} shows an analysis")
         found = figures(run.stdout)
     elif "deck" in entry:
+        text = deck_text(ROOT / entry["deck"], header, netlist)
+        included = "\n".join(Path(p).read_text() for p in re.findall(rf"^\.include\s+({re.escape(str(ROOT))}/\S+)",
+                                                                     text, re.M | re.I))
+        cards = re.sub(r"(?m)^\s*\*.*$", "", text + "\n" + included)
+        drawn = [c for c in drawn_cells() if re.search(rf"\b{c}\b", cards, re.I)]
+        if drawn:
+            raise SkewError(f"{bench} is a deck and {', '.join(drawn)} in it has a layout: the extracted nodes are "
+                            "flat, and this runner does not rename a deck's probes as signoff does")
         deck = folder / f"{bench}.sp"
-        deck.write_text(deck_text(ROOT / entry["deck"], header, netlist))
+        deck.write_text(text)
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (folder / f"{bench}.log").write_text(log)
