@@ -46,7 +46,7 @@ def main():
                 elif fig.endswith("_v"):
                     out.append((f"{name}_margin_{fig}", values))
             out += [(f"{name}_gm_{fig}", values) for fig, values in sorted(gm.items())]
-            if not any(k == f"{name}_margin_v" for k, _ in out) or f"rout_mohm" not in gm:
+            if not any(k == f"{name}_margin_v" for k, _ in out) or "rout_mohm" not in gm:
                 raise skews.SkewError(f"{name}: op_margins printed no least_v or gm_cell no rout_mohm")
             for key, values in out:
                 for v in values:
