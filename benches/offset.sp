@@ -9,6 +9,9 @@ offset: input-referred offset of the whole circuit, untrimmed, one mismatch samp
 .include $ROOT/cells/nl_ladder.spice
 .include $ROOT/cells/nl_top.spice
 .include $ROOT/benches/fixture.inc
+* KLU: the extracted input stage's coupling capacitors make the default
+* solver's factorisation about 30 times slower (benches/run.py, KLU)
+.option klu
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xdut.ibn)
 .control

@@ -48,10 +48,20 @@ def env(name):
     return value
 
 
-def deck(title, body, code=3, params=None, ladder=None, netlist=None):
+# The extracted input stage brings about a thousand coupling capacitors
+# among its nets. ngspice's default sparse solver fills the matrix in on
+# them: on the whole circuit's .op and .ac the factor time rose from 1.3 s
+# (schematic) to 40 s (extracted), and KLU takes it back to 1.7 s with the
+# same response (to 1e-6 dB). KLU gives wrong .noise (tool notes), so decks
+# that run .noise keep the default solver.
+KLU = ".option klu"
+
+
+def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
     """A whole-circuit deck: models and corner, leaf cells (SIGNOFF_NETLIST,
     or a bench's rewritten copy of it), the levels above them, the fixture,
-    then the bench's own lines."""
+    then the bench's own lines; KLU as the solver unless klu is False (a
+    deck that runs .noise)."""
     p = dict(PARAMS, **(params or {}))
     p.update(b2=(code >> 2) & 1, b1=(code >> 1) & 1, b0=code & 1)
     return "\n".join([
@@ -62,6 +72,7 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None):
         f".include {ROOT}/cells/nl_top.spice",
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
         f".include {ROOT}/benches/fixture.inc",
+        KLU if klu else "* the default solver: this deck runs .noise",
         body,
         ".end",
         "",
@@ -159,7 +170,7 @@ wrdata noise_in.txt noise1.inoise_spectrum
 setplot noise2
 print all
 .endc"""
-    log = ngspice("noise", deck("noise: .noise at the picked code, 1 to 8 kHz", body, code))
+    log = ngspice("noise", deck("noise: .noise at the picked code, 1 to 8 kHz", body, code, klu=False))
     f, (dens,) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / "noise_in.txt")
     emit("in_uvrms", measure.integrated_noise_uvrms(f, dens))
     # each block's share, from ngspice's per-device integrals over 1-8 kHz
@@ -274,7 +285,7 @@ else
 end
 .endc"""
     log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
-                                   "the shorted-input state", body, code))
+                                   "the shorted-input state", body, code, klu=False))
     for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms", "short_pad_dc_mv"):
         m = re.search(rf"^{name} = (\S+)", log, re.M)
         if not m:
@@ -706,7 +717,7 @@ def bench_input_loop():
             "* nl_top's estimated wires on these nets",
             "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
             "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
-            body, ".end", ""])
+            KLU, body, ".end", ""])
     f, t = loop_gain("input_loop", [("xin.g1x", +1), ("xin.g1y", -1)], make)
     emit_loop(f, t, 2e3, "t_2k")
 
