@@ -86,11 +86,20 @@ class Failed(Exception):
     pass
 
 
+# Block benches that probe a drawn block's devices by their schematic names:
+# they run on the schematics (--schematic), and their skew cases on the
+# netlist that signoff wrote for that run. The whole circuit's benches run
+# on the extracted input stage.
+SCHEMATIC = {"input_block"}
+
+
 def signoff_case(bench, case):
     """Run one signoff case; returns (figures, failed measures, netlist
     words, run folder)."""
     c = CASES[case]
     cmd = ["signoff", "sim", "signoff/nesbit.toml", bench, "--corner", c["corner"], "--at", f"vdd={c['vdd']}", "--samples", "0", "-j", "1"]
+    if bench in SCHEMATIC:
+        cmd.append("--schematic")
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     out = run.stdout + run.stderr
     label = f"{bench} {c['corner']} vdd={float(c['vdd']):g}: "
@@ -128,7 +137,8 @@ def skew_case(bench, case, netlist):
         raise Failed("no signoff case of this bench gave a netlist in this run (it failed or was not run), so there is none of signoff's to simulate")
     os.environ["SPICE_USERINIT_DIR"] = str(WORK / "spice")
     try:
-        found = skews.run_bench(bench, CASES[case]["skew"], WORK / bench / case, netlist)
+        found = skews.run_bench(bench, CASES[case]["skew"], WORK / bench / case, netlist,
+                                schematic=bench in SCHEMATIC)
     except skews.SkewError as err:
         raise Failed(str(err)) from None
     return found, []

@@ -162,9 +162,11 @@ def deck_text(path, header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body])
 
 
-def run_bench(bench, name, folder, netlist):
-    """Run `bench` at skew `name` in `folder` with the leaf cells `netlist`.
-    Returns {figure: [values]}; raises SkewError when any simulation fails."""
+def run_bench(bench, name, folder, netlist, schematic=False):
+    """Run `bench` at skew `name` in `folder` with the leaf cells `netlist`
+    (schematic: that netlist holds every block's schematic, as signoff sim
+    --schematic writes it). Returns {figure: [values]}; raises SkewError
+    when any simulation fails."""
     s = SKEWS[name]
     folder = Path(folder)
     if folder.exists():
@@ -195,7 +197,7 @@ def run_bench(bench, name, folder, netlist):
         included = "\n".join(Path(p).read_text() for p in re.findall(rf"^\.include\s+({re.escape(str(ROOT))}/\S+)",
                                                                      text, re.M | re.I))
         cards = re.sub(r"(?m)^\s*\*.*$", "", text + "\n" + included)
-        drawn = [c for c in drawn_cells() if re.search(rf"\b{c}\b", cards, re.I)]
+        drawn = [] if schematic else [c for c in drawn_cells() if re.search(rf"\b{c}\b", cards, re.I)]
         if drawn:
             raise SkewError(f"{bench} is a deck and {', '.join(drawn)} in it has a layout: the extracted nodes are "
                             "flat, and this runner does not rename a deck's probes as signoff does")
