@@ -671,30 +671,54 @@ def bench_stab_input_cm():
     emit_loop(f, t, 1e3, "t_1k")
 
 
+def without_subckt(path, name):
+    """Text of the netlist at `path` with .subckt `name` left out."""
+    out, skip = [], False
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == name:
+            skip = True
+        if not skip:
+            out.append(line)
+        if skip and words and words[0].lower().startswith(".ends"):
+            skip = False
+    return "\n".join(out)
+
+
 def bench_input_loop():
-    """The input stage's differential loop on the block alone (the drawn
-    block's own row, input_loop.pm_deg): nl_input from the netlist that
-    signoff simulates (extracted where drawn), fed by nl_bias, driven from
-    the mixer's 2 kOhm differential source at vdd/2 (EMF at AC ground), and
-    loaded as in the receiver: the ladder's two input cells (nl_gm, their
-    outputs held at the common mode, as the ladder's V1 node does for the
-    input), the test path with test_en low (its mux and short on aop/aon
-    and inp/inn), and nl_top's estimated wires. Blocks that the
-    configuration does not list come from their schematics in cells/."""
+    """The input stage on the block alone (the drawn block's configuration):
+    nl_input from the netlist that signoff simulates (extracted where drawn),
+    fed by nl_bias, driven from the mixer's 2 kOhm differential source at
+    vdd/2, and loaded as in the receiver: the ladder's two input cells
+    (nl_gm, their outputs held at the common mode, as the ladder's V1 node
+    does for the input), the test path with test_en low (its mux and short
+    on aop/aon and inp/inn), and nl_top's estimated wires. Blocks that the
+    configuration does not list come from their schematics in cells/.
+
+    Figures: the differential loop's gain and phase margin (the loop broken
+    at the gate stoppers, found by their connections); and the closed-loop
+    gain from the EMF at 2 kHz of that netlist and of the schematic
+    (cells/nl_input.spice) in the same fixture, and their difference,
+    gain_err_db. LVS holds every size to 1 % but lets a resistor drawn as
+    straight segments differ from a bent one by 2 w a bend (about 6 % on
+    Rf): gain_err_db is where a drawn Rf or Rin of the wrong length shows."""
     folder = Path(env("SIGNOFF_DIR"))
-    listed = read_subckts(env("SIGNOFF_NETLIST"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    listed = read_subckts(netlist)
     if "nl_input" not in listed:
         raise BenchError("input_loop: SIGNOFF_NETLIST holds no nl_input")
     cut = folder / "cells_input_loop.spice"
-    cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x"), ("gy", "g1y")]))
+    cut.write_text(break_stoppers(netlist, "nl_input", [("gx", "g1x"), ("gy", "g1y")]))
+    others = folder / "cells_input_loop_others.spice"
+    others.write_text(without_subckt(netlist, "nl_input"))
     extra = [f".include {ROOT / 'cells' / (c + '.spice')}" for c in ("nl_bias", "nl_gm", "nl_testpath")
              if c not in listed]
 
-    def make(body):
+    def make(cells, body, what):
         return "\n".join([
-            "input_loop: differential loop gain of nl_input alone, real source and receiver load",
+            f"input_loop: {what} of nl_input alone, real source and receiver load",
             f".include {env('SIGNOFF_HEADER')}",
-            f".include {cut}",
+            *[f".include {c}" for c in cells],
             *extra,
             "Vdd vdd 0 dc {vdd}",
             "Vcm cmsrc 0 dc {vdd/2}",
@@ -718,8 +742,32 @@ def bench_input_loop():
             "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
             "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
             KLU, body, ".end", ""])
-    f, t = loop_gain("input_loop", [("xin.g1x", +1), ("xin.g1y", -1)], make)
+
+    f, t = loop_gain("input_loop", [("xin.g1x", +1), ("xin.g1y", -1)],
+                     lambda body: make([cut], body, "differential loop gain"))
     emit_loop(f, t, 2e3, "t_2k")
+
+    def gain(name, cells):
+        body = f"""
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+alter vin acmag=1
+op
+ac lin 1 2k 2k
+let g = vdb(aop,aon)
+echo "{name} = $&g"
+.endc"""
+        log = ngspice(f"input_loop_{name}", make(cells, body, "closed-loop gain from the EMF at 2 kHz"))
+        m = re.search(rf"^{name} = (\S+)", log, re.M)
+        if not m:
+            raise BenchError(f"input_loop: {name} missing from the log")
+        return float(m.group(1))
+    g = gain("gain_db", [netlist])
+    g_sch = gain("gain_schematic_db", [others, ROOT / "cells/nl_input.spice"])
+    emit("gain_db", g)
+    emit("gain_schematic_db", g_sch)
+    emit("gain_err_db", g - g_sch)
 
 
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
