@@ -8,11 +8,9 @@
 #   make synth   the conductance-aware synthesis: the cell and bank benches
 #                at tt (model/cell_params.json), then model/synth.py rewrites
 #                the capacitor banks of cells/nl_ladder.spice
-<<<<<<< HEAD
 #   make layout  the input stage's layout: build/gds/nl_input.gds from
 #                layout/nl_input.py (KLayout in batch, the kit's PCells) and
 #                its picture doc/img/nl_input_layout.png
-=======
 #   make crossings  each block's shortest bench and the whole circuit's
 #                op_margins, ac and stab_input at the crossings the corners
 #                leave out (architecture, Closing the corners): doc/crossings.md
@@ -20,19 +18,14 @@
 #                state at every corner, 30 fixed seeds (architecture,
 #                Mismatch): doc/mismatch.md
 #   (crossings and mismatch run outside CI, for tens of minutes: not in check)
->>>>>>> corners
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-<<<<<<< HEAD
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds clean
-=======
-.PHONY: setup main check test signoff pending synth crossings mismatch clean
->>>>>>> corners
+.PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -62,7 +55,6 @@ synth: setup
 	$(PY) model/cell_params.py signoff/nesbit.toml --corner tt
 	$(PY) model/synth.py
 
-<<<<<<< HEAD
 layout: build/gds/nl_input.gds doc/img/nl_input_layout.png
 
 # the GDS alone, which the signoff runs of `make check` read
@@ -73,13 +65,12 @@ build/gds/nl_input.gds: layout/nl_input.py
 
 doc/img/nl_input_layout.png: build/gds/nl_input.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$< -rd png=$@
-=======
+
 crossings: setup
 	$(PY) benches/crossings.py
 
 mismatch: setup
 	$(PY) benches/mismatch.py
->>>>>>> corners
 
 clean:
 	rm -rf build
