@@ -79,13 +79,28 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
     ])
 
 
+_OP_FAILED = re.compile(r"op failed|operating point could not be simulated", re.I)
+
+
 def ngspice(name, text):
-    """Run one deck in SIGNOFF_DIR; return its log, or raise on any error."""
+    """Run one deck in SIGNOFF_DIR; return its log, or raise on any error.
+    A deck on KLU whose operating point fails (seen at slow on the input
+    stage's block bench) runs again on ngspice's default solver, the
+    reference, and says so on a comment line; a failure there stands."""
     folder = Path(env("SIGNOFF_DIR"))
     (folder / f"{name}.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
+    if KLU in text.split("\n") and _OP_FAILED.search(log):
+        print(f"# {name}: the operating point failed on KLU (see {name}.klu.log); run again on the default solver")
+        (folder / f"{name}.klu.log").write_text(log)
+        text = "\n".join("* KLU left out: its operating point failed here" if line == KLU else line
+                          for line in text.split("\n"))
+        (folder / f"{name}.sp").write_text(text)
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / f"{name}.log").write_text(log)
     bad = _ERRORS.search(log)
     if run.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad.group(0).strip() if bad else 'exit ' + str(run.returncode)} "
