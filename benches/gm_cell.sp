@@ -4,7 +4,9 @@ nl_gm unit cell: Gu, r_out, noise (.noise), HD3, current, output CM, headroom
 * copied by ideal current-controlled sources into the two nl_bias masters.
 * XDUT: outputs held at vcm (Gu, r_out, HD3, current, headroom).
 * XNZ:  outputs loaded by a noiseless 1 MOhm differential resistor (.noise).
-* XCM:  outputs open, sense pins on them (output common mode).
+* XCM:  outputs open but for the ladder's 10 pF common-mode capacitor a side (as on
+*       every node of nl_ladder), sense pins on them (output common mode). Unloaded,
+*       its CMFB loop rings at about 1.7 MHz (slow, 1.32 V) and stops the transient.
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -29,6 +31,8 @@ XDUT vdd 0 inp inn outp outn outp outn vcm ibn ibp nl_gm
 XNZ vdd2 0 inp inn onp onn onp onn vcm ibn ibp nl_gm
 RL onp onn 1meg noisy=0
 XCM vdd2 0 vcm vcm cop con cop con vcm ibn ibp nl_gm
+CCMP cop 0 10p
+CCMN con 0 10p
 .control
 set num_threads=1
 * ---- DC: Gu and r_out (outputs held), output CM (XCM) ----
@@ -66,7 +70,7 @@ echo "rout_mohm = $&rout"
 * ---- headroom: least Vds - Vdsat of every saturated device (diodes excepted) with the
 * outputs at vcm +/- 0.08 V, both ways (the ladder's largest swing, 300 mVpp differential) ----
 set least = 1
-set devs = ( xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmt1.nsg13_lv_nmos xmt2.nsg13_lv_nmos xmnc1.nsg13_lv_nmos xmnc2.nsg13_lv_nmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmbn.nsg13_lv_nmos xmpmb.nsg13_lv_nmos xmpmk.nsg13_lv_nmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xsa1.nsg13_lv_nmos xsa2.nsg13_lv_nmos xsb1.nsg13_lv_nmos xsb2.nsg13_lv_nmos xmf.nsg13_lv_nmos xmfk.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos xmpc1.nsg13_lv_pmos xmpc2.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmtb.nsg13_lv_pmos xpa2.nsg13_lv_pmos )
+set devs = ( xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmt1.nsg13_lv_nmos xmt2.nsg13_lv_nmos xmnc1.nsg13_lv_nmos xmnc2.nsg13_lv_nmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmgf.nsg13_lv_nmos xmgs.nsg13_lv_nmos xmgu.nsg13_lv_nmos xmpmb.nsg13_lv_nmos xmpmk.nsg13_lv_nmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xsa1.nsg13_lv_nmos xsa2.nsg13_lv_nmos xsb1.nsg13_lv_nmos xsb2.nsg13_lv_nmos xmf.nsg13_lv_nmos xmfk.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos xmpc1.nsg13_lv_pmos xmpc2.nsg13_lv_pmos xmgt.nsg13_lv_pmos xmtb.nsg13_lv_pmos xpa2.nsg13_lv_pmos )
 alter vop dc = 0.08
 alter von dc = -0.08
 op

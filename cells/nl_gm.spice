@@ -1,4 +1,4 @@
-* nl_gm: unit transconductor of the nesbit-ladder gyrator-C ladder (second cut).
+* nl_gm: unit transconductor of the nesbit-ladder gyrator-C ladder (third cut).
 * Gu = 20 uS differential (i out of outp = Gu*(v(inp)-v(inn))), rhigh-degenerated
 * NMOS pair folded into rhigh-degenerated PMOS sources; the outputs sit between
 * P and N cascodes (a telescopic NMOS cascode over a pair whose gates and drains
@@ -11,8 +11,19 @@
 * Copies are exact: each copy repeats its master's finger (same W, L a finger) and
 * its rhigh is k unit widths, w = 0.92u*k + 0.08u (the kit loses 0.08 um of width:
 * weff = w - 0.04u and xw = -0.04u; w = k*1u would be 3-4 % strong).
-* Supply current at tt: 2 x 11 IU + 7.5 IU (masters, biases, CMFB) = 29.5 IU, 36.1 uA
-* simulated (gm_cell.i_ua; IREF is 2.41 uA there).
+* Supply current at tt: 2 x 11 IU + 8.5 IU (masters, cascode gate generator, CMFB)
+* = 30.5 IU, 37.4 uA simulated (gm_cell.i_ua; IREF is 2.41 uA there). The ibn
+* port is kept for the interface; no device of this cut uses it.
+* Cascode gates track vcm (design review R2-2; architecture, Closing the corners):
+* both output stacks hang from the outputs at vcm, so the gate generator starts
+* from vcm, not from a rail. At 1.14 V, fast and hot, each stack has about 0.07 V
+* of room beyond the sum of its Vdsat and degeneration drops. The generator gives
+* the cascodes about 0.025 V of it in gm_cell (margin_v 0.023 V at fast, 1.14 V;
+* the second cut's biases, k*IU*R from a rail, gave -0.071 V there) and the sinks
+* and fold sources the rest, since nl_bias carries 6 % more current there than
+* gm_cell's PTAT stand-in and that extra current costs the sources, not the
+* cascodes: with it the split is about even (0.025-0.03 V each, a scaled copy of
+* the bench's bias).
 * CMFB: gate-sensed, proportional: two NMOS pairs compare cmsp and cmsn with vcm;
 * their summed current, with a fixed 1.5 IU, mirrored 2:1 into the sink master MND,
 * sets both N sinks, so CMFB noise is common mode only. Gain about 18 uA/V a side,
@@ -27,72 +38,106 @@ XM2 fp inn s2 vss sg13_lv_nmos w=256u l=4u ng=32
 * degeneration: Gu = 1/(R + 2/gm) = 20 uS with the fold losses; no DC flows, no 1/f
 XRD s1 s2 vss rhigh w=1u l=25.5u
 * tails, 7 IU = 8.75 uA (I/Gu = 0.44 V: HD3 < -50 dBc at 150 mV peak, slow included):
-* 7 units of the tail master (16u/8u in 8u fingers over rhigh 1u/41u, 0.07 V); 8u long,
-* 900 um2, for 1/f noise; the drop stays 0.07 V: the pair source sits near 0.25 V at slow
+* 7 units of the tail master (16u/8u in 8u fingers over rhigh 1u/82u, 0.15 V at tt);
+* 8u long, 900 um2, for 1/f noise. 0.15 V of degeneration (twice the second cut's)
+* cuts the tails' share of the noise by 40 % (.noise at slow), which pays for the
+* lower fold and sink drops below; the pair source sits at vcm - 0.25 V at slow,
+* so the tail keeps 0.1 V of margin there
 XMT1 s1 vtn t1 vss sg13_lv_nmos w=112u l=8u ng=14
-XRT1 t1 vss vss rhigh w=6.52u l=41u
+XRT1 t1 vss vss rhigh w=6.52u l=82u
 XMT2 s2 vtn t2 vss sg13_lv_nmos w=112u l=8u ng=14
-XRT2 t2 vss vss rhigh w=6.52u l=41u
+XRT2 t2 vss vss rhigh w=6.52u l=82u
 * tail master: IU from an ibp copy (k = 1/2: half width, twice the resistor; PMOS,
 * gm/gds about 400, so its drain voltage does not matter) into one unit
 XMTB vtn ibp tb vdd sg13_lv_pmos w=4u l=2u
 XRTB tb vdd vss rhigh w=1u l=70u
 XMTM vtn vtn tm vss sg13_lv_nmos w=16u l=8u ng=2
-XRTM tm vss vss rhigh w=1u l=41u
+XRTM tm vss vss rhigh w=1u l=82u
 
-* ---- fold sources, 11 IU = 13.75 uA: units of the P master MPM (20u/4u in 10u fingers
-* over rhigh 1u/79u, 0.14 V) ----
-* 0.14 V of degeneration (room for it: W/L 55 brings PSP's Vdsat to 0.13 V) and
-* 880 um2 a device: these set the 1/f noise of the cell
-XMP1 fp vpm p1 vdd sg13_lv_pmos w=220u l=4u ng=22
-XRP1 p1 vdd vss rhigh w=10.2u l=79u
-XMP2 fn vpm p2 vdd sg13_lv_pmos w=220u l=4u ng=22
-XRP2 p2 vdd vss rhigh w=10.2u l=79u
+* ---- fold sources, 11 IU = 13.75 uA: units of the P master MPM (40u/4u in 10u fingers
+* over rhigh 1u/67u, 0.12 V at tt) ----
+* W/L 110 puts PSP's Vdsat at 0.14 V at fast (0.16 V at W/L 55) and 1760 um2 halves
+* their 1/f noise; 0.12 V of degeneration (0.14 V in the second cut) gives the stack
+* 0.025 V more room at fast: these set the noise of the cell
+XMP1 fp vpm p1 vdd sg13_lv_pmos w=440u l=4u ng=44
+XRP1 p1 vdd vss rhigh w=10.2u l=67u
+XMP2 fn vpm p2 vdd sg13_lv_pmos w=440u l=4u ng=44
+XRP2 p2 vdd vss rhigh w=10.2u l=67u
 * P master, a plain diode: its Vds is about 0.25 V above the fold sources', which at
-* gm/gds about 100 and 0.14 V of degeneration skews the copy by about 1 %, 2 mV of CM
+* gm/gds about 100 and 0.12 V of degeneration skews the copy by about 1 %, 2 mV of CM
 * against the CMFB (a low-voltage cascode here had no Vds left at fast)
-XMPM vpm vpm pm vdd sg13_lv_pmos w=20u l=4u ng=2
-XRPM pm vdd vss rhigh w=1u l=79u
+XMPM vpm vpm pm vdd sg13_lv_pmos w=40u l=4u ng=4
+XRPM pm vdd vss rhigh w=1u l=67u
 * its current: one tail-master unit (not an ibn copy: the fold current is then 11/7 of
-* the pair current by ratio); MPMK (a quarter N cascode, gate vnc) gives it the Vds of
-* the tails, since NMOS gm/gds is only about 40 here
+* the pair current by ratio); MPMK gives it the Vds of the tails, since NMOS gm/gds is
+* only about 40 here: a replica of the pair at its current density (8u fingers, l=4u)
+* with its gate at vcm puts pmd where the pair puts its sources, at every corner and
+* supply (on the second cut's rail-referenced cascode bias it had no room at fast)
 XMPMB pmd vtn pmb vss sg13_lv_nmos w=16u l=8u ng=2
-XRPMB pmb vss vss rhigh w=1u l=41u
-XMPMK vpm vnc pmd vss sg13_lv_nmos w=8u l=8u
+XRPMB pmb vss vss rhigh w=1u l=82u
+XMPMK vpm vcm pmd vss sg13_lv_nmos w=40u l=4u ng=5
 
 * ---- output stack: P cascode | out | N cascode | N sink ----
-* P cascodes: 5 uA, weak inversion for a small Vdsat, l=4u for gm/gds about 200 (r_out at fast)
-XMPC1 outp vpc fp vdd sg13_lv_pmos w=64u l=4u ng=4
-XMPC2 outn vpc fn vdd sg13_lv_pmos w=64u l=4u ng=4
-* N cascodes: 5 uA, l=8u (gm/gds about 40; a 2u NMOS has 24), wide for weak inversion
-XMNC1 outp vnc np vss sg13_lv_nmos w=32u l=8u ng=4
-XMNC2 outn vnc nn vss sg13_lv_nmos w=32u l=8u ng=4
-* N sinks, 4 IU = 5 uA: units of the CMFB sink master MND (6u/6u over rhigh 1u/79u), 0.14 V
-XMN1 np vcmfb n1 vss sg13_lv_nmos w=24u l=6u ng=4
-XRN1 n1 vss vss rhigh w=3.76u l=79u
-XMN2 nn vcmfb n2 vss sg13_lv_nmos w=24u l=6u ng=4
-XRN2 n2 vss vss rhigh w=3.76u l=79u
+* P cascodes: 5 uA, W/L 64 for a Vdsat of 0.14 V at fast (0.17 V at W/L 16), l=4u for
+* gm/gds about 200
+XMPC1 outp vpc fp vdd sg13_lv_pmos w=256u l=4u ng=16
+XMPC2 outn vpc fn vdd sg13_lv_pmos w=256u l=4u ng=16
+* N cascodes: 5 uA, W/L 16 for a Vdsat of 0.14 V at fast (0.18 V at W/L 4); l=12u for
+* gm/gds: the lower sink drop costs r_out, which sets the cell's 40 MOhm at fast
+XMNC1 outp vnc np vss sg13_lv_nmos w=192u l=12u ng=24
+XMNC2 outn vnc nn vss sg13_lv_nmos w=192u l=12u ng=24
+* N sinks, 4 IU = 5 uA: units of the CMFB sink master MND (16u/4u in 8u fingers over
+* rhigh 1u/59u, 0.11 V at tt); W/L 16 for a Vdsat of 0.14 V at fast; 256 um2, not
+* more: the sinks' gate area loads vcmfb, a pole of the CM loop (576 um2 read 44 deg
+* in stab_gm_cm at fast)
+XMN1 np vcmfb n1 vss sg13_lv_nmos w=64u l=4u ng=8
+XRN1 n1 vss vss rhigh w=3.76u l=59u
+XMN2 nn vcmfb n2 vss sg13_lv_nmos w=64u l=4u ng=8
+XRN2 n2 vss vss rhigh w=3.76u l=59u
 
-* ---- cascode biases, referenced to the stacks they bias (DR-5) ----
-* vpc = vdd - IU*Rbp - Vsg(MPB), MPB at the P cascodes' current density: the fold node
-* sits IU*Rbp = 0.33 V below vdd at tt (0.14 V drop + 0.19 V for the fold source)
-XRBP vdd pb vss rhigh w=1u l=186u
-XMPB vpc vpc pb vdd sg13_lv_pmos w=16u l=4u
-XMBN vpc ibn bn vss sg13_lv_nmos w=2u l=2u
-XRBN bn vss vss rhigh w=1u l=70u
-* vnc = IU*Rbn2 + Vgs(MNB), MNB at the N cascodes' density: the sink node sits at
-* 0.32 V at tt (0.14 V drop + 0.18 V for the sink)
-XMBP vnc ibp bp vdd sg13_lv_pmos w=4u l=2u
-XRBP2 bp vdd vss rhigh w=1u l=70u
-XMNB vnc vnc nb vss sg13_lv_nmos w=8u l=8u
-XRBN2 nb vss vss rhigh w=1u l=181u
+* ---- cascode gate generator: the gates track vcm (design review R2-2) ----
+* N side: vnc = vcm - Vgs(MGF) - IU*RGB + Vgs(MGG); MGF and MGG are alike, so the sink
+* node np sits at vcm - 0.25..0.30 V (fast..slow), whatever the supply: the cascode
+* keeps its room under the output, and the sink's growing needs at fast (I*R and
+* Vdsat, both about proportional to T) meet the smaller Vgs of the cascode there.
+* MGF: follower from vcm (no DC from the vcm net); W/L 32 at IU, weak inversion, so
+* its Vgs is small and the node ga keeps room for its sink
+XMGF vdd vcm gf vss sg13_lv_nmos w=128u l=4u ng=16
+* RGB: IU*RGB = 0.07 V at tt, so vnc = vcm - 0.07 V there
+XRGB gf ga vss rhigh w=1u l=39u
+* MGG: diode, the twin of MGF
+XMGG vnc vnc ga vss sg13_lv_nmos w=128u l=4u ng=16
+* sink of ga: 2 tail-master units (MGF's IU and MGG's IU)
+XMGS ga vtn gs vss sg13_lv_nmos w=32u l=8u ng=4
+XRGS gs vss vss rhigh w=1.92u l=82u
+* P side: the fold node fp sits at gr = vnc + IU*RGP + Vgs(MGH), vcm + 0.24..0.32 V
+* (fast..slow); MGR, a replica of the P cascodes at their current density, puts vpc
+* one P cascode Vsg below it. An NMOS Vgs (MGH) plus IU*RGP gives gr the temperature
+* law that leaves both the P cascode and the fold source their room at fast and at
+* slow (the P cascode gate on vnc, an IU*R step below vcm, left the fold source
+* 0.005 V at slow, 1.14 V: the P cascode's Vsg grows faster towards slow than the
+* step shrinks)
+* RGP: IU*RGP = 0.16 V at tt
+XRGP gh vnc vss rhigh w=1u l=88u
+* MGH: diode, like MGF
+XMGH gr gr gh vss sg13_lv_nmos w=128u l=4u ng=16
+* source of gr: 2 units of the P master (IU into MGH, IU into MGR); it stands where
+* the fold sources stand, so its margin is theirs
+XMGT gr vpm gt vdd sg13_lv_pmos w=80u l=4u ng=8
+XRGT gt vdd vss rhigh w=1.92u l=67u
+* MGR: one quarter of a P cascode (IU), diode
+XMGR vpc vpc gr vdd sg13_lv_pmos w=64u l=4u ng=4
+* sink of vpc: one tail-master unit, so MGH's current, 2 P units less 1 tail unit, is
+* IU by ratio (RGP's drop follows it)
+XMGU vpc vtn gu vss sg13_lv_nmos w=16u l=8u ng=2
+XRGU gu vss vss rhigh w=1u l=82u
 
 * ---- common-mode feedback ----
 * sense tails: half units of the tail master (one 8u finger over twice its resistor), IU/2 each
 XMSA ta vtn tsa vss sg13_lv_nmos w=8u l=8u
-XRSA tsa vss vss rhigh w=1u l=82u
+XRSA tsa vss vss rhigh w=1u l=164u
 XMSB tb2 vtn tsb vss sg13_lv_nmos w=8u l=8u
-XRSB tsb vss vss rhigh w=1u l=82u
+XRSB tsb vss vss rhigh w=1u l=164u
 * sense pairs: cmsp against vcm, cmsn against vcm; W/L 4 at IU/4 a device is weak
 * inversion (low Vgs for the tail's room); the cmsp/cmsn halves sum in PA, the vcm
 * halves in the matched dummy PB, so both halves see the same Vds
@@ -103,16 +148,20 @@ XSB2 vb vcm tb2 vss sg13_lv_nmos w=8u l=2u
 * fixed share: 3 half units of the tail master (1.5 IU) also flow in PA, so PA carries
 * 2 IU at balance and mirrors 1:2 into the sink master: the CMFB gain is halved twice
 * over a bare 1:2 mirror of the sense (about 18 uA/V a side, not 70) for the CM loop's
-* phase margin (stab_gm_cm); MFK, a quarter N cascode on vnc, gives it the tails' Vds
+* phase margin (stab_gm_cm); MFK, a replica of the pair at its current density with
+* its gate at vcm, gives MF the tails' Vds (as MPMK above)
 XMF vf vtn tf vss sg13_lv_nmos w=24u l=8u ng=3
-XRF tf vss vss rhigh w=2.84u l=82u
-XMFK va vnc vf vss sg13_lv_nmos w=8u l=8u
-* PMOS mirror, long for matching: PA 2 IU (two 2u fingers), PA2 IU into the sink master,
-* PB the dummy load of the vcm halves at PA's current density (IU/2)
-XPA va va vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-XPB vb vb vdd vdd sg13_lv_pmos w=1u l=4u
-XPA2 vcmfb va vdd vdd sg13_lv_pmos w=2u l=4u
+XRF tf vss vss rhigh w=2.84u l=164u
+XMFK va vcm vf vss sg13_lv_nmos w=56u l=4u ng=7
+* PMOS mirror: PA 2 IU, PA2 IU into the sink master, PB the dummy load of the vcm
+* halves at PA's current density (IU/2). W/L 8 at 2 IU (4u fingers, l=2u): the sense
+* pairs hang from cms at vcm, so their drains, one PA Vsg below vdd, need a small Vsg:
+* 0.36 V at fast where the second cut's W/L 1 had 0.61 V and left the sense devices
+* in triode at 1.14 V (-0.071 V)
+XPA va va vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XPB vb vb vdd vdd sg13_lv_pmos w=4u l=2u
+XPA2 vcmfb va vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 * sink master: one unit of the N sinks
-XMND vcmfb vcmfb nd vss sg13_lv_nmos w=6u l=6u
-XRND nd vss vss rhigh w=1u l=79u
+XMND vcmfb vcmfb nd vss sg13_lv_nmos w=16u l=4u ng=2
+XRND nd vss vss rhigh w=1u l=59u
 .ends nl_gm
