@@ -24,11 +24,14 @@ def run_bench(config, bench, corner):
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     text = r.stdout + r.stderr
     # signoff sim exits non-zero when a row is missed, which is no reason to
-    # refuse the figures; a run that printed none is
-    first = text.strip().split("\n")[0]
-    head, _, rest = first.partition(":")
-    vals = {k: float(v) for k, v in PAIR.findall(rest)}
-    if head.strip() != f"{bench} {corner}" or not vals or "error" in first.lower():
+    # refuse the figures; a run that printed none is. A row with `at` adds
+    # lines for its crossings ("gm_cell tt vdd=1.14: ..."): the figures are
+    # those of the corner's own line, "gm_cell tt: ..."
+    own = [line for line in text.strip().split("\n")
+           if line.partition(":")[0].strip() == f"{bench} {corner}"]
+    line = own[0] if len(own) == 1 else ""
+    vals = {k: float(v) for k, v in PAIR.findall(line.partition(":")[2])}
+    if not vals or "error" in line.lower():
         raise SystemExit(f"cell_params: {' '.join(cmd)} printed no figures:\n{text}")
     return vals, " ".join(cmd)
 
