@@ -4,9 +4,11 @@ nl_gm unit cell: Gu, r_out, noise (.noise), HD3, current, output CM, headroom
 * copied by ideal current-controlled sources into the two nl_bias masters.
 * XDUT: outputs held at vcm (Gu, r_out, HD3, current, headroom).
 * XNZ:  outputs loaded by a noiseless 1 MOhm differential resistor (.noise).
-* XCM:  outputs open but for the ladder's 10 pF common-mode capacitor a side (as on
-*       every node of nl_ladder), sense pins on them (output common mode). Unloaded,
-*       its CMFB loop rings at about 1.7 MHz (slow, 1.32 V) and stops the transient.
+* XCM:  outputs open, sense pins on them (output common mode).
+* XNZ and XCM close their own CMFB loops, so each output carries the ladder's 10 pF
+* common-mode capacitor (as on every node of nl_ladder, whose loops stab_gm_cm
+* judges). Unloaded, those loops ring at about 1.7 MHz (slow, 1.32 V) and stop the
+* transient; the input-referred noise does not change (74.9 nV/rtHz either way).
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -30,6 +32,8 @@ von outn vcm dc 0
 XDUT vdd 0 inp inn outp outn outp outn vcm ibn ibp nl_gm
 XNZ vdd2 0 inp inn onp onn onp onn vcm ibn ibp nl_gm
 RL onp onn 1meg noisy=0
+CNZP onp 0 10p
+CNZN onn 0 10p
 XCM vdd2 0 vcm vcm cop con cop con vcm ibn ibp nl_gm
 CCMP cop 0 10p
 CCMN con 0 10p

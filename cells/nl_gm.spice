@@ -12,13 +12,13 @@
 * its rhigh is k unit widths, w = 0.92u*k + 0.08u (the kit loses 0.08 um of width:
 * weff = w - 0.04u and xw = -0.04u; w = k*1u would be 3-4 % strong).
 * Supply current at tt: 2 x 11 IU + 8.5 IU (masters, cascode gate generator, CMFB)
-* = 30.5 IU, 37.4 uA simulated (gm_cell.i_ua; IREF is 2.41 uA there). The ibn
+* = 30.5 IU, 37.3 uA simulated (gm_cell.i_ua; IREF is 2.41 uA there). The ibn
 * port is kept for the interface; no device of this cut uses it.
 * Cascode gates track vcm (design review R2-2; architecture, Closing the corners):
 * both output stacks hang from the outputs at vcm, so the gate generator starts
 * from vcm, not from a rail. At 1.14 V, fast and hot, each stack has about 0.07 V
 * of room beyond the sum of its Vdsat and degeneration drops. The generator gives
-* the cascodes about 0.025 V of it in gm_cell (margin_v 0.023 V at fast, 1.14 V;
+* the cascodes about 0.02 V of it in gm_cell (margin_v 0.021 V at fast, 1.14 V;
 * the second cut's biases, k*IU*R from a rail, gave -0.071 V there) and the sinks
 * and fold sources the rest, since nl_bias carries 6 % more current there than
 * gm_cell's PTAT stand-in and that extra current costs the sources, not the
@@ -69,13 +69,14 @@ XRP2 p2 vdd vss rhigh w=10.2u l=67u
 XMPM vpm vpm pm vdd sg13_lv_pmos w=40u l=4u ng=4
 XRPM pm vdd vss rhigh w=1u l=67u
 * its current: one tail-master unit (not an ibn copy: the fold current is then 11/7 of
-* the pair current by ratio); MPMK gives it the Vds of the tails, since NMOS gm/gds is
-* only about 40 here: a replica of the pair at its current density (8u fingers, l=4u)
-* with its gate at vcm puts pmd where the pair puts its sources, at every corner and
-* supply (on the second cut's rail-referenced cascode bias it had no room at fast)
+* the pair current by ratio); MPMK, a cascode on vnc, gives it about the Vds of the
+* tails (within 0.02 V at slow and fast), since NMOS gm/gds is only about 40 here.
+* W/L 40 at IU, weak inversion: vnc sits 0.07 V below vcm, so MPMK's Vgs must be
+* that much below the pair's (a pair replica with its gate on vcm did that exactly,
+* but the whole circuit's operating point then failed to converge at slow)
 XMPMB pmd vtn pmb vss sg13_lv_nmos w=16u l=8u ng=2
 XRPMB pmb vss vss rhigh w=1u l=82u
-XMPMK vpm vcm pmd vss sg13_lv_nmos w=40u l=4u ng=5
+XMPMK vpm vnc pmd vss sg13_lv_nmos w=160u l=4u ng=20
 
 * ---- output stack: P cascode | out | N cascode | N sink ----
 * P cascodes: 5 uA, W/L 64 for a Vdsat of 0.14 V at fast (0.17 V at W/L 16), l=4u for
@@ -148,11 +149,11 @@ XSB2 vb vcm tb2 vss sg13_lv_nmos w=8u l=2u
 * fixed share: 3 half units of the tail master (1.5 IU) also flow in PA, so PA carries
 * 2 IU at balance and mirrors 1:2 into the sink master: the CMFB gain is halved twice
 * over a bare 1:2 mirror of the sense (about 18 uA/V a side, not 70) for the CM loop's
-* phase margin (stab_gm_cm); MFK, a replica of the pair at its current density with
-* its gate at vcm, gives MF the tails' Vds (as MPMK above)
+* phase margin (stab_gm_cm); MFK, a cascode on vnc at MPMK's current density, gives
+* MF about the tails' Vds (as MPMK above)
 XMF vf vtn tf vss sg13_lv_nmos w=24u l=8u ng=3
 XRF tf vss vss rhigh w=2.84u l=164u
-XMFK va vcm vf vss sg13_lv_nmos w=56u l=4u ng=7
+XMFK va vnc vf vss sg13_lv_nmos w=224u l=4u ng=28
 * PMOS mirror: PA 2 IU, PA2 IU into the sink master, PB the dummy load of the vcm
 * halves at PA's current density (IU/2). W/L 8 at 2 IU (4u fingers, l=2u): the sense
 * pairs hang from cms at vcm, so their drains, one PA Vsg below vdd, need a small Vsg:
