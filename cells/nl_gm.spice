@@ -22,8 +22,8 @@
 * the second cut's biases, k*IU*R from a rail, gave -0.071 V there) and the sinks
 * and fold sources the rest, since nl_bias carries 6 % more current there than
 * gm_cell's PTAT stand-in and that extra current costs the sources, not the
-* cascodes: with it the split is about even (0.025-0.03 V each, a scaled copy of
-* the bench's bias).
+* cascodes: with gm_cell's bias scaled to that current the split is about even
+* (0.025-0.03 V each), and op_margins reads 0.027 V for nl_gm there.
 * CMFB: gate-sensed, proportional: two NMOS pairs compare cmsp and cmsn with vcm;
 * their summed current, with a fixed 1.5 IU, mirrored 2:1 into the sink master MND,
 * sets both N sinks, so CMFB noise is common mode only. Gain about 18 uA/V a side,

@@ -97,6 +97,46 @@ Figures name the run that showed them (all schematic unless said).
     the current change of a 0.2 V differential step (first cut: the 28.3
     MOhm at tt was 56.6 in truth). Fix: divide by 0.2 V, the definition
     that DR-10 and synth.py use.
+13. **No room for the output stacks at fast and hot on 1.14 V** (design
+    review R2-2; gm_cell at fast with `--at vdd=1.14`: margin -0.071 V,
+    r_out 15.3 MOhm, second cut). The CMFB sense device XSA1 had its drain
+    one PA Vsg (0.61 V, W/L 1 at 4.5 uA) below vdd while its source follows
+    cms at vcm; the N cascode read -0.069 V and the P cascode -0.050 V
+    under biases k*IU*R from a rail. Worse, each side's degeneration
+    (0.17 V) and the Vdsat of source and cascode (0.16-0.18 V each, PSP, in
+    moderate inversion at that current) summed to more than the 0.49 V
+    between rail and output, so no bias could have placed them. Fix (third
+    cut): the output stacks 4x wider (Vdsat about 0.14 V), fold and sink
+    degeneration 0.12 and 0.11 V at tt (0.14), the tails' doubled to keep
+    the noise (75 nV/rtHz at slow); the cascode gates from a generator that
+    starts from vcm; the CMFB mirror W/L 8. gm_cell at fast, 1.14 V:
+    margin 0.021 V, r_out 46.7 MOhm.
+14. **One vcm-referenced gate for both cascodes starved the fold source at
+    slow** (gm_cell at slow: margin 0.005 V, XMP1, with both gates on
+    vcm - IU*R). The P cascode's Vsg grows by about 0.1 V from fast to
+    slow while that step, proportional to T, shrinks. Fix: the P gate from
+    its own node, gr = vnc + IU*RGP + Vgs(MGH) less one P cascode Vsg
+    (replica MGR): the fold node then sits at vcm + 0.24..0.32 V.
+15. **Wider sinks cost the CM loop 18 deg** (stab_gm_cm at fast, group
+    {V1, V3, V5}, code 0: 44.2 deg against 62.2 for the second cut): four
+    times the sink gate area (576 um2 a sink) on vcmfb moved a pole of the
+    loop down. Fix: sinks 64u/4u (256 um2), 55.7 deg; with sinks as short
+    as 3u r_out fell to 39.6 MOhm at fast, 1.14 V, so the N cascodes are
+    12u long: 46.7 MOhm.
+16. **The whole circuit's margin was half the cell bench's** (op_margins
+    at fast with `--at vdd=1.14`: gm_v 0.0135 V, XMGT, where gm_cell read
+    0.030 V). nl_bias carries 4.66 uA there, 6 % above gm_cell's PTAT
+    stand-in (4.38 uA); the sources' drops and Vdsat grow with the current
+    while the vcm-referenced gates do not follow. Fix: RGB 45 -> 39u and
+    RGP 100 -> 88u move about 0.013 V from the cascodes to the sources:
+    op_margins gm_v 0.027 V, gm_cell 0.021 V.
+17. **The whole circuit's operating point failed at slow** with MPMK and
+    MFK (the cascodes of the fold master's feed and of the CMFB's fixed
+    share) as pair replicas with their gates on vcm: gmin and source
+    stepping failed, ngspice fell back to the transient's t = 0 (vdd 0 V)
+    and the ac bench at slow read a gain of -136.8 dB. Fix: both on vnc,
+    W/L 40 at IU so their Vgs is 0.07 V below the pair's; the tails' Vds
+    is then matched within 0.02 V at slow and fast.
 
 ## nl_ladder
 
@@ -140,3 +180,14 @@ Figures name the run that showed them (all schematic unless said).
    127 deg at tt (141 with the placeholder).
 5. **ngspice vectors vanish with a new analysis**: a figure measured in a
    transient is kept as a string before .op or .ac (offset, op_margins).
+6. **gm_cell's transient stopped at slow on 1.32 V** ('timestep too small',
+   third cut of nl_gm). XNZ and XCM close their own CMFB loops with
+   nothing on the outputs but the cells' own capacitance; so loaded, the
+   loop rings at about 1.7 MHz (XCM alone, a transient at slow, 1.32 V;
+   the second cut rang there too). Fix: the ladder's 10 pF common-mode
+   capacitor a side on both, as on every ladder node; the noise figure is
+   unchanged (74.9 nV/rtHz).
+7. **make synth refused the gm_cell figures** once gm_rout carried `at`:
+   `signoff sim` then prints the supply crossings' lines first, and
+   model/cell_params.py read only the first line. Fix: it reads the line
+   of the corner itself.
