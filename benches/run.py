@@ -79,7 +79,11 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
     ])
 
 
-_OP_FAILED = re.compile(r"op failed|operating point could not be simulated", re.I)
+# An operating point that ngspice found only by its transient fallback
+# ("Transient op started", after gmin and source stepping failed) starts
+# from the sources' time-zero values, which in the fixture are a supply at
+# 0 V: a dead circuit that can still print figures. It counts as failed.
+_OP_FAILED = re.compile(r"op failed|operating point could not be simulated|^Note: Transient op started", re.I | re.M)
 
 
 def ngspice(name, text):
@@ -101,7 +105,7 @@ def ngspice(name, text):
         run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (folder / f"{name}.log").write_text(log)
-    bad = _ERRORS.search(log)
+    bad = _ERRORS.search(log) or _OP_FAILED.search(log)
     if run.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad.group(0).strip() if bad else 'exit ' + str(run.returncode)} "
                          f"(see {folder / (name + '.log')})")
