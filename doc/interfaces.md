@@ -36,6 +36,16 @@ block that wants a plain (undegenerated) or otherwise different current
 source mirrors a current from the bus into a local master of its own.
 Cascode gate biases are made inside each block, referenced to the stack that
 they bias (design review DR-5); no cascode bias crosses a block boundary.
+Where a stack hangs from vcm, its cascode gates start from vcm (design
+review R2-2): nl_gm's N cascode gate is vcm less a unit current's rhigh
+drop, and its P gate is built from that node, so the sink node sits
+0.25-0.30 V below vcm and the fold node 0.24-0.32 V above it at every
+corner and supply (gm_cell bench, schematic, by reading its operating
+point); vcm feeds only gates there. nl_input's output stacks run from a
+rail to an output held at vcm by its own CMFB; their replicas, referenced
+to the rail, set each source (or sink) and its cascode an even share of
+the room at ff / 85 C / 1.14 V, the tightest crossing (a follower from vcm
+has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
 
 ## vcm, bias_ok, tbias
 
