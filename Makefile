@@ -17,12 +17,14 @@
 #   make mismatch   the offset at slow and fast and the test path's shorted
 #                state at every corner, 30 fixed seeds (architecture,
 #                Mismatch): doc/mismatch.md
-#   (crossings and mismatch run outside CI, for tens of minutes: not in check)
+#   (crossings and mismatch run outside CI, for tens of minutes: not in check;
+#   make mismatch JOBS=6 runs six samples at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
+JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
@@ -70,7 +72,7 @@ crossings: setup
 	$(PY) benches/crossings.py
 
 mismatch: setup
-	$(PY) benches/mismatch.py
+	$(PY) benches/mismatch.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

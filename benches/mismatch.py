@@ -66,9 +66,9 @@ def reason(folder, figure):
     return "the run left no log"
 
 
-def run_job(bench, corners, figures, samples):
+def run_job(bench, corners, figures, samples, jobs):
     cmd = ["signoff", "sim", "signoff/nesbit.toml", bench, "--corner", ",".join(corners),
-           "--samples", str(samples), "-j", "2"]
+           "--samples", str(samples), "-j", str(jobs)]
     print("== " + " ".join(cmd), flush=True)
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     summary = [ln for ln in (done.stdout + done.stderr).split("\n")
@@ -113,6 +113,7 @@ def stats(pairs):
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--samples", type=int, default=30)
+    ap.add_argument("--jobs", type=int, default=2, help="cores for signoff sim (one ngspice run a core)")
     ap.add_argument("--out", default=str(ROOT / "doc/mismatch.md"))
     args = ap.parse_args(argv)
     commit = git("rev-parse", "--short", "HEAD")
@@ -120,7 +121,7 @@ def main(argv):
     started = datetime.datetime.now()
     results = []
     for bench, corners, figures in JOBS:
-        for corner, r in run_job(bench, corners, figures, args.samples).items():
+        for corner, r in run_job(bench, corners, figures, args.samples, args.jobs).items():
             results.append((bench, corner, figures, r))
     finished = datetime.datetime.now()
     out = ["# Mismatch record", "",
