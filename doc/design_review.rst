@@ -100,3 +100,73 @@ Second review of the plan
      - held
      - the testpath bench now also runs the shorted state (test_short high): the short's rejection of the source signal at the pads and the pads' output noise (.noise), guarded by the own row short_works (≤ -20 dB); the procedure itself, with the case's rules, stands in signoff/pending (test_procedure)
      - short -24.2 / -20.8 / -26.3 dB; the pads' output noise in the shorted state 19.4 / 18.7 / 20.2 uVrms, 1-8 kHz
+
+Review of the first landed circuit, and of the plan for the drawn core
+----------------------------------------------------------------------
+
+R2-1 to R2-10. Figures are from the ``.ci/run`` of commit @COMMIT@ on a clean
+clone (``signoff run`` of signoff/nesbit.toml and signoff/nl_input.toml),
+with the input stage extracted from its layout in every whole-circuit row,
+at tt / slow / fast unless said; "schematic" marks a figure of a block bench
+on its schematic. R2-3 and R2-7 to R2-9 belong to the next issue (the
+blocker bench, the test procedure and the test-control logic): their part
+is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - finding
+     - fix here
+     - guarded by
+     - shows now
+   * - R2-1
+     - stab_input and stab_input_cm combined the injections with Ti = -iy/(1-iy): the locked 60 deg row was missed at fast (55 deg, printed as 131)
+     - one combination, ``measure.double_injection`` (Ti = +iy/ix), used by every loop bench and tested on loops of known T (closed form, and the benches' own probe code in ngspice on an ideal loop of T = 5); nl_input re-compensated: CF 2 x 216 fF a side flattens the feedback divider past fu
+     - stab_input, stab_input_cm rows; input_loop row on the drawn block; tests/test_loop.py
+     - @R21@
+   * - R2-2
+     - at ff / 85 C / 1.14 V the rail-referenced cascode biases left nl_gm at -0.071 V (gm_cell) and -0.048 V, nl_input at -0.039 V
+     - nl_gm: cascode gates from vcm (N gate vcm less a unit rhigh drop, P gate built from it), output stacks 4x wider, CMFB mirror W/L 8; nl_input: its stacks run from a rail to an output that its CMFB holds at vcm, so the replicas split the room evenly at that crossing, and the vpc replica's sink is a local undegenerated mirror (Interfaces between the blocks)
+     - own rows margins, gm_margin and gm_rout at 1.14 and 1.32 V at every corner; the crossings record
+     - @R22@
+   * - R2-3
+     - the 20 dB input stage passes the adjacent channel at full level: desensitisation by a blocker
+     - not built yet (next issue: a blocker bench, the datasheet's figure)
+     - signoff/pending (datasheet)
+     - not built yet
+   * - R2-4
+     - every bench picks its code at its own temperature; the part is trimmed once at 27 C
+     - fixed_trim bench: the code picked at 27 C in the corner's process and supply, the response judged at the corner's temperature; notch_adjacent says it is a figure of the corner's own pick
+     - own rows fixed_trim_gain, fixed_trim_ripple, fixed_trim_atten at every corner
+     - @R24@
+   * - R2-5
+     - a comment spoke of who trims the gain; make check left signoff/wip_*.toml out; the review table was docs/review.md
+     - the comment speaks of the design; every configuration in signoff/ runs; the table is this file, in the one documents folder doc/
+     - reading
+     - done (read in the sources)
+   * - R2-6
+     - stab_input and stab_input_cm broke their loops by ``alter`` on device names, which an extracted, renumbered netlist does not have; op_margins would count a layout's dummies
+     - the benches rewrite, in a copy of the netlist they simulate, the rppd found between the feedback node and the gate (gx-g1x, gy-g1y, cms-cmg); gx, gy, g1x, g1y, cms, cmg are labelled on metal in the layout's top cell; op_margins reads the devices of the netlist it simulates and leaves out those whose drain is their source
+     - stab_input, stab_input_cm, input_loop and margins rows with the layout key set; a test of the break on a made-up netlist
+     - @R26@
+   * - R2-7
+     - the test procedure would refer the pad offset by the source signal's leak through the short
+     - not built yet (next issue); the pending row's wording is mended (the shorted state's offset transfer, about 9.5 at tt)
+     - signoff/pending (test_procedure)
+     - not built yet; the testpath bench prints the shorted state's pad DC (short_pad_dc_mv) for the mismatch record
+   * - R2-8
+     - upper-only limits pass dead parts
+     - not built yet (next issue)
+     - signoff/pending (test_procedure)
+     - not built yet
+   * - R2-9
+     - d_cosim drives 0 V for X: a never-reset register reads as reset
+     - not built yet (next issue)
+     - signoff/pending (testctl, testctl_powerup)
+     - not built yet
+   * - R2-10
+     - ``at`` cannot reach a MOS corner against the passives' other corner
+     - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
+     - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
+     - @R210@
