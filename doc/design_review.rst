@@ -141,8 +141,8 @@ is not built yet and stands in signoff/pending.
      - own rows fixed_trim_gain, fixed_trim_ripple, fixed_trim_atten at every corner
      - @R24@
    * - R2-5
-     - a comment spoke of who trims the gain; make check left signoff/wip_*.toml out; the review table was docs/review.md
-     - the comment speaks of the design; every configuration in signoff/ runs; the table is this file, in the one documents folder doc/
+     - a comment spoke of who trims the gain; make check left signoff/wip_*.toml out; the review table was not where the specification names it
+     - the comment speaks of the design; every configuration in signoff/ runs; the table is this one, reStructuredText, in the project's one documents folder
      - reading
      - done (read in the sources)
    * - R2-6
