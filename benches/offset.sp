@@ -10,8 +10,9 @@ offset: input-referred offset of the whole circuit, untrimmed, one mismatch samp
 .include $ROOT/cells/nl_top.spice
 .include $ROOT/benches/fixture.inc
 * KLU: the extracted input stage's coupling capacitors make the default
-* solver's factorisation about 30 times slower (benches/run.py, KLU)
-.option klu
+* solver's factorisation about 30 times slower; rshunt (1 TOhm a node)
+* gives its capacitor-only nets a DC path (benches/run.py, KLU)
+.option klu rshunt=1e12
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xdut.ibn)
 .control

@@ -49,12 +49,17 @@ def env(name):
 
 
 # The extracted input stage brings about a thousand coupling capacitors
-# among its nets. ngspice's default sparse solver fills the matrix in on
-# them: on the whole circuit's .op and .ac the factor time rose from 1.3 s
-# (schematic) to 40 s (extracted), and KLU takes it back to 1.7 s with the
-# same response (to 1e-6 dB). KLU gives wrong .noise (tool notes), so decks
-# that run .noise keep the default solver.
-KLU = ".option klu"
+# among its nets, and 169 nets that only capacitors touch (the poly bodies
+# of its resistors, as Magic extracts them). ngspice's default sparse
+# solver fills the matrix in on them: on the whole circuit's .op and .ac the
+# factor time rose from 1.3 s (schematic) to 40 s (extracted); KLU takes it
+# back to 1.7 s with the same response (to 1e-6 dB). The capacitor-only
+# nets have no DC path, so KLU's operating point failed now and then (ac at
+# tt, code 6); rshunt, 1 TOhm from every node to ground, gives them one
+# (the ladder's highest node impedance is about 10 MOhm: 1e-5 of it; the
+# response moved by under 0.007 dB). KLU gives wrong .noise (tool notes),
+# so decks that run .noise keep the default solver and no shunt.
+KLU = ".option klu rshunt=1e12"
 
 
 def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
