@@ -208,14 +208,68 @@ Figures name the run that showed them (all schematic unless said).
    netlist they simulate, the rppd found between the feedback node and the
    gate (tested on a made-up netlist), and probe only labelled nets.
 
-6. **gm_cell's transient stopped at slow on 1.32 V** ('timestep too small',
+7. **gm_cell's transient stopped at slow on 1.32 V** ('timestep too small',
    third cut of nl_gm). XNZ and XCM close their own CMFB loops with
    nothing on the outputs but the cells' own capacitance; so loaded, the
    loop rings at about 1.7 MHz (XCM alone, a transient at slow, 1.32 V;
    the second cut rang there too). Fix: the ladder's 10 pF common-mode
    capacitor a side on both, as on every ladder node; the noise figure is
    unchanged (74.9 nV/rtHz).
-7. **make synth refused the gm_cell figures** once gm_rout carried `at`:
+8. **make synth refused the gm_cell figures** once gm_rout carried `at`:
    `signoff sim` then prints the supply crossings' lines first, and
    model/cell_params.py read only the first line. Fix: it reads the line
    of the corner itself.
+9. **The whole circuit's benches five times slower on the extracted input
+   stage** (ac at tt: 348 s against 67 s on the schematic, one run alone).
+   Cause, from ngspice's own timings: the matrix factorisation, 40 s
+   against 1.3 s, filled in by the stage's thousand coupling capacitors;
+   and the operating point needed 60 % more iterations. Fix: KLU (factor
+   1.7 s, the same response to 1e-6 dB) for every deck that runs no
+   .noise: 111 s.
+10. **KLU's operating point failed** at slow on input_loop and at tt on ac
+   (code 6), in the clean-clone CI run, where the deck then ran on the
+   default solver and took 11 minutes. Cause: 169 nets of the extracted
+   stage that only capacitors touch (its resistors' poly bodies, as Magic
+   extracts them) have no DC path. Fix: rshunt, 1 TOhm from every node to
+   ground, with KLU (all eight codes converged; the response within
+   0.007 dB of the default solver's); a deck whose operating point still
+   fails on KLU runs again on the default solver and says so.
+11. **An operating point from ngspice's transient fallback passed as
+   good** (found with nl_gm's third cut: the ac bench at slow printed
+   -136.8 dB): after gmin and source stepping fail, ngspice starts a
+   transient from the sources' time-zero values, a supply at 0 V in the
+   fixture. Fix: "Transient op started" fails the deck.
+
+## Layout of nl_input
+
+Met while drawing it (layout/nl_input.py; each found by KLayout's DRC, by
+LVS, or by the script's own check of touching nets):
+
+1. `pya.DTrans(x, y)` with two plain numbers reads them as rotation and
+   mirror codes: probe cells came out rotated. Fix: `DTrans(DVector(x, y))`.
+2. Via pads of 0.29 um failed M1.d (minimum area). Fix: 0.40 um pads.
+3. Tap strips turned by 90 deg ran to negative x. Fix: placed at x1 plus
+   their length.
+4. An nSD box added over rhigh broke Rhi.b (282 errors): the kit's PCells
+   already draw EXTBlock and nSD. Fix: the script only checks they are there.
+5. LU.a: the 20 um PMOS cascode fingers lay more than 20 um from an n-well
+   tap. Fix: a tap strip above that row.
+6. Off the 5 nm grid: segment lengths rounded to 1 nm, bus heights from a
+   division. Fix: lengths to 10 nm, every coordinate snapped to 5 nm.
+7. A dummy PMOS gate left open (LVS: 11 PMOS against 10): only a Via1
+   where a stub of the gate's net crossed the gate bar. Fix: the bar
+   reaches the stub, with a Via2.
+8. Capacitor links moved inward left rails short of them (14 nets open in
+   LVS). Fix: each rail spans from its stubs to its link.
+9. The 4 um sink fingers could not carry five source/drain buses. Fix: the
+   dummies in clusters of their own.
+10. outp-outn 77 fF and gx-gy 36 fF of coupling in the first cut: links and
+    rails sat side by side in alphabetical order. Fix: a quiet net or an
+    empty track beside each net of the loop (17 and 9 fF).
+11. The planted layout fault first tried, outp's rails and link beside
+    g1x's (21 fF, DRC and LVS pass), moved input_loop's margin only from
+    75.2 to 74.5 deg at fast (extracted): about 200 fF of output-to-gate
+    coupling a side would be needed (schematic with added capacitors), ten
+    times what a wire run gives here. The fault planted is a resistor
+    length slip that LVS lets through, caught by input_gain_match.
+
