@@ -34,7 +34,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
 from run import BenchError, sweep_codes, pick, emit, env  # noqa: E402
 
-import measure  # noqa: E402  (run put the project's root on the path)
 
 TESTER_C = 27.0
 
@@ -95,15 +94,8 @@ def main():
         resp_own = sweep_codes("fixed_trim_own")
         ran_at("fixed_trim_own", own_temp)
     code_own = quiet_pick(resp_own, f"at {own_temp:g} C")
-    f, h = resp_own[code27]
-    mag = run.db(h)
     print(f"# judged at {own_temp:g} C with the 27 C code {code27}")
-    emit("gain_db", measure.gain_at_db(f, mag, 2e3))
-    emit("ripple_db", measure.ripple_db(f, mag))
-    emit("atten_db", measure.attenuation_db(f, mag))
-    emit("f3db_khz", measure.f3db_hz(f, mag) / 1e3)
-    n1, n2 = measure.notch_frequencies_hz(f, mag)
-    emit("notch2_khz", n2 / 1e3)
+    run.emit_response(*resp_own[code27])
     emit("code_27c", code27)
     emit("code_own", code_own)
 

@@ -166,10 +166,9 @@ def emit(name, value):
 
 # ---------------------------------------------------------------------------
 
-def bench_ac():
-    resp = sweep_codes("ac")
-    code = pick(resp)
-    f, h = resp[code]
+def emit_response(f, h):
+    """The response's figures: gain at 2 kHz, ripple 0.5-7 kHz, attenuation
+    from 20 kHz, f-3dB, both notches, gain at 100 Hz."""
     mag = db(h)
     emit("gain_db", measure.gain_at_db(f, mag, 2e3))
     emit("ripple_db", measure.ripple_db(f, mag))
@@ -179,6 +178,11 @@ def bench_ac():
     emit("notch1_khz", n1 / 1e3)
     emit("notch2_khz", n2 / 1e3)
     emit("gain_100hz_db", measure.gain_at_db(f, mag, 100.0))
+
+
+def bench_ac():
+    resp = sweep_codes("ac")
+    emit_response(*resp[pick(resp)])
 
 
 BLOCKS = {"xbias": "bias", "xin": "input", "xlad": "ladder", "xtp": "testpath"}

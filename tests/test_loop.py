@@ -55,15 +55,20 @@ def test_refuses_malformed():
         m.injection_ratios([0.0], [1.0], [0.5])
 
 
-def test_bench_probe_on_ideal_loop(tmp_path, monkeypatch):
-    # the whole path of the benches: probe sources, the two .ac runs,
-    # wrdata, reading, combination; against the closed form
+def known_loops(tmp_path, monkeypatch, name, probes):
+    """run.loop_gain on copies x1, x2, ... of the ideal loop, one per probe."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is missing: the loop-gain test cannot run")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sub = open(os.path.join(CASES, "known_loop.cir")).read()
-    deck = lambda body: f"known loop\n{sub}\nx1 known_loop\n{body}\n.end\n"  # noqa: E731
-    f, t = run.loop_gain("known", [("x1.g", +1)], deck)
+    inst = "\n".join(f"x{k + 1} known_loop" for k in range(len(probes)))
+    return run.loop_gain(name, probes, lambda body: f"{name}\n{sub}\n{inst}\n{body}\n.end\n")
+
+
+def test_bench_probe_on_ideal_loop(tmp_path, monkeypatch):
+    # the whole path of the benches: probe sources, the two .ac runs,
+    # wrdata, reading, combination; against the closed form
+    f, t = known_loops(tmp_path, monkeypatch, "known", [("x1.g", +1)])
     s = 2j * np.pi * f
     zin = 1 / (1 / 2e3 + s * 10e-12)
     expect = 6 / (1 + s / (2 * np.pi * 1e6)) * zin / (zin + 400)
@@ -75,12 +80,7 @@ def test_bench_probe_on_ideal_loop(tmp_path, monkeypatch):
 def test_differential_probe_on_two_ideal_loops(tmp_path, monkeypatch):
     # two equal loops driven antisymmetrically, as stab_input drives the
     # input stage: the differential loop gain is each one's
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is missing: the loop-gain test cannot run")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    sub = open(os.path.join(CASES, "known_loop.cir")).read()
-    deck = lambda body: f"two known loops\n{sub}\nx1 known_loop\nx2 known_loop\n{body}\n.end\n"  # noqa: E731
-    f, t = run.loop_gain("known2", [("x1.g", +1), ("x2.g", -1)], deck)
+    f, t = known_loops(tmp_path, monkeypatch, "known2", [("x1.g", +1), ("x2.g", -1)])
     assert abs(t[0]) == pytest.approx(5.0, rel=1e-3)
 
 
