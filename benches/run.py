@@ -84,11 +84,13 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
     ])
 
 
-# An operating point that ngspice found only by its transient fallback
-# ("Transient op started", after gmin and source stepping failed) starts
-# from the sources' time-zero values, which in the fixture are a supply at
-# 0 V: a dead circuit that can still print figures. It counts as failed.
-_OP_FAILED = re.compile(r"op failed|operating point could not be simulated|^Note: Transient op started", re.I | re.M)
+_OP_FAILED = re.compile(r"op failed|operating point could not be simulated", re.I)
+# ngspice's transient fallback ("Transient op started", after gmin and
+# source stepping fail) can settle a self-biased circuit in its dead state;
+# such a point cannot pass a row here (the gain, loop-gain and noise rows
+# fail on it, and the transient benches check the bias), but the bench says
+# that it was used.
+_OP_TRANSIENT = re.compile(r"^Note: Transient op finished successfully", re.M)
 
 
 def ngspice(name, text):
@@ -111,6 +113,8 @@ def ngspice(name, text):
         log = run.stdout + run.stderr
         (folder / f"{name}.log").write_text(log)
     bad = _ERRORS.search(log) or _OP_FAILED.search(log)
+    if not bad and _OP_TRANSIENT.search(log):
+        print(f"# {name}: an operating point came from ngspice's transient fallback")
     if run.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad.group(0).strip() if bad else 'exit ' + str(run.returncode)} "
                          f"(see {folder / (name + '.log')})")

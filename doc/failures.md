@@ -236,9 +236,13 @@ Figures name the run that showed them (all schematic unless said).
    fails on KLU runs again on the default solver and says so.
 11. **An operating point from ngspice's transient fallback passed as
    good** (found with nl_gm's third cut: the ac bench at slow printed
-   -136.8 dB): after gmin and source stepping fail, ngspice starts a
-   transient from the sources' time-zero values, a supply at 0 V in the
-   fixture. Fix: "Transient op started" fails the deck.
+   -136.8 dB, a dead bias): after gmin and source stepping fail, ngspice
+   settles a transient, which can leave the beta multiplier in its zero
+   state. Such a point fails the gain, loop-gain and noise rows, and the
+   transient benches check the bias; failing every deck that used the
+   fallback (tried) failed op_margins at ss / -20 C / 1.32 V, whose own
+   check found the bias running. Fix: a bench says when the fallback was
+   used; a failed operating point fails the deck.
 
 ## Layout of nl_input
 
