@@ -240,9 +240,10 @@ Figures name the run that showed them (all schematic unless said).
    settles a transient, which can leave the beta multiplier in its zero
    state. Such a point fails the gain, loop-gain and noise rows, and the
    transient benches check the bias; failing every deck that used the
-   fallback (tried) failed op_margins at ss / -20 C / 1.32 V, whose own
-   check found the bias running. Fix: a bench says when the fallback was
-   used; a failed operating point fails the deck.
+   fallback (tried) failed op_margins at ss / -20 C / 1.32 V in the
+   crossings run, a bench whose own check compares the operating point's
+   bias with the settled transient's. Fix: a bench says when the fallback
+   was used; a failed operating point fails the deck.
 
 ## Layout of nl_input
 
