@@ -101,7 +101,7 @@ def main(build):
     lines = [BEGIN, "",
              f"From the whole signoff runs of commit {commit} (.ci/run on a clean clone), written "
              f"{datetime.date.today().isoformat()}; every figure is from the transistor-level circuit in "
-             "ngspice, netlist as its column says (extracted: the input stage from its layout, the other "
+             "ngspice, netlist as its column says (layout: the input stage extracted from its layout, the other "
              "blocks from their schematics); noise figures come from .noise. Rows marked own are the "
              "project's, each guarding a finding of a design review; a figure with a supply in brackets "
              "is that corner at that supply.", ""]

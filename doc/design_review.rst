@@ -104,11 +104,12 @@ Second review of the plan
 Review of the first landed circuit, and of the plan for the drawn core
 ----------------------------------------------------------------------
 
-R2-1 to R2-10. Figures are from the ``.ci/run`` of commit @COMMIT@ on a clean
-clone (``signoff run`` of signoff/nesbit.toml and signoff/nl_input.toml),
-with the input stage extracted from its layout in every whole-circuit row,
-at tt / slow / fast unless said; "schematic" marks a figure of a block bench
-on its schematic. R2-3 and R2-7 to R2-9 belong to the next issue (the
+R2-1 to R2-10. Figures are from the ``.ci/run`` of commit 2ba2ac5 on a clean
+clone (``signoff run`` of signoff/nesbit.toml, whole circuit on the blocks'
+schematics, and of signoff/nl_input.toml, the input stage extracted from its
+layout), at tt / slow / fast unless said. The whole-circuit rows do not yet
+run on the extracted stage: its operating point does not converge at slow
+(signoff/pending, extracted_whole_circuit). R2-3 and R2-7 to R2-9 belong to the next issue (the
 blocker bench, the test procedure and the test-control logic): their part
 is not built yet and stands in signoff/pending.
 
@@ -124,12 +125,12 @@ is not built yet and stands in signoff/pending.
      - stab_input and stab_input_cm combined the injections with Ti = -iy/(1-iy): the locked 60 deg row was missed at fast (55 deg, printed as 131)
      - one combination, ``measure.double_injection`` (Ti = +iy/ix), used by every loop bench and tested on loops of known T (closed form, and the benches' own probe code in ngspice on an ideal loop of T = 5); nl_input re-compensated: CF 2 x 216 fF a side flattens the feedback divider past fu
      - stab_input, stab_input_cm rows; input_loop row on the drawn block; tests/test_loop.py
-     - @R21@
+     - stab_input 87.9 / 95.1 / 78.9 deg (schematic; 64.4 / 54.9 at tt / fast before CF was changed, with the mended sign); stab_input_cm 87.9 / 93.8 / 81.5 deg; input_loop on the extracted block 83.5 / 90.4 / 75.0 deg; the loop tests pass
    * - R2-2
      - at ff / 85 C / 1.14 V the rail-referenced cascode biases left nl_gm at -0.071 V (gm_cell) and -0.048 V, nl_input at -0.039 V
      - nl_gm: cascode gates from vcm (N gate vcm less a unit rhigh drop, P gate built from it), output stacks 4x wider, CMFB mirror W/L 8; nl_input: its stacks run from a rail to an output that its CMFB holds at vcm, so the replicas split the room evenly at that crossing, and the vpc replica's sink is a local undegenerated mirror (Interfaces between the blocks)
      - own rows margins, gm_margin and gm_rout at 1.14 and 1.32 V at every corner; the crossings record
-     - @R22@
+     - margins at 1.14 / 1.32 V: tt 0.043 / 0.055, slow 0.037 / 0.051, fast 0.027 / 0.053 V; gm_margin fast 0.021 / 0.033 V; gm_rout at least 46.7 MOhm (fast, 1.14 V); margins_matched 0.039 to 0.048 V over 10 samples at tt. The crossings record is not written yet (signoff/pending, crossings_record)
    * - R2-3
      - the 20 dB input stage passes the adjacent channel at full level: desensitisation by a blocker
      - not built yet (next issue: a blocker bench, the datasheet's figure)
@@ -139,7 +140,7 @@ is not built yet and stands in signoff/pending.
      - every bench picks its code at its own temperature; the part is trimmed once at 27 C
      - fixed_trim bench: the code picked at 27 C in the corner's process and supply, the response judged at the corner's temperature; notch_adjacent says it is a figure of the corner's own pick
      - own rows fixed_trim_gain, fixed_trim_ripple, fixed_trim_atten at every corner
-     - @R24@
+     - every corner's pick at 27 C is its own-temperature pick on this circuit (3 / 1 / 7), so fixed_trim reads as ac: gain 20.09 / 19.98 / 20.11 dB, ripple 0.270 / 0.273 / 0.257 dB, attenuation 59.7 / 59.8 / 59.6 dB. At fast, 27 C lies between codes 6 (9.62 kHz) and 7 (8.75 kHz) and the rule takes 7, not the review's 6
    * - R2-5
      - a comment spoke of who trims the gain; make check left signoff/wip_*.toml out; the review table was not where the specification names it
      - the comment speaks of the design; every configuration in signoff/ runs; the table is this one, reStructuredText, in the project's one documents folder
@@ -149,7 +150,7 @@ is not built yet and stands in signoff/pending.
      - stab_input and stab_input_cm broke their loops by ``alter`` on device names, which an extracted, renumbered netlist does not have; op_margins would count a layout's dummies
      - the benches rewrite, in a copy of the netlist they simulate, the rppd found between the feedback node and the gate (gx-g1x, gy-g1y, cms-cmg); gx, gy, g1x, g1y, cms, cmg are labelled on metal in the layout's top cell; op_margins reads the devices of the netlist it simulates and leaves out those whose drain is their source
      - stab_input, stab_input_cm, input_loop and margins rows with the layout key set; a test of the break on a made-up netlist
-     - @R26@
+     - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes. stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
    * - R2-7
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - not built yet (next issue); the pending row's wording is mended (the shorted state's offset transfer, about 9.5 at tt)
@@ -169,4 +170,4 @@ is not built yet and stands in signoff/pending.
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
-     - @R210@
+     - open: the skew bench fails at ss MOS with bcs passives, where the whole circuit's .op lands in the bias's zero state after nl_gm's third cut; op_margins' own check refuses it (signoff/pending, the four skew rows, with the second cut's figures)
