@@ -117,8 +117,8 @@ code in grey, the picked one in colour):
 
 Others: `make layout` (the input stage's GDS in build/gds/ and its picture),
 `make synth` (the capacitor synthesis), `make crossings` and `make mismatch`
-(records outside CI, written to [doc/crossings.md](doc/crossings.md) and
-[doc/mismatch.md](doc/mismatch.md)).
+(records outside CI, written to doc/crossings.md and doc/mismatch.md; not
+yet written for this circuit, see the pending list).
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`), with ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU
@@ -204,14 +204,16 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
     signoff/    nesbit.toml, nl_input.toml (configurations), *.limits.toml (locked copies), pending
     tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults
     doc/        interfaces.md, design_review.rst (the review table), failures.md,
-                crossings.md and mismatch.md (generated records), img/
+                crossings.md and mismatch.md (generated records, when made), img/
 
 ## Not built yet
 
 The Verilog-A model, the test-control logic nl_testctl with its bench,
 reset test and flow, the test procedure, the datasheet, the adjacent-channel
 blocker bench, and the planted faults that come with the model and the
-logic: each stands in [signoff/pending](signoff/pending) with its reason.
+logic; the whole-circuit rows on the extracted input stage, the skew rows,
+and the crossings and mismatch records: each stands in
+[signoff/pending](signoff/pending) with its reason.
 The two planted faults built are caught: fault_circuit_b (nl_bias's
 start-up pull-up tied off, caught by startup_iref at slow) and
 fault_layout (Rf's segments drawn without the bends' length, about 3 %
