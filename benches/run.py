@@ -162,6 +162,14 @@ def pick(responses):
     return code
 
 
+def logged(log, name, bench):
+    """The number that a deck echoed as `name = number` into its log."""
+    m = re.search(rf"^{name} = (\S+)", log, re.M)
+    if not m:
+        raise BenchError(f"{bench}: {name} missing from the log")
+    return float(m.group(1))
+
+
 def emit(name, value):
     if value is None or not math.isfinite(value):
         raise BenchError(f"{name}: no valid value")
@@ -319,10 +327,7 @@ end
     log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
                                    "the shorted-input state", body, code, klu=False))
     for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms", "short_pad_dc_mv"):
-        m = re.search(rf"^{name} = (\S+)", log, re.M)
-        if not m:
-            raise BenchError(f"testpath: {name} missing from the log")
-        emit(name, float(m.group(1)))
+        emit(name, logged(log, name, "testpath"))
 
 
 # ---------------------------------------------------------------------------
@@ -439,8 +444,8 @@ echo "BEGIN test"
 {prints(test)}
 .endc"""
     log = ngspice("op_margins", deck("op_margins: least Vds - Vdsat of every block, normal mode and test mode", body))
-    vt = float(re.search(r"^vbn_tran = (\S+)", log, re.M).group(1))
-    vo = float(re.search(r"^vbn_op = (\S+)", log, re.M).group(1))
+    vt = logged(log, "vbn_tran", "op_margins")
+    vo = logged(log, "vbn_op", "op_margins")
     if vt < 0.25 or abs(vo - vt) > 0.02 * vt:
         raise BenchError(f"op_margins: the operating point (ibn {vo:.4g} V) is not the settled transient's ({vt:.4g} V)")
     values = {}
@@ -665,14 +670,9 @@ def emit_loop(f, t, at_hz, tname):
     """Figures of a loop gain: |T| at `at_hz`, its phase at the lowest
     frequency (0 deg for negative feedback), unity-gain frequency, phase
     margin."""
-    mag = np.abs(t)
-    emit(tname, float(np.interp(np.log(at_hz), np.log(f), mag)))
+    emit(tname, float(np.interp(np.log(at_hz), np.log(f), np.abs(t))))
     emit("t_ph_100", float(np.degrees(np.angle(t[0]))))
-    k = np.nonzero(mag < 1)[0]
-    if k.size == 0:
-        raise BenchError("the loop gain never falls through 1")
-    emit("fu_mhz", float(np.exp(np.interp(0.0, np.log(mag[k[0] - 1:k[0] + 1])[::-1],
-                                          np.log(f[k[0] - 1:k[0] + 1])[::-1]))) / 1e6)
+    emit("fu_mhz", measure.unity_gain_hz(f, t) / 1e6)
     emit("pm_deg", measure.phase_margin_deg(f, t))
 
 
@@ -791,10 +791,7 @@ let g = vdb(aop,aon)
 echo "{name} = $&g"
 .endc"""
         log = ngspice(f"input_loop_{name}", make(cells, body, "closed-loop gain from the EMF at 2 kHz"))
-        m = re.search(rf"^{name} = (\S+)", log, re.M)
-        if not m:
-            raise BenchError(f"input_loop: {name} missing from the log")
-        return float(m.group(1))
+        return logged(log, name, "input_loop")
     g = gain("gain_db", [netlist])
     g_sch = gain("gain_schematic_db", [others, ROOT / "cells/nl_input.spice"])
     emit("gain_db", g)

@@ -4,6 +4,31 @@ import numpy as np
 from .checks import check_axis
 
 
+def _first_crossing(f, t):
+    """Checked arrays and the first crossing of |T| through 1: (f, t, mag,
+    k, log of the crossing frequency), k the first point under 1,
+    interpolated on log |T| against log f. Refuses a loop whose gain is
+    under 1 at the lowest frequency, or never falls through 1."""
+    f, t = check_axis(f, t, name="frequency", min_points=4)
+    t = np.asarray(t, dtype=complex)
+    mag = np.abs(t)
+    if mag[0] <= 1:
+        raise ValueError(f"loop gain {mag[0]:.3g} at {f[0]:g} Hz: under 1, no loop to judge")
+    below = np.nonzero(mag < 1)[0]
+    if below.size == 0:
+        raise ValueError(f"loop gain never falls through 1 up to {f[-1]:g} Hz")
+    k = below[0]
+    x = np.log(f[k - 1:k + 1])
+    y = np.log(mag[k - 1:k + 1])
+    return f, t, mag, k, float(np.interp(0.0, y[::-1], x[::-1]))
+
+
+def unity_gain_hz(f, t):
+    """Frequency where |T| first falls through 1 (refusals as
+    phase_margin_deg's)."""
+    return float(np.exp(_first_crossing(f, t)[4]))
+
+
 def phase_margin_deg(f, t):
     """Phase margin of the loop gain T(f) (complex; the loop is broken so
     that negative feedback reads as T > 0): 180 deg plus the phase of T
@@ -15,23 +40,11 @@ def phase_margin_deg(f, t):
     true margin, and one that is positive feedback with a left-half-plane
     pole (T negative, falling in phase) reads negative. Refuses a loop whose
     gain is under 1 at the lowest frequency, or never falls through 1."""
-    f, t = check_axis(f, t, name="frequency", min_points=4)
-    t = np.asarray(t, dtype=complex)
-    mag = np.abs(t)
-    if mag[0] <= 1:
-        raise ValueError(f"loop gain {mag[0]:.3g} at {f[0]:g} Hz: under 1, no loop to judge")
-    below = np.nonzero(mag < 1)[0]
-    if below.size == 0:
-        raise ValueError(f"loop gain never falls through 1 up to {f[-1]:g} Hz")
-    k = below[0]
+    f, t, mag, k, fx = _first_crossing(f, t)
     phase = np.degrees(np.unwrap(np.angle(t[:k + 1])))
     start = phase[0] % 360.0
     phase += (start - 360.0 if start > 0 else 0.0) - phase[0]
-    # interpolate the crossing on log |T| against log f
-    x = np.log(f[k - 1:k + 1])
-    y = np.log(mag[k - 1:k + 1])
-    fx = np.interp(0.0, y[::-1], x[::-1])
-    ph = np.interp(fx, x, phase[k - 1:k + 1])
+    ph = np.interp(fx, np.log(f[k - 1:k + 1]), phase[k - 1:k + 1])
     return float(180.0 + ph)
 
 

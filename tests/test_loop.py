@@ -98,3 +98,12 @@ def test_break_stoppers_by_connections(tmp_path):
     assert "X1 gx g1x vss rppd" in out                  # another subcircuit: untouched
     with pytest.raises(run.BenchError):
         run.break_stoppers(net, "nl_input", [("cms", "cmg")])
+
+
+def test_unity_gain_frequency_of_one_pole_loop():
+    # T = 5 / (1 + j f / 1 MHz): |T| = 1 at f = sqrt(24) MHz
+    f = np.logspace(3, 9, 2401)
+    t = 5 / (1 + 1j * f / 1e6)
+    assert m.unity_gain_hz(f, t) == pytest.approx(np.sqrt(24) * 1e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        m.unity_gain_hz(f, t / 10)          # under 1 from the start: no loop
