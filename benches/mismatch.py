@@ -8,14 +8,16 @@ date.
 Runs, through signoff (two simulations at a time):
     signoff sim signoff/nesbit.toml offset --corner slow --samples 30 -j 2
     signoff sim signoff/nesbit.toml offset --corner fast --samples 30 -j 2
+    signoff sim signoff/nesbit.toml short_dc --corner tt,slow,fast --samples 30 -j 2
     signoff sim signoff/nesbit.toml testpath --corner tt,slow,fast --samples 30 -j 2
 The offset row (samples = 30) draws seeds 1..30 in `signoff run`; `signoff
 sim --samples 30` draws the same (signoff's points(): seed = sample + 1
 with no --seed), and this script reads the `.option seed` of every
 sample's header and stops if sample k was not run with seed k.
 
-For each corner and figure (offset.vos_mv, testpath.short_pad_dc_mv: the
-DC between the pads with the short on, testpath.short_onoise_uvrms) it
+For each corner and figure (offset.vos_mv, short_dc.pad_dc_mv: the DC
+between the pads with the short on, from a settled transient,
+testpath.short_onoise_uvrms) it
 writes the count, mean, sigma, the 3-sigma range about the mean, the least
 and greatest sample, and lists every sample that gave no figure, with its
 reason. Statistics are of the samples that gave a figure; the failures are
@@ -37,9 +39,10 @@ import skews  # noqa: E402
 # (bench, corners, figures)
 JOBS = [("offset", ["slow"], ["vos_mv"]),
         ("offset", ["fast"], ["vos_mv"]),
-        ("testpath", ["tt", "slow", "fast"], ["short_pad_dc_mv", "short_onoise_uvrms"])]
+        ("short_dc", ["tt", "slow", "fast"], ["pad_dc_mv"]),
+        ("testpath", ["tt", "slow", "fast"], ["short_onoise_uvrms"])]
 WORDS = {"vos_mv": "input-referred offset, untrimmed (mV)",
-         "short_pad_dc_mv": "DC between the pads, short on (mV)",
+         "pad_dc_mv": "DC between the pads, short on, settled transient (mV)",
          "short_onoise_uvrms": "pad noise 1-8 kHz, short on, from .noise (uVrms)"}
 
 

@@ -313,20 +313,10 @@ echo "short_rel_db = $&short_db"
 noise v(tpadp,tpadn) vin1 lin 141 1k 8k
 let onz = onoise_total * 1e6
 echo "short_onoise_uvrms = $&onz"
-* the DC between the pads with the short on, from the shorted state's
-* operating point, taken only while the bias runs (architecture, Mismatch)
-op
-let vbn_short = v(xdut.ibn)
-let pad_mv = 1000*(v(tpadp)-v(tpadn))
-if vbn_short > 0.25
-  echo "short_pad_dc_mv = $&pad_mv"
-else
-  echo "testpath: the bias is dead at the shorted operating point (ibn $&vbn_short V), no pad DC"
-end
 .endc"""
     log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
                                    "the shorted-input state", body, code, klu=False))
-    for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms", "short_pad_dc_mv"):
+    for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
         emit(name, logged(log, name, "testpath"))
 
 
