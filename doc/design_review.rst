@@ -134,7 +134,7 @@ is not built yet and stands in signoff/pending.
    * - R2-3
      - the 20 dB input stage passes the adjacent channel at full level: desensitisation by a blocker
      - not built yet (next issue: a blocker bench, the datasheet's figure)
-     - signoff/pending (datasheet)
+     - signoff/pending (blocker_bench, datasheet)
      - not built yet
    * - R2-4
      - every bench picks its code at its own temperature; the part is trimmed once at 27 C
@@ -155,7 +155,7 @@ is not built yet and stands in signoff/pending.
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - not built yet (next issue); the pending row's wording is mended (the shorted state's offset transfer, about 9.5 at tt)
      - signoff/pending (test_procedure)
-     - not built yet; the testpath bench prints the shorted state's pad DC (short_pad_dc_mv) for the mismatch record
+     - not built yet; the short_dc bench gives the shorted state's pad DC from a settled transient for the mismatch record (not yet written)
    * - R2-8
      - upper-only limits pass dead parts
      - not built yet (next issue)

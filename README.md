@@ -21,8 +21,8 @@ nothing ideal sits inside the IP.
 ```
 
 The input stage is drawn (layout/nl_input.py, the kit's PCells placed one
-at a time with straight metal; 227.9 x 389.7 um, 88,824 um², reported, not
-binding) and passes DRC, LVS and extraction:
+at a time with straight metal; 227.9 x 389.7 um, 88,824 um² (nl_input.area_um2
+of the CI run named below), reported, not binding) and passes DRC, LVS and extraction:
 
 ![the drawn input stage](doc/img/nl_input_layout.png)
 

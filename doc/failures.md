@@ -244,6 +244,26 @@ Figures name the run that showed them (all schematic unless said).
    crossings run, a bench whose own check compares the operating point's
    bias with the settled transient's. Fix: a bench says when the fallback
    was used; a failed operating point fails the deck.
+12. **No operating point at slow with the extracted input stage** (open).
+    With nl_input's layout key in nesbit.toml, the whole circuit's .op at
+    slow fails: dynamic and true gmin stepping and source stepping fail on
+    KLU and on the default solver, with and without the 1 TOhm shunt, with
+    the extracted capacitors removed, and with nodesets on the bias; the
+    transient fallback settles with the supply at 0 V (ac read -137 dB, the
+    killed clean-clone CI run of the layout key). The schematic converges
+    there; tt and fast converge extracted. Cause not found yet. Stands in
+    signoff/pending (extracted_whole_circuit); the whole-circuit rows run on
+    the schematic meanwhile.
+13. **The skew bench's .op in the bias's zero state** (open; clean-clone CI
+    run of 80e01ac): at ss MOS with bcs passives, -20 C, 1.14 V, after
+    nl_gm's third cut, op_margins' .op read ibn -0.001 V against 0.464 V in
+    its settled transient, and its own check refused it. Stands in
+    signoff/pending (the four skew rows); the next step is to read Vds and
+    Vdsat from the settled transient.
+14. **The shorted state's pad DC came from an .op** (short_pad_dc_mv in
+    the testpath bench, guarded only by a check of the bias in that .op;
+    found on reading the change). Fix: the short_dc bench takes it from a
+    settled 1.5 ms transient with the short on, as the offset bench does.
 
 ## Layout of nl_input
 
