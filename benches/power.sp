@@ -5,7 +5,7 @@ power: supply power of the whole circuit, test path off, from a settled transien
 * would read as low power, so the bench checks the ibn bus first. Power is vdd times
 * the mean supply current over the last 100 us of 1 ms; the trim drivers and
 * the source are the bench's, not the IP's, and are not counted.
-.param tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
+.param ramp=1 tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
 .include $ROOT/cells/nl_ladder.spice
 .include $ROOT/cells/nl_top.spice
 .include $ROOT/benches/fixture.inc

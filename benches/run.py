@@ -2,7 +2,7 @@
 trim code, the loops of the input stage and the ladder's common-mode loops,
 and the headroom bench.
 
-    python3 benches/run.py ac|noise|thd|func|testpath|op_margins|stab_gm_cm|stab_input|stab_input_cm|input_loop
+    python3 benches/run.py ac|noise|thd|func|offset|testpath|op_margins|stab_gm_cm|stab_input|stab_input_cm|input_loop
 
 signoff runs this once for each corner (and sample) with SIGNOFF_HEADER
 (models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the leaf cells)
@@ -34,7 +34,7 @@ _ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"interrupted due to error|Timestep too small|no such command|"
                      r"^Undefined parameter|Unable to open input file", re.M)
 
-PARAMS = dict(tramp="10u", f1="2k", a1=0, f2="25k", a2=0, tdel=0)
+PARAMS = dict(ramp=0, tramp="10u", f1="2k", a1=0, f2="25k", a2=0, tdel=0)
 
 
 class BenchError(RuntimeError):
@@ -61,13 +61,32 @@ def env(name):
 # so decks that run .noise keep the default solver and no shunt.
 KLU = ".option klu rshunt=1e12"
 
+# The operating point starts from a power-up. ngspice's Newton iteration
+# from its own guess fails on the whole circuit with the extracted input
+# stage at slow (ss, -20 C, 1.14 V), and so do its gmin and source stepping
+# (about 40 s); its transient fallback runs 10 us, far from settled (vcm
+# 0.35 V against 0.57 V). At ss MOS with bcs passives Newton found the
+# bias's zero state. So each bench first powers the circuit up (the
+# fixture's ramps, a 1 ms transient; the ladder's slowest mode, about
+# 0.3 ms, has settled) and every deck that finds an operating point gets the
+# end of that run as .nodeset: Newton starts beside the powered-up solution
+# and converges there in a few iterations (extracted, slow: 5 s against 85 s
+# for ngspice's own ramped transient, same gain to 1e-6 dB).
+POWER_UP_S = 1e-3
+_nodesets = {}
 
-def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
+
+def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True, pins=""):
     """A whole-circuit deck: models and corner, leaf cells (SIGNOFF_NETLIST,
     or a bench's rewritten copy of it), the levels above them, the fixture,
     then the bench's own lines; KLU as the solver unless klu is False (a
-    deck that runs .noise)."""
+    deck that runs .noise). With params ramp=1 the fixture's sources power
+    the circuit up (a transient from 0 V); otherwise they are DC and the
+    deck gets the power-up's .nodeset (power_up, with the bench's test
+    pins, at the code of the same t2)."""
     p = dict(PARAMS, **(params or {}))
+    # the power-up at code 3 or 7, whichever has this code's t2 (sweep_codes)
+    start = [] if p["ramp"] == 1 else [f".include {power_up(pins, 3 if code < 4 else 7)}"]
     p.update(b2=(code >> 2) & 1, b1=(code >> 1) & 1, b0=code & 1)
     return "\n".join([
         f"{title}",
@@ -78,6 +97,7 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
         f".include {ROOT}/benches/fixture.inc",
         KLU if klu else "* the default solver: this deck runs .noise",
+        *start,
         body,
         ".end",
         "",
@@ -85,12 +105,9 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True):
 
 
 _OP_FAILED = re.compile(r"op failed|operating point could not be simulated", re.I)
-# ngspice's transient fallback ("Transient op started", after gmin and
-# source stepping fail) can settle a self-biased circuit in its dead state;
-# such a point cannot pass a row here (the gain, loop-gain and noise rows
-# fail on it, and the transient benches check the bias), but the bench says
-# that it was used.
-_OP_TRANSIENT = re.compile(r"^Note: Transient op finished successfully", re.M)
+# ngspice's transient fallback (after gmin and source stepping fail) runs
+# 10 us from 0 V: what it ends on is no operating point of this circuit.
+_OP_TRANSIENT = re.compile(r"^Note: Transient op started", re.M)
 
 
 def ngspice(name, text):
@@ -112,24 +129,71 @@ def ngspice(name, text):
         run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (folder / f"{name}.log").write_text(log)
-    bad = _ERRORS.search(log) or _OP_FAILED.search(log)
-    if not bad and _OP_TRANSIENT.search(log):
-        print(f"# {name}: an operating point came from ngspice's transient fallback")
+    bad = _ERRORS.search(log) or _OP_FAILED.search(log) or _OP_TRANSIENT.search(log)
     if run.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad.group(0).strip() if bad else 'exit ' + str(run.returncode)} "
                          f"(see {folder / (name + '.log')})")
     return log
 
 
+def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
+    """The bench's power-up: the whole circuit with the fixture's ramps, the
+    bench's test pins and the trim code, a transient to `stop`. Writes the
+    end's node voltages as .nodeset lines and returns that file (once a
+    bench run for each set of pins and code). With keep (a time), returns
+    the file and the raw file's (names, values) from keep to stop."""
+    key = (pins, code)
+    if key in _nodesets and keep is None:
+        return _nodesets[key]
+    folder = Path(env("SIGNOFF_DIR"))
+    name = f"powerup{len(_nodesets)}"
+    start = keep if keep is not None else 0.99 * stop
+    body = f"""{pins}
+.option method=gear
+.control
+set num_threads=1
+tran 1u {stop:g} {start:g} 2u
+set filetype=ascii
+write {name}.raw
+.endc"""
+    ngspice(name, deck(f"{name}: power-up of the whole circuit, for the operating point's .nodeset", body,
+                       code, dict(ramp=1)))
+    _, names, values = measure.read_raw(folder / f"{name}.raw")
+    if "v(xdut.ibn)" not in names:
+        raise BenchError(f"{name}: the raw file holds no v(xdut.ibn)")
+    vbn = values[-1, names.index("v(xdut.ibn)")]
+    if vbn < 0.25:
+        raise BenchError(f"{name}: the bias is dead at the end of the power-up (ibn {vbn:.4g} V)")
+    path = folder / f"{name}_nodeset.inc"
+    path.write_text(f"* the end of {name} ({stop:g} s), as .nodeset\n"
+                    + "\n".join(measure.nodesets(names, values[-1])) + "\n")
+    _nodesets[key] = path
+    return path if keep is None else (path, names, values)
+
+
 def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100):
     """.ac of the whole circuit at trim codes 0..7: {code: (f, H)} with H the
-    differential output over the differential source EMF."""
+    differential output over the differential source EMF. Two decks, codes
+    0-3 and 4-7, each from the power-up at its last code (power_up: Newton
+    does not follow the largest bank's switch nodes from one state of t2 to
+    the other, extracted input stage at slow)."""
+    for first in (0, 4):
+        sweep_half(name, pins, lo, hi, per_decade, first)
+    folder = Path(env("SIGNOFF_DIR"))
+    out = {}
+    for code in range(8):
+        f, (h,) = measure.read_wrdata(folder / f"{name}_{code}.txt", complex_data=True)
+        out[code] = (f, h)
+    return out
+
+
+def sweep_half(name, pins, lo, hi, per_decade, first):
     body = f"""{pins}
 .control
 set num_threads=1
 let vv = @vdd[dc]
-let code = 0
-while code < 8
+let code = {first}
+while code < {first + 4}
   let b2v = floor(code/4) * vv
   let b1v = (floor(code/2) - 2*floor(code/4)) * vv
   let b0v = (code - 2*floor(code/2)) * vv
@@ -142,13 +206,8 @@ while code < 8
   let code = code + 1
 end
 .endc"""
-    ngspice(name, deck(f"{name}: .ac at trim codes 0 to 7", body))
-    folder = Path(env("SIGNOFF_DIR"))
-    out = {}
-    for code in range(8):
-        f, (h,) = measure.read_wrdata(folder / f"{name}_{code}.txt", complex_data=True)
-        out[code] = (f, h)
-    return out
+    ngspice(f"{name}_{first}{first + 3}", deck(f"{name}: .ac at trim codes {first} to {first + 3}", body,
+                                               first + 3, pins=pins))
 
 
 def db(h):
@@ -246,7 +305,7 @@ set num_threads=1
 tran 0.5u {stop} 0 0.5u
 wrdata {name}.txt v(outp,outn) v(xdut.ibn)
 .endc"""
-    ngspice(name, deck(title, body, code, params))
+    ngspice(name, deck(title, body, code, dict(params, ramp=1)))
     t, (vout, vbn) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / f"{name}.txt")
     if np.mean(vbn[t > 0.8 * t[-1]]) < 0.25:
         raise BenchError(f"{name}: the bias is dead at the end of the run (ibn low)")
@@ -276,6 +335,59 @@ def bench_func():
     w, adj = amp[2e3], amp[25e3]
     emit("gain_db", 20 * math.log10(w / a))
     emit("adjacent_dbc", 20 * math.log10(adj / w))
+
+
+def bench_offset():
+    """Input-referred offset of the whole circuit, untrimmed, one mismatch
+    sample a run: nl_top powered up with no signal, test pins open, trim
+    code 3 (the code moves no DC). The output's differential DC is averaged
+    over the last 100 us of a 1.5 ms power-up (the ladder's slowest mode,
+    about 0.3 ms, has settled by then) and referred to the input by this
+    sample's own gain at 200 Hz, from .ac about the operating point that
+    Newton finds from the end of that power-up; the bias bus and the
+    output's differential DC must agree between the two."""
+    _, names, values = power_up(stop=1.5e-3, keep=1.4e-3)
+    col = {n: values[:, names.index(n)] for n in ("time", "v(outp)", "v(outn)", "v(xdut.ibn)")
+           if n in names}
+    if len(col) != 4:
+        raise BenchError("offset: the power-up's raw file lacks time, v(outp), v(outn) or v(xdut.ibn)")
+    t, vd, vbn = col["time"], col["v(outp)"] - col["v(outn)"], col["v(xdut.ibn)"]
+    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
+        raise BenchError(f"offset: the power-up kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
+    span = t[-1] - t[0]
+    vout = np.trapezoid(vd, t) / span
+    vbn_tran = np.trapezoid(vbn, t) / span
+    drift = float(np.max(vd) - np.min(vd))
+    if vbn_tran < 0.25:
+        raise BenchError(f"offset: the bias is dead in the power-up (ibn {vbn_tran:.4g} V)")
+    if drift > 2e-3:
+        raise BenchError(f"offset: the output has not settled ({drift:.3g} V of drift over the last 100 us)")
+    body = """
+.control
+set num_threads=1
+op
+let vbn_op = v(xdut.ibn)
+let vout_op = v(outp) - v(outn)
+echo "vbn_op = $&vbn_op"
+echo "vout_op = $&vout_op"
+ac lin 1 200 200
+let gdb = vdb(outp,outn)
+echo "gain_200hz_db = $&gdb"
+.endc"""
+    log = ngspice("offset", deck("offset: the operating point and the gain at 200 Hz after the power-up", body))
+    vbn_op = logged(log, "vbn_op", "offset")
+    vout_op = logged(log, "vout_op", "offset")
+    gdb = logged(log, "gain_200hz_db", "offset")
+    if abs(vbn_op - vbn_tran) > 0.02 * vbn_tran:
+        raise BenchError(f"offset: the operating point's ibn ({vbn_op:.4g} V) is not the power-up's ({vbn_tran:.4g} V)")
+    if abs(vout_op - vout) > max(0.05 * abs(vout), 20e-6):
+        raise BenchError(f"offset: the operating point's output DC ({vout_op:.4g} V) is not the power-up's "
+                         f"({vout:.4g} V)")
+    emit("vout_v", vout)
+    emit("vbn_v", vbn_tran)
+    emit("vdrift_v", drift)
+    emit("gain_200hz_db", gdb)
+    emit("vos_mv", 1e3 * vout / 10 ** (gdb / 20))
 
 
 def bench_testpath():
@@ -315,7 +427,7 @@ let onz = onoise_total * 1e6
 echo "short_onoise_uvrms = $&onz"
 .endc"""
     log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
-                                   "the shorted-input state", body, code, klu=False))
+                                   "the shorted-input state", body, code, klu=False, pins=pins))
     for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
         emit(name, logged(log, name, "testpath"))
 
@@ -409,35 +521,31 @@ def bench_op_margins():
     def prints(paths):
         return "\n".join(f"print @{p}[vds] @{p}[vdss]" for p in paths)
 
-    body = f"""* test pins driven through 1 kOhm: normal mode first, then test_en high
-Vten ten 0 dc 0 pwl(0 0 1 0)
+    # each mode from its own power-up: Newton from the normal mode's
+    # nodesets does not find the test mode's operating point (extracted, slow)
+    log = ""
+    for mode, ten, paths in (("normal", "0", normal), ("test", "{vdd}", test)):
+        pins = f"""* test pins driven through 1 kOhm: test_en {'high' if mode == 'test' else 'low'}
+Vten ten 0 dc {ten}
 Rten ten test_en 1k
 Vtsh tsh 0 dc 0
 Rtsh tsh test_short 1k
 Vtsl tsl 0 dc 0
-Rtsl tsl test_sel 1k
-.option method=gear
-.save v(xdut.ibn)
+Rtsl tsl test_sel 1k"""
+        body = f"""{pins}
 .control
 set num_threads=1
-tran 1u 0.5m 0 2u
-meas tran vbn_tran avg v(xdut.ibn) from=0.45m to=0.5m
-echo "vbn_tran = $&vbn_tran"
 op
-let vbn_op = v(xdut.ibn)
-echo "vbn_op = $&vbn_op"
-echo "BEGIN normal"
-{prints(normal)}
-alter vten dc = @vdd[dc]
-op
-echo "BEGIN test"
-{prints(test)}
+let vbn = v(xdut.ibn)
+echo "vbn_{mode} = $&vbn"
+{prints(paths)}
 .endc"""
-    log = ngspice("op_margins", deck("op_margins: least Vds - Vdsat of every block, normal mode and test mode", body))
-    vt = logged(log, "vbn_tran", "op_margins")
-    vo = logged(log, "vbn_op", "op_margins")
-    if vt < 0.25 or abs(vo - vt) > 0.02 * vt:
-        raise BenchError(f"op_margins: the operating point (ibn {vo:.4g} V) is not the settled transient's ({vt:.4g} V)")
+        text = ngspice(f"op_margins_{mode}", deck(f"op_margins: Vds - Vdsat of every block, {mode} mode", body,
+                                                  pins=pins))
+        vbn = logged(text, f"vbn_{mode}", "op_margins")
+        if vbn < 0.25:
+            raise BenchError(f"op_margins: the bias is dead at the {mode}-mode operating point (ibn {vbn:.4g} V)")
+        log += text
     values = {}
     for path, par, val in re.findall(r"^@(\S+)\[(vds|vdss)\] = (\S+)", log, re.M):
         values.setdefault(path, {})[par] = float(val)
@@ -556,7 +664,7 @@ let cm = ({mean}) / {2 * len(ends)}
 wrdata cmstep_{group}.txt cm
 .endc"""
     ngspice(f"cmstep_{group}", deck(f"stab_gm_cm: common-mode current step into group {group}", body, 0,
-                                    ladder=path))
+                                    dict(ramp=1), ladder=path))
     t, (cm,) = measure.read_wrdata(folder / f"cmstep_{group}.txt")
     before = np.mean(cm[(t > 140e-6) & (t < 150e-6)])
     after = cm[t > 150e-6] - before
@@ -790,7 +898,7 @@ echo "{name} = $&g"
 
 
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
-           "testpath": bench_testpath, "op_margins": bench_op_margins,
+           "testpath": bench_testpath, "op_margins": bench_op_margins, "offset": bench_offset,
            "stab_gm_cm": bench_stab_gm_cm, "stab_input": bench_stab_input,
            "stab_input_cm": bench_stab_input_cm, "input_loop": bench_input_loop}
 

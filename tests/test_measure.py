@@ -309,3 +309,25 @@ def test_phase_margin_open_loop_unstable_pole():
     t = -1000 / (1 - 1j * f / 100)
     fc = 100 * np.sqrt(1000 ** 2 - 1)
     assert m.phase_margin_deg(f, t) == pytest.approx(180 - 180 + np.degrees(np.arctan(fc / 100)), abs=0.1)
+
+
+def test_read_raw_and_nodesets():
+    plot, names, values = m.read_raw(os.path.join(CASES, "raw_powerup.txt"))
+    assert plot == "Transient Analysis"
+    assert names == ["time", "v(vdd)", "v(n.x1.xm1.nsg13_lv_nmos#gp)", "i(vdd)"]
+    assert values.shape == (2, 4)
+    assert values[-1, 3] == pytest.approx(-1.1e-4)
+    # only circuit nodes: no time, no current, no device-internal '#' node
+    assert m.nodesets(names, values[-1]) == [".nodeset v(vdd)=1.2"]
+
+
+def test_read_raw_refuses_short_data(tmp_path):
+    text = open(os.path.join(CASES, "raw_powerup.txt")).read()
+    bad = tmp_path / "short.raw"
+    bad.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ValueError, match="numbers, not 2 points"):
+        m.read_raw(bad)
+    nan = tmp_path / "nan.raw"
+    nan.write_text(text.replace("3.1e-01", "nan"))
+    with pytest.raises(ValueError, match="not finite"):
+        m.read_raw(nan)

@@ -243,23 +243,38 @@ Figures name the run that showed them (all schematic unless said).
    fallback (tried) failed op_margins at ss / -20 C / 1.32 V in the
    crossings run, a bench whose own check compares the operating point's
    bias with the settled transient's. Fix: a bench says when the fallback
-   was used; a failed operating point fails the deck.
-12. **No operating point at slow with the extracted input stage** (open).
-    With nl_input's layout key in nesbit.toml, the whole circuit's .op at
-    slow fails: dynamic and true gmin stepping and source stepping fail on
-    KLU and on the default solver, with and without the 1 TOhm shunt, with
-    the extracted capacitors removed, and with nodesets on the bias; the
-    transient fallback settles with the supply at 0 V (ac read -137 dB, the
-    killed clean-clone CI run of the layout key). The schematic converges
-    there; tt and fast converge extracted. Cause not found yet. Stands in
-    signoff/pending (extracted_whole_circuit); the whole-circuit rows run on
-    the schematic meanwhile.
-13. **The skew bench's .op in the bias's zero state** (open; clean-clone CI
-    run of 80e01ac): at ss MOS with bcs passives, -20 C, 1.14 V, after
-    nl_gm's third cut, op_margins' .op read ibn -0.001 V against 0.464 V in
-    its settled transient, and its own check refused it. Stands in
-    signoff/pending (the four skew rows); the next step is to read Vds and
-    Vdsat from the settled transient.
+   was used; a failed operating point fails the deck. (Superseded by 12:
+   a deck that uses the fallback now fails.)
+12. **No operating point at slow with the extracted input stage.** With
+    nl_input's layout key in nesbit.toml, the whole circuit's .op at slow
+    failed: Newton, dynamic and true gmin stepping and source stepping fail
+    (about 40 s) on KLU and on the default solver, with and without the
+    1 TOhm shunt, with the extracted capacitors or junction areas removed,
+    and with more iterations or steps. Two causes were behind the "supply at
+    0 V": ngspice's transient fallback runs only 10 us, and evaluates each
+    source's time function, and the fixture's supply is a ramp from 0 V
+    (ac read -137 dB). With DC sources the fallback settled at 10 us far
+    from the operating point (vcm 0.35 V against 0.57 V, outputs 0.06 V);
+    ngspice's ramped fallback (optran, 1 ms) reached it but took 85 s an
+    .op and stopped with 'timestep too small' at larger steps. Fix
+    (benches/run.py, power_up): every bench powers the circuit up first
+    (the fixture's ramps, ramp=1, 1 ms) and every deck that finds an
+    operating point takes the end of that run as .nodeset, with DC sources
+    (ramp=0); Newton then converges in a few iterations (5 s). A deck that
+    falls back to ngspice's transient fails. Newton did not follow the
+    largest trim bank's switch nodes from one state of t2 to the other
+    (codes 4 and 5 from code 3's nodesets took 64 s and then fell back), so
+    the sweep is two decks, codes 0-3 from the power-up at code 3 and 4-7
+    from code 7; and op_margins' test mode has its own power-up (Newton from
+    the normal mode's nodesets fell back). Extracted, slow: ac 19.98 dB,
+    noise 2.00 uVrms from .noise, op_margins 0.034 V at 1.14 V.
+13. **The skew bench's .op in the bias's zero state** (clean-clone CI run of
+    80e01ac): at ss MOS with bcs passives, -20 C, 1.14 V, after nl_gm's
+    third cut, op_margins' .op read ibn -0.001 V against 0.464 V in its
+    settled transient, and its own check refused it. Fix: the .nodeset from
+    the power-up (12); op_margins now checks the bias in each mode's
+    operating point. The skew bench at tt (schematic): ssbcs least margin
+    0.0150 V (the input stage), ffwcs 0.0700 V; gm r_out 105 / 84 MOhm.
 14. **The shorted state's pad DC came from an .op** (short_pad_dc_mv in
     the testpath bench, guarded only by a check of the bias in that .op;
     found on reading the change). Fix: the short_dc bench takes it from a
