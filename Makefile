@@ -17,8 +17,10 @@
 #   make mismatch   the offset at slow and fast and the test path's shorted
 #                state at every corner, 30 fixed seeds (architecture,
 #                Mismatch): doc/mismatch.md
-#   (crossings and mismatch run outside CI, for tens of minutes: not in check;
-#   make mismatch JOBS=6 runs six samples at once)
+#   make blocker    the adjacent-channel level for 1 dB of desensitisation at
+#                tt, slow and fast (design review R2-3): doc/blocker.md
+#   (crossings, mismatch and blocker run outside CI, for tens of minutes: not
+#   in check; make mismatch JOBS=6 runs six samples at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -27,7 +29,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
+.PHONY: setup main check test signoff pending synth layout gds crossings mismatch blocker clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -35,7 +37,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-main: setup
+main: setup gds
 	signoff sim signoff/nesbit.toml ac --corner tt
 	$(PY) benches/plot_response.py build/signoff/nesbit.sim.ac/spec/ac/tt doc/img/response_tt.png
 	signoff sim signoff/nesbit.toml func --corner tt
@@ -68,11 +70,14 @@ build/gds/nl_input.gds: layout/nl_input.py
 doc/img/nl_input_layout.png: build/gds/nl_input.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-crossings: setup
+crossings: setup gds
 	$(PY) benches/crossings.py
 
-mismatch: setup
+mismatch: setup gds
 	$(PY) benches/mismatch.py --jobs $(JOBS)
+
+blocker: setup gds
+	$(PY) benches/blocker.py --record --jobs 3
 
 clean:
 	rm -rf build

@@ -390,16 +390,29 @@ echo "gain_200hz_db = $&gdb"
     emit("vos_mv", 1e3 * vout / 10 ** (gdb / 20))
 
 
-def bench_testpath():
-    pins = """* test pins driven through 1 kOhm: test_en high, short off, mux on the ladder
-Vten ten 0 dc {vdd}
+def test_pins(sel=False, short=False):
+    """The test pins driven through 1 kOhm, test_en high."""
+    return f"""* test pins driven through 1 kOhm: test_en high, short {'on' if short else 'off'}, mux on \
+{'aop/aon' if sel else 'the ladder'}
+Vten ten 0 dc {{vdd}}
 Rten ten test_en 1k
-Vtsh tsh 0 dc 0
+Vtsh tsh 0 dc {'{vdd}' if short else '0'}
 Rtsh tsh test_short 1k
-Vtsl tsl 0 dc 0
+Vtsl tsl 0 dc {'{vdd}' if sel else '0'}
 Rtsl tsl test_sel 1k"""
-    code = pick(sweep_codes("testpath_pick", pins=pins, lo=1e3, hi=1e5, per_decade=50))
-    body = pins + """
+
+
+def bench_testpath():
+    """The test path at 4 kHz, test_en high, at the code picked with the
+    test path on: the pads over the main output (mux on the ladder), the pads
+    over the input stage's output (mux on aop/aon), and the shorted-input
+    state that the test procedure reads (second review of the plan, case 3:
+    short on, mux on the ladder), its pad gain over the open state's and its
+    pad noise from .noise. One deck a state, each from its own power-up
+    (Newton from another state's .nodeset fell back to ngspice's transient,
+    extracted, slow)."""
+    code = pick(sweep_codes("testpath_pick", pins=test_pins(), lo=1e3, hi=1e5, per_decade=50))
+    body = """
 .control
 set num_threads=1
 ac lin 1 4k 4k
@@ -407,29 +420,39 @@ let rel = abs(v(tpadp,tpadn)) / abs(v(outp,outn))
 let rel_db = 20*log10(rel)
 echo "rel_gain_db = $&rel_db"
 let gopen = abs(v(tpadp,tpadn))
-set gopen_s = "$&gopen"
-alter vtsl dc = @vdd[dc]
+echo "gopen = $&gopen"
+.endc"""
+    log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high",
+                                   test_pins() + body, code, pins=test_pins()))
+    emit("rel_gain_db", logged(log, "rel_gain_db", "testpath"))
+    gopen = logged(log, "gopen", "testpath")
+    body = """
+.control
+set num_threads=1
 ac lin 1 4k 4k
 let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon))
 let rel1_db = 20*log10(rel1)
 echo "rel_gain_sel1_db = $&rel1_db"
-* the shorted-input state that the test procedure reads (second review of
-* the plan, case 3): short on, mux on the ladder
-alter vtsl dc = 0
-alter vtsh dc = @vdd[dc]
+.endc"""
+    pins = test_pins(sel=True)
+    log = ngspice("testpath_sel1", deck("testpath: pad gain over the input stage's output at 4 kHz, mux on aop/aon",
+                                        pins + body, code, pins=pins))
+    emit("rel_gain_sel1_db", logged(log, "rel_gain_sel1_db", "testpath"))
+    body = """
+.control
+set num_threads=1
 ac lin 1 4k 4k
 let gshort = abs(v(tpadp,tpadn))
-let gopen = $gopen_s
-let short_db = 20*log10(gshort / gopen)
-echo "short_rel_db = $&short_db"
+echo "gshort = $&gshort"
 noise v(tpadp,tpadn) vin1 lin 141 1k 8k
 let onz = onoise_total * 1e6
 echo "short_onoise_uvrms = $&onz"
 .endc"""
-    log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
-                                   "the shorted-input state", body, code, klu=False, pins=pins))
-    for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
-        emit(name, logged(log, name, "testpath"))
+    pins = test_pins(short=True)
+    log = ngspice("testpath_short", deck("testpath: the shorted-input state, short on, mux on the ladder",
+                                         pins + body, code, klu=False, pins=pins))
+    emit("short_rel_db", 20 * math.log10(logged(log, "gshort", "testpath") / gopen))
+    emit("short_onoise_uvrms", logged(log, "short_onoise_uvrms", "testpath"))
 
 
 # ---------------------------------------------------------------------------
