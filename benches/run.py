@@ -71,7 +71,9 @@ KLU = ".option klu rshunt=1e12"
 # 0.3 ms, has settled) and every deck that finds an operating point gets the
 # end of that run as .nodeset: Newton starts beside the powered-up solution
 # and converges there in a few iterations (extracted, slow: 5 s against 85 s
-# for ngspice's own ramped transient, same gain to 1e-6 dB).
+# for ngspice's own ramped transient, same gain to 1e-6 dB). A 0.3 ms
+# power-up left the ladder's common mode unsettled and Newton needed gmin
+# stepping, about 66 s a trim code there.
 POWER_UP_S = 1e-3
 _nodesets = {}
 
