@@ -75,6 +75,7 @@ KLU = ".option klu rshunt=1e12"
 # power-up left the ladder's common mode unsettled and Newton needed gmin
 # stepping, about 66 s a trim code there.
 POWER_UP_S = 1e-3
+_powerups = {}
 _nodesets = {}
 
 
@@ -84,11 +85,10 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True, 
     then the bench's own lines; KLU as the solver unless klu is False (a
     deck that runs .noise). With params ramp=1 the fixture's sources power
     the circuit up (a transient from 0 V); otherwise they are DC and the
-    deck gets the power-up's .nodeset (power_up, with the bench's test
-    pins, at the code of the same t2)."""
+    deck gets the power-up's .nodeset for its code and the bench's test
+    pins (nodeset)."""
     p = dict(PARAMS, **(params or {}))
-    # the power-up at code 3 or 7, whichever has this code's t2 (sweep_codes)
-    start = [] if p["ramp"] == 1 else [f".include {power_up(pins, 3 if code < 4 else 7)}"]
+    start = [] if p["ramp"] == 1 else [f".include {nodeset(pins, code)}"]
     p.update(b2=(code >> 2) & 1, b1=(code >> 1) & 1, b0=code & 1)
     return "\n".join([
         f"{title}",
@@ -140,15 +140,14 @@ def ngspice(name, text):
 
 def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
     """The bench's power-up: the whole circuit with the fixture's ramps, the
-    bench's test pins and the trim code, a transient to `stop`. Writes the
-    end's node voltages as .nodeset lines and returns that file (once a
-    bench run for each set of pins and code). With keep (a time), returns
-    the file and the raw file's (names, values) from keep to stop."""
+    bench's test pins and the trim code, a transient to `stop`; once a bench
+    run for each set of pins and code. Returns (names, values) of the raw
+    file, the points from keep to stop (the last 1 % without keep)."""
     key = (pins, code)
-    if key in _nodesets and keep is None:
-        return _nodesets[key]
+    if key in _powerups and keep is None:
+        return _powerups[key]
     folder = Path(env("SIGNOFF_DIR"))
-    name = f"powerup{len(_nodesets)}"
+    name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
     body = f"""{pins}
 .option method=gear
@@ -158,58 +157,77 @@ tran 1u {stop:g} {start:g} 2u
 set filetype=ascii
 write {name}.raw
 .endc"""
-    ngspice(name, deck(f"{name}: power-up of the whole circuit, for the operating point's .nodeset", body,
-                       code, dict(ramp=1)))
+    ngspice(name, deck(f"{name}: power-up of the whole circuit at trim code {code}, for the operating point's "
+                       ".nodeset", body, code, dict(ramp=1)))
     _, names, values = measure.read_raw(folder / f"{name}.raw")
     if "v(xdut.ibn)" not in names:
         raise BenchError(f"{name}: the raw file holds no v(xdut.ibn)")
     vbn = values[-1, names.index("v(xdut.ibn)")]
     if vbn < 0.25:
         raise BenchError(f"{name}: the bias is dead at the end of the power-up (ibn {vbn:.4g} V)")
-    path = folder / f"{name}_nodeset.inc"
-    path.write_text(f"* the end of {name} ({stop:g} s), as .nodeset\n"
-                    + "\n".join(measure.nodesets(names, values[-1])) + "\n")
-    _nodesets[key] = path
-    return path if keep is None else (path, names, values)
+    _powerups[key] = (names, values)
+    return names, values
+
+
+# Nodes that take the trim code's state: nl_capbank's switch nodes and
+# inverter outputs of each bit (x1a/x1b/t0b: t0; x2*/t1b: t1; x4*/t2b: t2,
+# the names in cells/nl_capbank.spice), and the trim pins and their drivers.
+_BIT_NODES = [(re.compile(r"\.(x1[ab]|t0b)$|^(trim0|tr0s)$"), 0),
+              (re.compile(r"\.(x2[ab]|t1b)$|^(trim1|tr1s)$"), 1),
+              (re.compile(r"\.(x4[ab]|t2b)$|^(trim2|tr2s)$"), 2)]
+
+
+def nodeset(pins, code):
+    """The .nodeset file for a deck at this code and these pins: the end of
+    the power-up at the same code; or, where the bench has powered up at
+    codes 0 and 7 (sweep_codes), each node from the one whose trim bit is
+    this code's for that node (the banks' switch nodes, the trim pins), and
+    every other node from the one with this code's t2. Newton did not reach
+    codes 0 and 1 from the nodesets of code 3 (ss, -20 C, 1.32 V,
+    extracted input stage): it needs the switch nodes in their own state."""
+    if (pins, code) in _nodesets:
+        return _nodesets[(pins, code)]
+    folder = Path(env("SIGNOFF_DIR"))
+    if (pins, code) in _powerups or not {(pins, 0), (pins, 7)} <= set(_powerups):
+        names, values = power_up(pins, code)
+        row = values[-1]
+    else:
+        (names, lo), (names7, hi) = _powerups[(pins, 0)], _powerups[(pins, 7)]
+        if names != names7:
+            raise BenchError("the power-ups at codes 0 and 7 saved different nodes")
+        row = np.array(hi[-1] if code >= 4 else lo[-1])
+        for k, name in enumerate(names):
+            node = name[2:-1] if name.startswith("v(") else name
+            for rx, bit in _BIT_NODES:
+                if rx.search(node):
+                    row[k] = (hi if (code >> bit) & 1 else lo)[-1][k]
+    path = folder / f"nodeset{len(_nodesets)}.inc"
+    path.write_text(f"* the power-up's end for trim code {code}, as .nodeset (benches/run.py, nodeset)\n"
+                    + "\n".join(measure.nodesets(names, row)) + "\n")
+    _nodesets[(pins, code)] = path
+    return path
 
 
 def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100):
     """.ac of the whole circuit at trim codes 0..7: {code: (f, H)} with H the
-    differential output over the differential source EMF. Two decks, codes
-    0-3 and 4-7, each from the power-up at its last code (power_up: Newton
-    does not follow the largest bank's switch nodes from one state of t2 to
-    the other, extracted input stage at slow)."""
-    for first in (0, 4):
-        sweep_half(name, pins, lo, hi, per_decade, first)
+    differential output over the differential source EMF. The bench powers
+    up at codes 0 and 7, and each code is a deck of its own, from the
+    .nodeset composed for it (nodeset)."""
     folder = Path(env("SIGNOFF_DIR"))
+    for code in (0, 7):
+        power_up(pins, code)
     out = {}
     for code in range(8):
+        body = f"""{pins}
+.control
+set num_threads=1
+ac dec {per_decade} {lo} {hi}
+wrdata {name}_{code}.txt v(outp,outn)
+.endc"""
+        ngspice(f"{name}_{code}", deck(f"{name}: .ac at trim code {code}", body, code, pins=pins))
         f, (h,) = measure.read_wrdata(folder / f"{name}_{code}.txt", complex_data=True)
         out[code] = (f, h)
     return out
-
-
-def sweep_half(name, pins, lo, hi, per_decade, first):
-    body = f"""{pins}
-.control
-set num_threads=1
-let vv = @vdd[dc]
-let code = {first}
-while code < {first + 4}
-  let b2v = floor(code/4) * vv
-  let b1v = (floor(code/2) - 2*floor(code/4)) * vv
-  let b0v = (code - 2*floor(code/2)) * vv
-  alter vtr2 dc = b2v
-  alter vtr1 dc = b1v
-  alter vtr0 dc = b0v
-  ac dec {per_decade} {lo} {hi}
-  set fn = "{name}_{{$&code}}.txt"
-  wrdata $fn v(outp,outn)
-  let code = code + 1
-end
-.endc"""
-    ngspice(f"{name}_{first}{first + 3}", deck(f"{name}: .ac at trim codes {first} to {first + 3}", body,
-                                               first + 3, pins=pins))
 
 
 def db(h):
@@ -348,7 +366,7 @@ def bench_offset():
     sample's own gain at 200 Hz, from .ac about the operating point that
     Newton finds from the end of that power-up; the bias bus and the
     output's differential DC must agree between the two."""
-    _, names, values = power_up(stop=1.5e-3, keep=1.4e-3)
+    names, values = power_up(stop=1.5e-3, keep=1.4e-3)
     col = {n: values[:, names.index(n)] for n in ("time", "v(outp)", "v(outn)", "v(xdut.ibn)")
            if n in names}
     if len(col) != 4:
