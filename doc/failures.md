@@ -262,11 +262,15 @@ Figures name the run that showed them (all schematic unless said).
     operating point takes the end of that run as .nodeset, with DC sources
     (ramp=0); Newton then converges in a few iterations (5 s). A deck that
     falls back to ngspice's transient fails. Newton did not follow the
-    largest trim bank's switch nodes from one state of t2 to the other
-    (codes 4 and 5 from code 3's nodesets took 64 s and then fell back), so
-    the sweep is two decks, codes 0-3 from the power-up at code 3 and 4-7
-    from code 7; and op_margins' test mode has its own power-up (Newton from
-    the normal mode's nodesets fell back). Extracted, slow: ac 19.98 dB,
+    trim banks' switch nodes from one code's state to another's (codes 4
+    and 5 from code 3's nodesets took 64 s and then fell back at slow; codes
+    0 and 1 fell back at ss, -20 C, 1.32 V, the crossings run), so a sweep
+    powers up at codes 0 and 7 and gives each code a deck and a nodeset of
+    its own, each switch node from the power-up with its bit's state
+    (benches/run.py, nodeset); op_margins' test mode and the testpath
+    bench's states have power-ups of their own (Newton from the normal
+    mode's nodesets fell back). A 0.3 ms power-up was too short (gmin
+    stepping, about 66 s a code). Extracted, slow: ac 19.98 dB,
     noise 2.00 uVrms from .noise, op_margins 0.034 V at 1.14 V.
 13. **The skew bench's .op in the bias's zero state** (clean-clone CI run of
     80e01ac): at ss MOS with bcs passives, -20 C, 1.14 V, after nl_gm's
