@@ -7,11 +7,13 @@ doc/blocker.md).
     python3 benches/blocker.py --record [--jobs N]   (make blocker)
 
 The whole circuit at the code it picks at this corner (benches/run.py's
-sweep and pick rule), from power-up, driven from the mixer's 2 kOhm source:
-a wanted tone of 1 mV peak EMF at 2 kHz, and an adjacent tone at 25 kHz of
-peak EMF A. Each level is a 4.5 ms transient; the tones' amplitudes come
-from whole 1 ms periods after 2.5 ms (measure.tone_amplitudes). The
-reference is the same run with A = 0. A doubles from 5 mV until the wanted
+sweep and pick rule), driven from the mixer's 2 kOhm source: a wanted tone
+of 1 mV peak EMF at 2 kHz, and an adjacent tone at 25 kHz of peak EMF A.
+Each level is a 3 ms transient from the operating point (4.5 ms from
+power-up took about 6 minutes a level, extracted, slow); the tones'
+amplitudes come from whole 1 ms periods after 1 ms
+(measure.tone_amplitudes). The reference is the same run with A = 0. A
+doubles from 10 mV until the wanted
 tone's output falls by more than 1 dB; the level for 1 dB is interpolated
 between the two levels that straddle it, on log(fall) against log(A) (a
 third-order fall goes as A squared), or on the fall in dB against log(A)
@@ -32,20 +34,33 @@ from run import BenchError, emit  # noqa: E402
 import measure  # noqa: E402
 
 WANTED_V = 1e-3
-LEVELS_MV = [5, 10, 20, 40, 80, 160, 320, 640]
+LEVELS_MV = [10, 20, 40, 80, 160, 320, 640]
 
 
 def wanted_out(code, a2, name):
-    t, v = run.tran_settled(name, f"blocker: 2 kHz wanted at {WANTED_V * 1e3:g} mV and 25 kHz at {a2 * 1e3:g} mV "
-                            "peak EMF", code, dict(a1=WANTED_V, a2=f"{a2:.6g}"), "4.5m",
-                            "v(outp) v(outn) v(xdut.ibn)")
-    return measure.tone_amplitudes(t, v, [2e3, 25e3], settle=2.5e-3)[2e3]
+    """The wanted tone's output amplitude: a 3 ms transient from the
+    operating point (Newton from the power-up's .nodeset, benches/run.py),
+    the tones starting at 0; whole 1 ms periods after 1 ms (the ladder's
+    slowest mode, about 0.3 ms, has settled)."""
+    body = """.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(xdut.ibn)
+.control
+set num_threads=1
+tran 0.5u 3m 0 0.5u
+wrdata {0}.txt v(outp,outn) v(xdut.ibn)
+.endc""".format(name)
+    run.ngspice(name, run.deck(f"blocker: 2 kHz wanted at {WANTED_V * 1e3:g} mV and 25 kHz at {a2 * 1e3:g} mV "
+                               "peak EMF, from the operating point", body, code,
+                               dict(a1=WANTED_V, a2=f"{a2:.6g}")))
+    t, (v, vbn) = measure.read_wrdata(Path(run.env("SIGNOFF_DIR")) / f"{name}.txt")
+    if vbn[-1] < 0.25:
+        raise BenchError(f"{name}: the bias is dead at the end of the run (ibn {vbn[-1]:.3g} V)")
+    return measure.tone_amplitudes(t, v, [2e3, 25e3], settle=1e-3)[2e3]
 
 
 def main():
     try:
         code = run.pick(run.sweep_codes("blocker_pick", lo=1e3, hi=1e5, per_decade=50))
-        emit("code", code)
         ref = wanted_out(code, 0.0, "blocker_0mv")
         emit("wanted_gain_db", 20 * math.log10(ref / WANTED_V))
         prev = None

@@ -143,7 +143,7 @@ def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
     bench's test pins and the trim code, a transient to `stop`; once a bench
     run for each set of pins and code. Returns (names, values) of the raw
     file, the points from keep to stop (the last 1 % without keep)."""
-    key = (pins, code)
+    key = (env("SIGNOFF_HEADER"), pins, code)    # fixed_trim changes the header in one run
     if key in _powerups and keep is None:
         return _powerups[key]
     folder = Path(env("SIGNOFF_DIR"))
@@ -185,14 +185,15 @@ def nodeset(pins, code):
     every other node from the one with this code's t2. Newton did not reach
     codes 0 and 1 from the nodesets of code 3 (ss, -20 C, 1.32 V,
     extracted input stage): it needs the switch nodes in their own state."""
-    if (pins, code) in _nodesets:
-        return _nodesets[(pins, code)]
+    h = env("SIGNOFF_HEADER")
+    if (h, pins, code) in _nodesets:
+        return _nodesets[(h, pins, code)]
     folder = Path(env("SIGNOFF_DIR"))
-    if (pins, code) in _powerups or not {(pins, 0), (pins, 7)} <= set(_powerups):
+    if (h, pins, code) in _powerups or not {(h, pins, 0), (h, pins, 7)} <= set(_powerups):
         names, values = power_up(pins, code)
         row = values[-1]
     else:
-        (names, lo), (names7, hi) = _powerups[(pins, 0)], _powerups[(pins, 7)]
+        (names, lo), (names7, hi) = _powerups[(h, pins, 0)], _powerups[(h, pins, 7)]
         if names != names7:
             raise BenchError("the power-ups at codes 0 and 7 saved different nodes")
         row = np.array(hi[-1] if code >= 4 else lo[-1])
@@ -204,7 +205,7 @@ def nodeset(pins, code):
     path = folder / f"nodeset{len(_nodesets)}.inc"
     path.write_text(f"* the power-up's end for trim code {code}, as .nodeset (benches/run.py, nodeset)\n"
                     + "\n".join(measure.nodesets(names, row)) + "\n")
-    _nodesets[(pins, code)] = path
+    _nodesets[(h, pins, code)] = path
     return path
 
 
