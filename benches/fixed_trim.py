@@ -64,7 +64,12 @@ def header(path):
 
 
 def ran_at(name, temp):
-    log = (Path(env("SIGNOFF_DIR")) / f"{name}.log").read_text(errors="replace")
+    """Every deck of the sweep (one a code, benches/run.py) ran at temp."""
+    logs = [Path(env("SIGNOFF_DIR")) / f"{name}_{code}.log" for code in range(8)]
+    missing = [p.name for p in logs if not p.exists()]
+    if missing:
+        raise BenchError(f"fixed_trim: no log {', '.join(missing)}")
+    log = "".join(p.read_text(errors="replace") for p in logs)
     temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if not temps or any(abs(t - temp) > 0.01 for t in temps):
         raise BenchError(f"fixed_trim: {name} ran at {sorted(temps)} C, not {temp:g} C")
