@@ -391,6 +391,32 @@ echo "gain_200hz_db = $&gdb"
 
 
 def bench_testpath():
+    """The test path with test_en high (pins driven through 1 kOhm), at the
+    trim code picked at the corner.
+
+    .ac at 4 kHz: the pads over the main output (mux on the ladder,
+    rel_gain_db) and over the input stage's output (mux on it,
+    rel_gain_sel1_db); the shorted-input state that the test procedure
+    reads (test_short high, mux on the ladder): the source signal's leak to
+    the pads (short_rel_db) and the pads' output noise 1-8 kHz from .noise
+    (short_onoise_uvrms).
+
+    The shorted state's offset transfer (design review R2-7): the pads' DC
+    per volt of input-referred offset with the short on. A DC source in
+    series with one gate of the input pair (in a copy of the netlist, the
+    rppd gate stopper between gx and g1x, found by its connections, moves
+    its gate end to a new node; the source joins that node to g1x) is
+    stepped by -2, 0 and +2 mV in .op, from the end of a 1.5 ms power-up
+    with the short on. short_gate_gain is the pads' DC step over the gate
+    step. The same steps with the short off give the main output's DC
+    step; over the gain from the source EMF at 200 Hz (.ac about that
+    operating point) that is the EMF-referred offset a gate volt makes, as
+    the offset bench refers the offset. short_offset_gain is the pads' DC
+    per volt of that EMF-referred offset, the figure the test procedure
+    divides by. The two half steps must agree within 2 % (a linear
+    transfer), and the .op's bias and pad levels must be the power-up's.
+    short_padp_v, short_padn_v: each pad's DC, short on, averaged over the
+    last 100 us of that power-up (a settled transient, not an .op)."""
     pins = """* test pins driven through 1 kOhm: test_en high, short off, mux on the ladder
 Vten ten 0 dc {vdd}
 Rten ten test_en 1k
@@ -430,6 +456,99 @@ echo "short_onoise_uvrms = $&onz"
                                    "the shorted-input state", body, code, klu=False, pins=pins))
     for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
         emit(name, logged(log, name, "testpath"))
+
+    # ---- the shorted state's offset transfer and pad levels (R2-7, R2-8) ----
+    short = pins.replace("short off", "short on").replace("Vtsh tsh 0 dc 0", "Vtsh tsh 0 dc {vdd}")
+    # the power-up at the code that deck() takes the .nodeset from (the code moves no DC)
+    _, names, values = power_up(short, 3 if code < 4 else 7, stop=1.5e-3, keep=1.4e-3)
+    want = ("time", "v(tpadp)", "v(tpadn)", "v(xdut.ibn)")
+    if any(n not in names for n in want):
+        raise BenchError("testpath: the shorted power-up's raw file lacks time, v(tpadp), v(tpadn) or v(xdut.ibn)")
+    t, padp, padn, vbn = (values[:, names.index(n)] for n in want)
+    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
+        raise BenchError(f"testpath: the shorted power-up kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
+    span = t[-1] - t[0]
+    padp_tran, padn_tran, vbn_tran = (np.trapezoid(x, t) / span for x in (padp, padn, vbn))
+    drift = float(np.ptp(padp - padn))
+    if vbn_tran < 0.25:
+        raise BenchError(f"testpath: the bias is dead in the shorted power-up (ibn {vbn_tran:.4g} V)")
+    if drift > 2e-3 or max(np.ptp(padp), np.ptp(padn)) > 5e-3:
+        raise BenchError(f"testpath: the pads have not settled in the shorted power-up ({drift:.3g} V of "
+                         f"differential drift over the last 100 us)")
+    folder = Path(env("SIGNOFF_DIR"))
+    cut = folder / "cells_testpath_vos.spice"
+    cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x")]))
+    step = 2e-3
+    body = short + f"""
+* the offset source: in series with the gate g1x of the input pair
+Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0
+.control
+set num_threads=1
+op
+let vbn_op = v(xdut.ibn)
+echo "vbn_op = $&vbn_op"
+let padp_op = v(tpadp)
+echo "padp_op = $&padp_op"
+let padn_op = v(tpadn)
+echo "padn_op = $&padn_op"
+let pad_z = v(tpadp) - v(tpadn)
+echo "pad_z = $&pad_z"
+alter vos dc = {step}
+op
+let pad_p = v(tpadp) - v(tpadn)
+echo "pad_p = $&pad_p"
+alter vos dc = {-step}
+op
+let pad_m = v(tpadp) - v(tpadn)
+echo "pad_m = $&pad_m"
+* the same steps with the short off: the main output, and the gain from the EMF
+alter vtsh dc = 0
+op
+let out_m = v(outp) - v(outn)
+echo "out_m = $&out_m"
+alter vos dc = {step}
+op
+let out_p = v(outp) - v(outn)
+echo "out_p = $&out_p"
+alter vos dc = 0
+op
+let out_z = v(outp) - v(outn)
+echo "out_z = $&out_z"
+ac lin 1 200 200
+let gdb = vdb(outp,outn)
+echo "gain_200hz_db = $&gdb"
+.endc"""
+    log = ngspice("testpath_vos", deck("testpath_vos: the shorted state's pad DC per volt of input-referred "
+                                       "offset, a DC source in series with one gate of the input pair",
+                                       body, code, netlist=cut, pins=short))
+    v = {k: logged(log, k, "testpath_vos") for k in ("vbn_op", "padp_op", "padn_op", "pad_z", "pad_p", "pad_m",
+                                                     "out_m", "out_p", "out_z", "gain_200hz_db")}
+    if abs(v["vbn_op"] - vbn_tran) > 0.02 * vbn_tran:
+        raise BenchError(f"testpath_vos: the operating point's ibn ({v['vbn_op']:.4g} V) is not the shorted "
+                         f"power-up's ({vbn_tran:.4g} V)")
+    for side, op, tran in (("p", v["padp_op"], padp_tran), ("n", v["padn_op"], padn_tran)):
+        if abs(op - tran) > 5e-3:
+            raise BenchError(f"testpath_vos: pad {side} at {op:.4g} V in the .op, {tran:.4g} V in the shorted "
+                             f"power-up")
+    if abs(v["pad_z"] - (padp_tran - padn_tran)) > max(0.05 * abs(padp_tran - padn_tran), 50e-6):
+        raise BenchError(f"testpath_vos: the .op's pad offset ({v['pad_z']:.4g} V) is not the shorted "
+                         f"power-up's ({padp_tran - padn_tran:.4g} V)")
+    halves = {"short": ((v["pad_p"] - v["pad_z"]) / step, (v["pad_z"] - v["pad_m"]) / step),
+              "open": ((v["out_p"] - v["out_z"]) / step, (v["out_z"] - v["out_m"]) / step)}
+    for state, (up, down) in halves.items():
+        if not (math.isfinite(up) and math.isfinite(down)) or abs(up - down) > 0.02 * max(abs(up), abs(down)):
+            raise BenchError(f"testpath_vos: the {state} state's DC transfer is not linear over +/-{step:g} V "
+                             f"({up:.4g} and {down:.4g} V/V)")
+    short_gate = (v["pad_p"] - v["pad_m"]) / (2 * step)
+    open_gate = (v["out_p"] - v["out_m"]) / (2 * step)
+    g200 = 10 ** (v["gain_200hz_db"] / 20)
+    emit("short_gate_gain", short_gate)
+    emit("open_gate_gain", open_gate)
+    emit("gain_200hz_db", v["gain_200hz_db"])
+    # a gate volt is open_gate / g200 volts of EMF-referred offset
+    emit("short_offset_gain", short_gate * g200 / open_gate)
+    emit("short_padp_v", padp_tran)
+    emit("short_padn_v", padn_tran)
 
 
 # ---------------------------------------------------------------------------
