@@ -17,7 +17,11 @@
 #   make mismatch   the offset at slow and fast and the test path's shorted
 #                state at every corner, 30 fixed seeds (architecture,
 #                Mismatch): doc/mismatch.md
-#   (crossings and mismatch run outside CI, for tens of minutes: not in check;
+#   make testproc   the test procedure's table of simulated figures,
+#                testproc/data/figures.json (testpath and noise at tt, slow
+#                and fast through signoff sim, and the spreads of
+#                doc/mismatch.md); about 25 minutes, two simulations at a time
+#   (crossings, mismatch and testproc run outside CI, for tens of minutes: not in check;
 #   make mismatch JOBS=6 runs six samples at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
@@ -27,7 +31,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
+.PHONY: setup main check test signoff pending synth layout gds crossings mismatch testproc clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -73,6 +77,9 @@ crossings: setup
 
 mismatch: setup
 	$(PY) benches/mismatch.py --jobs $(JOBS)
+
+testproc: setup
+	$(PY) testproc/make_figures.py
 
 clean:
 	rm -rf build

@@ -392,14 +392,19 @@ echo "gain_200hz_db = $&gdb"
 
 def bench_testpath():
     """The test path with test_en high (pins driven through 1 kOhm), at the
-    trim code picked at the corner.
+    trim code picked at the corner. Each state of the test pins is its own
+    deck, with the .nodeset of a power-up in that state: with the extracted
+    input stage at slow, the one deck that stepped the pins by `alter` from
+    the open state's .nodeset fell back to ngspice's transient op on the
+    default solver (dynamic and true gmin stepping and source stepping
+    failed), also with rshunt and with the power-up at the picked code.
 
     .ac at 4 kHz: the pads over the main output (mux on the ladder,
     rel_gain_db) and over the input stage's output (mux on it,
     rel_gain_sel1_db); the shorted-input state that the test procedure
     reads (test_short high, mux on the ladder): the source signal's leak to
-    the pads (short_rel_db) and the pads' output noise 1-8 kHz from .noise
-    (short_onoise_uvrms).
+    the pads against the open state's (short_rel_db) and the pads' output
+    noise 1-8 kHz from .noise (short_onoise_uvrms).
 
     The shorted state's offset transfer (design review R2-7): the pads' DC
     per volt of input-referred offset with the short on. A DC source in
@@ -417,13 +422,15 @@ def bench_testpath():
     transfer), and the .op's bias and pad levels must be the power-up's.
     short_padp_v, short_padn_v: each pad's DC, short on, averaged over the
     last 100 us of that power-up (a settled transient, not an .op)."""
-    pins = """* test pins driven through 1 kOhm: test_en high, short off, mux on the ladder
-Vten ten 0 dc {vdd}
+    def test_pins(short, sel):
+        return f"""* test pins driven through 1 kOhm: test_en high, short {'on' if short else 'off'}, mux on the {'input stage' if sel else 'ladder'}
+Vten ten 0 dc {{vdd}}
 Rten ten test_en 1k
-Vtsh tsh 0 dc 0
+Vtsh tsh 0 dc {'{vdd}' if short else 0}
 Rtsh tsh test_short 1k
-Vtsl tsl 0 dc 0
+Vtsl tsl 0 dc {'{vdd}' if sel else 0}
 Rtsl tsl test_sel 1k"""
+    pins, sel1, short = test_pins(False, False), test_pins(False, True), test_pins(True, False)
     code = pick(sweep_codes("testpath_pick", pins=pins, lo=1e3, hi=1e5, per_decade=50))
     body = pins + """
 .control
@@ -433,34 +440,49 @@ let rel = abs(v(tpadp,tpadn)) / abs(v(outp,outn))
 let rel_db = 20*log10(rel)
 echo "rel_gain_db = $&rel_db"
 let gopen = abs(v(tpadp,tpadn))
-set gopen_s = "$&gopen"
-alter vtsl dc = @vdd[dc]
+echo "gopen = $&gopen"
+.endc"""
+    log = ngspice("testpath_open", deck("testpath_open: pad gain over the main output at 4 kHz, test_en high",
+                                        body, code, pins=pins))
+    emit("rel_gain_db", logged(log, "rel_gain_db", "testpath_open"))
+    gopen = logged(log, "gopen", "testpath_open")
+    body = sel1 + """
+.control
+set num_threads=1
 ac lin 1 4k 4k
 let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon))
 let rel1_db = 20*log10(rel1)
 echo "rel_gain_sel1_db = $&rel1_db"
-* the shorted-input state that the test procedure reads (second review of
-* the plan, case 3): short on, mux on the ladder
-alter vtsl dc = 0
-alter vtsh dc = @vdd[dc]
+.endc"""
+    log = ngspice("testpath_sel1", deck("testpath_sel1: pad gain over the input stage's output at 4 kHz, "
+                                        "test_en and test_sel high", body, code, pins=sel1))
+    emit("rel_gain_sel1_db", logged(log, "rel_gain_sel1_db", "testpath_sel1"))
+    # the shorted state's power-up (its end is the .nodeset of every deck
+    # with these pins), at the code that deck() takes it from (the code
+    # moves no DC); its last 100 us give the pads' settled levels
+    _, names, values = power_up(short, 3 if code < 4 else 7, stop=1.5e-3, keep=1.4e-3)
+    # the shorted-input state that the test procedure reads (second review of
+    # the plan, case 3): short on, mux on the ladder
+    body = short + """
+.control
+set num_threads=1
 ac lin 1 4k 4k
 let gshort = abs(v(tpadp,tpadn))
-let gopen = $gopen_s
-let short_db = 20*log10(gshort / gopen)
-echo "short_rel_db = $&short_db"
+echo "gshort = $&gshort"
 noise v(tpadp,tpadn) vin1 lin 141 1k 8k
 let onz = onoise_total * 1e6
 echo "short_onoise_uvrms = $&onz"
 .endc"""
-    log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high; "
-                                   "the shorted-input state", body, code, klu=False, pins=pins))
-    for name in ("rel_gain_db", "rel_gain_sel1_db", "short_rel_db", "short_onoise_uvrms"):
-        emit(name, logged(log, name, "testpath"))
+    log = ngspice("testpath", deck("testpath: the shorted-input state, test_en and test_short high: the "
+                                   "source's leak to the pads at 4 kHz and the pads' noise", body, code,
+                                   klu=False, pins=short))
+    gshort = logged(log, "gshort", "testpath")
+    if gopen <= 0:
+        raise BenchError(f"testpath: the open state's pad gain is {gopen:g}")
+    emit("short_rel_db", 20 * math.log10(gshort / gopen))
+    emit("short_onoise_uvrms", logged(log, "short_onoise_uvrms", "testpath"))
 
     # ---- the shorted state's offset transfer and pad levels (R2-7, R2-8) ----
-    short = pins.replace("short off", "short on").replace("Vtsh tsh 0 dc 0", "Vtsh tsh 0 dc {vdd}")
-    # the power-up at the code that deck() takes the .nodeset from (the code moves no DC)
-    _, names, values = power_up(short, 3 if code < 4 else 7, stop=1.5e-3, keep=1.4e-3)
     want = ("time", "v(tpadp)", "v(tpadn)", "v(xdut.ibn)")
     if any(n not in names for n in want):
         raise BenchError("testpath: the shorted power-up's raw file lacks time, v(tpadp), v(tpadn) or v(xdut.ibn)")

@@ -1,0 +1,223 @@
+"""Writes testproc/data/figures.json, the table of simulated figures that the
+test procedure (testproc/nesbit_testproc.py) turns into tester limits.
+
+    python3 testproc/make_figures.py                  simulate, read the mismatch record, write the table
+    python3 testproc/make_figures.py --keep-sims      keep the table's simulated figures, read the record again
+
+Simulates, through signoff (the two benches side by side, one ngspice run
+each, the corners one after the other):
+    signoff sim signoff/nesbit.toml testpath --corner tt,slow,fast -j 1 --out build/testproc/testpath
+    signoff sim signoff/nesbit.toml noise --corner tt,slow,fast -j 1 --out build/testproc/noise
+and reads from each corner's command.log: testpath.short_offset_gain,
+short_gate_gain, short_onoise_uvrms, short_padp_v, short_padn_v, code;
+noise.in_uvrms. A corner whose run fails, or whose figure is missing or not
+finite, gets no figure from that bench: the table lists it under "failed"
+with signoff's line, and the script exits 1 (the procedure gives no limits
+there).
+
+Reads the mismatch record (doc/mismatch.md, `make mismatch`, 30 fixed
+seeds; its section "Every sample") for each corner:
+  - pad_residual_mv: the pads' DC with the short on that the input-referred
+    offset does not explain, per seed: short_dc.pad_dc_mv - T x
+    offset.vos_mv, T this table's short_offset_gain at the corner, over the
+    seeds that gave both figures. Where the record has no offset at the
+    corner (it runs the offset at slow and fast; the typical corner's is
+    the offset row's, in CI), the spread of short_dc.pad_dc_mv itself
+    stands in: with the follower's and the input stage's offsets
+    independent it bounds the residual's from above (the guard grows);
+    `how` says which.
+  - short_onoise_uvrms: the pads' noise with the short on, per seed.
+Without the record the table says so (mismatch: null) and the procedure
+gives no limits at that corner.
+
+The table's first keys say it is generated, by what, from which commit
+and runs.
+"""
+import argparse
+import concurrent.futures
+import datetime
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import skews  # noqa: E402  (figures(): reads 'name = number' as signoff does)
+
+CONFIG = "signoff/nesbit.toml"
+CORNERS = ("tt", "slow", "fast")
+FIGURES = {"testpath": ("code", "short_offset_gain", "short_gate_gain", "short_onoise_uvrms",
+                        "short_padp_v", "short_padn_v"),
+           "noise": ("in_uvrms",)}
+OUT = ROOT / "testproc/data/figures.json"
+RECORD = ROOT / "doc/mismatch.md"
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def simulate(bench):
+    """Run one bench at every corner, into a folder of its own; return
+    ({corner: {figure: value}} of the corners that gave every figure,
+    {corner: reason} of those that did not, the command, signoff's netlist
+    line)."""
+    out_dir = ROOT / "build/testproc" / bench
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", "1", "--out", str(out_dir.relative_to(ROOT))]
+    print("== " + " ".join(cmd), flush=True)
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    said = done.stdout + done.stderr
+    netlists = [ln.strip() for ln in said.split("\n") if ln.startswith("Not a sign-off.")]
+    got, failed = {}, {}
+    for corner in CORNERS:
+        line = next((ln for ln in said.split("\n") if ln.startswith(f"{bench} {corner}:")), None)
+        log = out_dir / "spec" / bench / corner / "command.log"
+        if line is None or "exited with" in line or not log.exists():
+            failed[corner] = (line or f"signoff printed no line for {bench} at {corner} (exit {done.returncode})")[:400]
+            print(f"   {bench} {corner}: FAILED: {failed[corner]}", flush=True)
+            continue
+        found = skews.figures(log.read_text(errors="replace"))
+        missing = [n for n in FIGURES[bench] if not found.get(n) or not math.isfinite(found[n][-1])]
+        if missing:
+            failed[corner] = f"no finite {', '.join(missing)} in {log.relative_to(ROOT)}"
+            print(f"   {bench} {corner}: FAILED: {failed[corner]}", flush=True)
+            continue
+        got[corner] = {n: found[n][-1] for n in FIGURES[bench]}
+        print(f"   {bench} {corner}: " + ", ".join(f"{k} {v:g}" for k, v in got[corner].items()), flush=True)
+    return got, failed, " ".join(cmd), netlists[-1] if netlists else "signoff printed no netlist line"
+
+
+def read_record(path):
+    """({(bench, corner, figure): {seed: value}}, the record's head lines)
+    from a mismatch record written by benches/mismatch.py."""
+    text = Path(path).read_text()
+    if "Generated by benches/mismatch.py" not in text:
+        raise FigureError(f"{path} is not a record written by benches/mismatch.py")
+    head = [ln[2:] for ln in text.split("## ")[0].split("\n") if ln.startswith("- ")]
+    every = text.split("## Every sample", 1)
+    if len(every) != 2:
+        raise FigureError(f"{path} has no section 'Every sample'")
+    samples = {}
+    for line in every[1].split("\n## ")[0].split("\n"):
+        m = re.match(r"^- (\w+) (\w+) (\w+): ?(.*)$", line)
+        if not m:
+            continue
+        seeds = {}
+        for item in filter(None, (s.strip() for s in m.group(4).split(","))):
+            k, _, v = item.partition(":")
+            try:
+                seeds[int(k)] = float(v)
+            except ValueError:
+                raise FigureError(f"{path}: unreadable sample {item!r} in {line!r}") from None
+        samples[(m.group(1), m.group(2), m.group(3))] = seeds
+    return samples, head
+
+
+def spread(values):
+    v = list(values)
+    if len(v) < 2:
+        return None
+    return dict(n=len(v), mean=statistics.fmean(v), sigma=statistics.stdev(v), least=min(v), greatest=max(v))
+
+
+def mismatch_at(samples, corner, gain):
+    """The corner's spreads from the record, or None where it lacks them."""
+    pad = samples.get(("short_dc", corner, "pad_dc_mv"))
+    noise = samples.get(("testpath", corner, "short_onoise_uvrms"))
+    vos = samples.get(("offset", corner, "vos_mv"))
+    if not pad or not noise:
+        return None
+    if vos:
+        seeds = sorted(set(pad) & set(vos))
+        res = spread(pad[k] - gain * vos[k] for k in seeds)
+        how = (f"short_dc.pad_dc_mv - {gain:.4g} x offset.vos_mv, seed by seed ({len(seeds)} seeds with both)")
+    else:
+        res = spread(pad.values())
+        how = ("the record has no offset at this corner: the spread of short_dc.pad_dc_mv itself, "
+               "which bounds the residual's")
+    nz = spread(noise.values())
+    if res is None or nz is None:
+        return None
+    res["how"] = how
+    nz["how"] = "testpath.short_onoise_uvrms over the record's seeds"
+    return {"pad_residual_mv": res, "short_onoise_uvrms": nz}
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--record", default=str(RECORD), help="the mismatch record (make mismatch)")
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--keep-sims", action="store_true",
+                    help="keep the simulated figures (and their provenance) of the table at --out")
+    args = ap.parse_args(argv)
+    try:
+        if args.keep_sims:
+            old = json.loads(Path(args.out).read_text())
+            sims, corners = old["simulated"], {c: dict(old["corners"][c]) for c in CORNERS}
+        else:
+            commit, dirty = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain")
+            started = datetime.datetime.now(datetime.timezone.utc)
+            with concurrent.futures.ThreadPoolExecutor(2) as pool:
+                runs = dict(zip(FIGURES, pool.map(simulate, FIGURES)))
+            corners = {}
+            for c in CORNERS:
+                corners[c] = {k: v for b in FIGURES for k, v in runs[b][0].get(c, {}).items()}
+                failed = [f"{b}: {runs[b][1][c]}" for b in FIGURES if c in runs[b][1]]
+                if failed:
+                    corners[c]["failed"] = failed
+            sims = {"commit": commit + (" with uncommitted changes: " + "; ".join(dirty.split("\n")) if dirty
+                                        else ", clean tree"),
+                    "date": f"{started:%Y-%m-%d %H:%M} UTC",
+                    "commands": [runs[b][2] for b in FIGURES],
+                    "netlists": sorted({runs[b][3] for b in FIGURES})}
+        record = None
+        if Path(args.record).exists():
+            samples, head = read_record(args.record)
+            record = {"path": str(Path(args.record).resolve().relative_to(ROOT))
+                      if Path(args.record).resolve().is_relative_to(ROOT) else args.record, "head": head}
+            for c in CORNERS:
+                gain = corners[c].get("short_offset_gain")
+                corners[c]["mismatch"] = mismatch_at(samples, c, abs(gain)) if gain else None
+        else:
+            print(f"   no mismatch record at {args.record}: the table holds no spread", flush=True)
+            for c in CORNERS:
+                corners[c]["mismatch"] = None
+    except (FigureError, OSError, KeyError, json.JSONDecodeError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    table = {
+        "generated": "by testproc/make_figures.py; not edited by hand. The simulated figures that the test "
+                     "procedure (testproc/nesbit_testproc.py) turns into tester limits, per corner.",
+        "simulated": sims,
+        "mismatch_record": record or f"none: {Path(args.record).name} was not there when this was generated",
+        "units": {"short_offset_gain": "V/V: pads' DC per volt of input-referred offset, short on",
+                  "short_gate_gain": "V/V: pads' DC per volt in series with one input gate, short on",
+                  "short_onoise_uvrms": "uVrms: pads' noise 1-8 kHz, short on, from .noise",
+                  "in_uvrms": "uVrms: input-referred noise 1-8 kHz, from .noise",
+                  "short_padp_v": "V: pad p's DC, short on, settled transient",
+                  "short_padn_v": "V: pad n's DC, short on, settled transient",
+                  "code": "the trim code the bench picked",
+                  "pad_residual_mv": "mV at the pads", "short_onoise_uvrms (mismatch)": "uVrms"},
+        "corners": corners,
+    }
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(table, indent=2) + "\n")
+    print(f"wrote {args.out}")
+    failed = [c for c in CORNERS if corners[c].get("failed")]
+    if failed:
+        print(f"error: the simulations failed at {', '.join(failed)}: the table holds no figure of theirs "
+              f"(see 'failed' there)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
