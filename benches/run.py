@@ -413,13 +413,15 @@ def bench_testpath():
     its gate end to a new node; the source joins that node to g1x) is
     stepped by -2, 0 and +2 mV in .op, from the end of a 1.5 ms power-up
     with the short on. short_gate_gain is the pads' DC step over the gate
-    step. The same steps with the short off give the main output's DC
-    step; over the gain from the source EMF at 200 Hz (.ac about that
-    operating point) that is the EMF-referred offset a gate volt makes, as
+    step. The same steps with the short off (from the open state's
+    power-up) give the main output's DC step; over the gain from the source
+    EMF at 200 Hz (.ac about that operating point) that is the EMF-referred
+    offset a gate volt makes, as
     the offset bench refers the offset. short_offset_gain is the pads' DC
     per volt of that EMF-referred offset, the figure the test procedure
     divides by. The two half steps must agree within 2 % (a linear
-    transfer), and the .op's bias and pad levels must be the power-up's.
+    transfer), and the .ops' bias and the pad levels must be the shorted
+    power-up's.
     short_padp_v, short_padn_v: each pad's DC, short on, averaged over the
     last 100 us of that power-up (a settled transient, not an .op)."""
     def test_pins(short, sel):
@@ -501,9 +503,11 @@ echo "short_onoise_uvrms = $&onz"
     cut = folder / "cells_testpath_vos.spice"
     cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x")]))
     step = 2e-3
+    source = """* the offset source: in series with the gate g1x of the input pair
+Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0"""
+    # short on, from the shorted power-up's .nodeset
     body = short + f"""
-* the offset source: in series with the gate g1x of the input pair
-Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0
+{source}
 .control
 set num_threads=1
 op
@@ -523,31 +527,45 @@ alter vos dc = {-step}
 op
 let pad_m = v(tpadp) - v(tpadn)
 echo "pad_m = $&pad_m"
-* the same steps with the short off: the main output, and the gain from the EMF
-alter vtsh dc = 0
+.endc"""
+    log = ngspice("testpath_vos", deck("testpath_vos: the shorted state's pad DC per volt of a DC source in "
+                                       "series with one gate of the input pair", body, code, netlist=cut,
+                                       pins=short))
+    v = {k: logged(log, k, "testpath_vos") for k in ("vbn_op", "padp_op", "padn_op", "pad_z", "pad_p", "pad_m")}
+    # short off, from the open state's power-up: the main output's DC per
+    # gate volt and the gain from the source EMF at 200 Hz (each state of
+    # the pins from its own .nodeset: the docstring)
+    body = pins + f"""
+{source}
+.control
+set num_threads=1
 op
-let out_m = v(outp) - v(outn)
-echo "out_m = $&out_m"
+let vbn_open = v(xdut.ibn)
+echo "vbn_open = $&vbn_open"
+let out_z = v(outp) - v(outn)
+echo "out_z = $&out_z"
 alter vos dc = {step}
 op
 let out_p = v(outp) - v(outn)
 echo "out_p = $&out_p"
-alter vos dc = 0
+alter vos dc = {-step}
 op
-let out_z = v(outp) - v(outn)
-echo "out_z = $&out_z"
+let out_m = v(outp) - v(outn)
+echo "out_m = $&out_m"
+alter vos dc = 0
 ac lin 1 200 200
 let gdb = vdb(outp,outn)
 echo "gain_200hz_db = $&gdb"
 .endc"""
-    log = ngspice("testpath_vos", deck("testpath_vos: the shorted state's pad DC per volt of input-referred "
-                                       "offset, a DC source in series with one gate of the input pair",
-                                       body, code, netlist=cut, pins=short))
-    v = {k: logged(log, k, "testpath_vos") for k in ("vbn_op", "padp_op", "padn_op", "pad_z", "pad_p", "pad_m",
-                                                     "out_m", "out_p", "out_z", "gain_200hz_db")}
-    if abs(v["vbn_op"] - vbn_tran) > 0.02 * vbn_tran:
-        raise BenchError(f"testpath_vos: the operating point's ibn ({v['vbn_op']:.4g} V) is not the shorted "
-                         f"power-up's ({vbn_tran:.4g} V)")
+    log = ngspice("testpath_vos_open", deck("testpath_vos_open: the main output's DC per volt of a DC source "
+                                            "in series with one gate of the input pair, short off; the gain "
+                                            "from the EMF at 200 Hz", body, code, netlist=cut, pins=pins))
+    v.update({k: logged(log, k, "testpath_vos_open") for k in ("vbn_open", "out_z", "out_p", "out_m",
+                                                                "gain_200hz_db")})
+    for name in ("vbn_op", "vbn_open"):
+        if abs(v[name] - vbn_tran) > 0.02 * vbn_tran:
+            raise BenchError(f"testpath_vos: the operating point's ibn ({name} {v[name]:.4g} V) is not the "
+                             f"shorted power-up's ({vbn_tran:.4g} V)")
     for side, op, tran in (("p", v["padp_op"], padp_tran), ("n", v["padn_op"], padn_tran)):
         if abs(op - tran) > 5e-3:
             raise BenchError(f"testpath_vos: pad {side} at {op:.4g} V in the .op, {tran:.4g} V in the shorted "
