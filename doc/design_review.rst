@@ -154,14 +154,14 @@ is not built yet and stands in signoff/pending.
      - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes. stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
    * - R2-7
      - the test procedure would refer the pad offset by the source signal's leak through the short
-     - not built yet (next issue); the pending row's wording is mended (the shorted state's offset transfer, about 9.5 at tt)
-     - signoff/pending (test_procedure)
-     - not built yet; the short_dc bench gives the shorted state's pad DC from a settled transient for the mismatch record (not yet written)
+     - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)
+     - tests/test_procedure.py (case 3 in both orders of the pads); signoff/pending (test_procedure_limits: the table has no spread until the mismatch record is written)
+     - short_offset_gain 9.62 / 9.33 / 9.78 (signoff sim of 3b2cb41, input stage extracted); no limits yet: the mismatch record is not written
    * - R2-8
      - upper-only limits pass dead parts
-     - not built yet (next issue)
-     - signoff/pending (test_procedure)
-     - not built yet
+     - a lower noise limit (half the least simulated pad noise), a window of 0.1 V on each pad's simulated DC, and a failure for any missing or non-finite reading
+     - tests/test_procedure.py: (0 mV, 2 uV) and (NaN, NaN) fail, and a missing reading, a pad out of its window
+     - the tests pass on a hand-written table; pad DC 0.943 / 0.976 / 0.934 V and pad noise 19.3 / 18.7 / 20.1 uVrms simulated (3b2cb41)
    * - R2-9
      - d_cosim drives 0 V for X: a never-reset register reads as reset
      - not built yet (next issue)

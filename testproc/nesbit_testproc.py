@@ -178,7 +178,7 @@ def parse_reading(text, column):
     cell (a missing reading); nan or inf as read (non-finite readings are
     judged, and fail). Raises ReadingError on a garbled number, a missing
     unit or a unit that this column does not know."""
-    cell = (text or "").strip()
+    cell = (text or "").strip().replace("\u2212", "-")     # a typographic minus reads as '-'
     if not cell:
         return None
     m = _CELL.match(cell)
@@ -201,6 +201,7 @@ def read_rows(text):
     """[(line number, {column: cell} or None, (error, part id) or None)] from the
     CSV's text: the header checked for every column, each later line one
     row; blank lines and '#' lines skipped."""
+    text = text.removeprefix("\ufeff")                    # a byte-order mark before the header
     lines = [(k + 1, line) for k, line in enumerate(text.splitlines())
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:

@@ -189,3 +189,9 @@ def test_failed_corner_no_limits():
     # the test table's fast corner lists a failed simulation
     run = cli("--corner", "fast", "--limits")
     assert run.returncode == 2 and "failed, so it has no limits there" in run.stderr
+
+
+def test_byte_order_mark_and_typographic_minus():
+    text = "\ufeffpart,offset,noise,padp_dc,padn_dc\nm1,\u221237.8 mV,19 uV,0.94 V,0.94 V\nm2,\u22121 mV,19 uV,0.94 V,0.94 V\n"
+    got = {v.part: v.verdict for v in tp.run(text, limits_tt())}
+    assert got == {"m1": "FAIL", "m2": "PASS"}

@@ -184,7 +184,7 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 | func | power-up ramp, 2 kHz and 25 kHz tones of 10 mV each, test pins open; gain and adjacent-channel ratio |
 | offset | settled transient, 30 fixed-seed mismatch samples, referred by each sample's own gain |
 | power | 1 ms transient from power-up, mean of the last 100 us |
-| testpath | .ac at 4 kHz, test_en high: pad over main output, both mux settings; the shorted-input state's gain and pad noise (.noise) |
+| testpath | .ac at 4 kHz, test_en high: pad over main output, both mux settings; the shorted-input state's gain and pad noise (.noise), its offset transfer (pad DC per volt of input-referred offset, a DC source in series with one input gate) and each pad's settled DC; each state of the test pins from its own power-up |
 | stab_input, stab_input_cm | Middlebrook's double injection at the input stage's loops, inside the whole nl_top in the receiver's fixture (real source and load); the loop broken at the rppd found between feedback node and gate, in a copy of the netlist simulated; T at 2 kHz |
 | input_loop | the same on the drawn block alone (nl_input.toml): source, nl_bias, the ladder's two input cells, the test path off, wires; and the extracted stage's gain against its schematic's |
 | fixed_trim | the code picked at 27 C, the response at the corner's own temperature (design review R2-4) |
@@ -200,6 +200,8 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
     layout/     nl_input.py (the input stage's layout, KLayout) and plot_layout.py (its picture)
     benches/    ngspice decks, benches/run.py (command benches), fixture.inc (the receiver around nl_top)
     measure/    measurement code (noise integral, response figures, THD, tones, trim pick, phase margin)
+    testproc/   the test procedure (nesbit_testproc.py), its table data/figures.json and
+                its generator make_figures.py (`make testproc`); doc/test_procedure.md
     model/      synth.py (capacitor synthesis) and cell_params.py/.json (its inputs, generated)
     signoff/    nesbit.toml, nl_input.toml (configurations), *.limits.toml (locked copies), pending
     tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults
@@ -209,10 +211,11 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 ## Not built yet
 
 The Verilog-A model, the test-control logic nl_testctl with its bench,
-reset test and flow, the test procedure, the datasheet, the adjacent-channel
+reset test and flow, the datasheet, the adjacent-channel
 blocker bench, and the planted faults that come with the model and the
 logic; the whole-circuit rows on the extracted input stage, the skew rows,
-and the crossings and mismatch records: each stands in
+the crossings and mismatch records, and the test procedure's limits (they
+need the mismatch record's spread): each stands in
 [signoff/pending](signoff/pending) with its reason.
 The two planted faults built are caught: fault_circuit_b (nl_bias's
 start-up pull-up tied off, caught by startup_iref at slow) and

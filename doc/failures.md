@@ -279,6 +279,19 @@ Figures name the run that showed them (all schematic unless said).
     the testpath bench, guarded only by a check of the bias in that .op;
     found on reading the change). Fix: the short_dc bench takes it from a
     settled 1.5 ms transient with the short on, as the offset bench does.
+15. **The testpath bench fell to ngspice's transient op at slow** with the
+    extracted input stage (signoff sim, testpath, slow, on d6e8a61 with the
+    offset transfer added): its one deck on the default solver stepped the
+    test pins by `alter` (mux to the input stage, then the short on) from
+    the open state's .nodeset; one of those operating points failed dynamic
+    and true gmin and source stepping and ended in the transient op, which
+    the bench refuses. Adding rshunt = 1 TOhm, or a .nodeset from a
+    power-up at the picked code, did not help (the deck run alone). The
+    offset transfer's deck met the same when it turned the short off from
+    the shorted .nodeset (the main output read 6e-11 V, gain -114 dB). Fix:
+    each state of the test pins is a deck of its own with the .nodeset of
+    a power-up in that state; at slow the open, mux and shorted decks then
+    converged by Newton.
 
 ## Layout of nl_input
 
