@@ -195,3 +195,22 @@ def test_byte_order_mark_and_typographic_minus():
     text = "\ufeffpart,offset,noise,padp_dc,padn_dc\nm1,\u221237.8 mV,19 uV,0.94 V,0.94 V\nm2,\u22121 mV,19 uV,0.94 V,0.94 V\n"
     got = {v.part: v.verdict for v in tp.run(text, limits_tt())}
     assert got == {"m1": "FAIL", "m2": "PASS"}
+
+
+def test_committed_table_limits():
+    # at each corner of the committed table: limits only with a mismatch
+    # spread; where they stand, case 3 fails and a 1-sigma-of-the-offset-row
+    # part passes, in both orders of the pads
+    table = tp.load_table(os.path.join(ROOT, "testproc", "data", "figures.json"))
+    for corner in tp.CORNERS:
+        if not table["corners"][corner].get("mismatch"):
+            with pytest.raises(tp.ProcedureError, match="no mismatch spread"):
+                tp.limits(table, corner)
+            continue
+        lim = tp.limits(table, corner)
+        pads = dict(noise="19 uV", padp_dc=f"{lim.padp_v[0] + 0.1} V", padn_dc=f"{lim.padn_v[0] + 0.1} V")
+        for sign in (+1, -1):
+            bad = sign * (4.4e-3 * lim.offset_gain - 4e-3)
+            good = sign * 0.26e-3 * lim.offset_gain
+            assert tp.judge(1, dict(part="c3", offset=f"{bad * 1e3:.6f} mV", **pads), lim).verdict == "FAIL"
+            assert tp.judge(1, dict(part="s1", offset=f"{good * 1e3:.6f} mV", **pads), lim).verdict == "PASS"
