@@ -16,9 +16,9 @@ generated) and from the mismatch record's spread (architecture, Mismatch).
 The part powered at its supply, test pins set through the test register:
 test_en and test_short high, test_sel low. The input short joins inp and
 inn, the mux sends the ladder's output to the source followers, and the
-pads carry the whole channel's own offset and noise (architecture, Test
-mode; second review of the plan, case 3). For each part the tester gives
-one line of a CSV file:
+pads carry the whole channel's own offset and noise (architecture, Rules
+between the blocks; second review of the plan, case 3). For each part the
+tester gives one line of a CSV file:
 
 | column | reading | example |
 |---|---|---|
@@ -52,9 +52,11 @@ At the stated corner (tt, slow or fast), with the figures of the table:
   the followers' offset, and the ladder's, which reaches the pads through a
   smaller gain than T. A part whose input-referred offset is over 4 mV
   reads more than 4 mV x T less the followers' share, so it fails unless
-  that share is below -G; the second review of the plan, case 3 (4.4 mV
-  read through a follower mismatch of -4 mV) fails at every corner of the
-  table, in both orders of the pads (tests/test_procedure.py).
+  that share is below -G. The second review of the plan, case 3 (4.4 mV
+  read through a follower mismatch of -4 mV) must fail in both orders of
+  the pads: tests/test_procedure.py checks it on the hand-written test
+  table, and on every corner of the committed table that has its spread
+  (none yet: Where the figures come from).
   Where the record has no offset at the corner (it runs the offset at slow
   and fast; tt's is the offset row's, in CI), the spread of the pad DC
   itself stands in for the residual's: with the follower's and the input
@@ -70,14 +72,16 @@ At the stated corner (tt, slow or fast), with the figures of the table:
   (the least of: the nominal figure, the record's least seed, its mean less
   3 sigma). A part with its bias dead reads only the pad-load resistor's
   noise, about 1.9 uV against about 18 uV for a good part (design review
-  R2-8, a hand estimate); a stuck-open short or a dead stage also reads
-  low. The half is a choice: it leaves room for the tester's own error on
-  an 18 uV reading and stays several times above a dead part.
+  R2-8, a hand estimate; a stuck-open short also reads low, says the
+  review). The half is a choice: it leaves room for the tester's own error
+  on an 18 uV reading and stays about four times above that dead-part
+  estimate (half of the nominal 18.7 to 20.1 uV).
 - **Pad levels.** Each pad's DC within 0.1 V of its simulated level with
   the short on (a settled transient, testpath.short_padp_v and
-  short_padn_v). A dead bias, an open follower or a pad stuck at a rail
-  leaves its window; 0.1 V is a choice, far wider than the few mV that
-  mismatch and the pads' offset move a level by.
+  short_padn_v). It is there for parts whose pads are not biased as
+  designed (a dead bias, a pad at a rail); no bench here simulates such a
+  part. 0.1 V is a choice, five times the 19 to 20 mV that an offset at
+  the limit moves each pad by (half of 4 mV x T).
 - **Readings.** A missing or non-finite reading fails the part (R2-8):
   `abs(nan) > limit` is false, so a NaN would otherwise pass.
 
@@ -167,6 +171,8 @@ tests/test_procedure.py (run by `make test`) on cases in tests/cases/
 hand), good parts, the case-3 parts with pad p above and below pad n, the
 dead part (0 mV, 2 uV), (NaN, NaN), a missing reading, a pad out of its
 window, noise over the limit, a file with garbled rows, a file without the
-noise column, an unknown corner, a corner without a spread; and the
+noise column, an unknown corner, a corner without a spread or with a
+failed simulation, a byte-order mark and a typographic minus; the
 generator's reading of a mismatch record written by hand in the record's
-format.
+format; and the committed table: its form, and at each corner either the
+refusal (no spread) or case 3 failing and a one-sigma part passing.
