@@ -78,7 +78,7 @@ crossings: setup
 mismatch: setup
 	$(PY) benches/mismatch.py --jobs $(JOBS)
 
-testproc: setup
+testproc: setup gds
 	$(PY) testproc/make_figures.py
 
 clean:
