@@ -19,8 +19,12 @@
 #                Mismatch): doc/mismatch.md
 #   make blocker    the adjacent-channel level for 1 dB of desensitisation at
 #                tt, slow and fast (design review R2-3): doc/blocker.md
-#   (crossings, mismatch and blocker run outside CI, for tens of minutes: not
-#   in check; make mismatch JOBS=6 runs six samples at once)
+#   make testproc   the test procedure's table of simulated figures,
+#                testproc/data/figures.json (testpath and noise at tt, slow
+#                and fast through signoff sim, and the spreads of
+#                doc/mismatch.md); about 25 minutes, two simulations at a time
+#   (crossings, mismatch, blocker and testproc run outside CI, for tens of
+#   minutes: not in check; make mismatch JOBS=6 runs six samples at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -29,7 +33,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds crossings mismatch blocker clean
+.PHONY: setup main check test signoff pending synth layout gds crossings mismatch blocker testproc clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -78,6 +82,9 @@ mismatch: setup gds
 
 blocker: setup gds
 	$(PY) benches/blocker.py --record --jobs 3
+
+testproc: setup gds
+	$(PY) testproc/make_figures.py
 
 clean:
 	rm -rf build

@@ -411,29 +411,51 @@ echo "gain_200hz_db = $&gdb"
     emit("vos_mv", 1e3 * vout / 10 ** (gdb / 20))
 
 
-def test_pins(sel=False, short=False):
-    """The test pins driven through 1 kOhm, test_en high."""
-    return f"""* test pins driven through 1 kOhm: test_en high, short {'on' if short else 'off'}, mux on \
-{'aop/aon' if sel else 'the ladder'}
+def bench_testpath():
+    """The test path with test_en high (pins driven through 1 kOhm), at the
+    trim code picked at the corner. Each state of the test pins is its own
+    deck, with the .nodeset of a power-up in that state: with the extracted
+    input stage at slow, the one deck that stepped the pins by `alter` from
+    the open state's .nodeset fell back to ngspice's transient op on the
+    default solver (dynamic and true gmin stepping and source stepping
+    failed), also with rshunt and with the power-up at the picked code.
+
+    .ac at 4 kHz: the pads over the main output (mux on the ladder,
+    rel_gain_db) and over the input stage's output (mux on it,
+    rel_gain_sel1_db); the shorted-input state that the test procedure
+    reads (test_short high, mux on the ladder): the source signal's leak to
+    the pads against the open state's (short_rel_db) and the pads' output
+    noise 1-8 kHz from .noise (short_onoise_uvrms).
+
+    The shorted state's offset transfer (design review R2-7): the pads' DC
+    per volt of input-referred offset with the short on. A DC source in
+    series with one gate of the input pair (in a copy of the netlist, the
+    rppd gate stopper between gx and g1x, found by its connections, moves
+    its gate end to a new node; the source joins that node to g1x) is
+    stepped by -2, 0 and +2 mV in .op, from the end of a 1.5 ms power-up
+    with the short on. short_gate_gain is the pads' DC step over the gate
+    step. The same steps with the short off (from the open state's
+    power-up) give the main output's DC step; over the gain from the source
+    EMF at 200 Hz (.ac about that operating point) that is the EMF-referred
+    offset a gate volt makes, as
+    the offset bench refers the offset. short_offset_gain is the pads' DC
+    per volt of that EMF-referred offset, the figure the test procedure
+    divides by. The two half steps must agree within 2 % (a linear
+    transfer), and the .ops' bias and the pad levels must be the shorted
+    power-up's.
+    short_padp_v, short_padn_v: each pad's DC, short on, averaged over the
+    last 100 us of that power-up (a settled transient, not an .op)."""
+    def test_pins(short, sel):
+        return f"""* test pins driven through 1 kOhm: test_en high, short {'on' if short else 'off'}, mux on the {'input stage' if sel else 'ladder'}
 Vten ten 0 dc {{vdd}}
 Rten ten test_en 1k
-Vtsh tsh 0 dc {'{vdd}' if short else '0'}
+Vtsh tsh 0 dc {'{vdd}' if short else 0}
 Rtsh tsh test_short 1k
-Vtsl tsl 0 dc {'{vdd}' if sel else '0'}
+Vtsl tsl 0 dc {'{vdd}' if sel else 0}
 Rtsl tsl test_sel 1k"""
-
-
-def bench_testpath():
-    """The test path at 4 kHz, test_en high, at the code picked with the
-    test path on: the pads over the main output (mux on the ladder), the pads
-    over the input stage's output (mux on aop/aon), and the shorted-input
-    state that the test procedure reads (second review of the plan, case 3:
-    short on, mux on the ladder), its pad gain over the open state's and its
-    pad noise from .noise. One deck a state, each from its own power-up
-    (Newton from another state's .nodeset fell back to ngspice's transient,
-    extracted, slow)."""
-    code = pick(sweep_codes("testpath_pick", pins=test_pins(), lo=1e3, hi=1e5, per_decade=50))
-    body = """
+    pins, sel1, short = test_pins(False, False), test_pins(False, True), test_pins(True, False)
+    code = pick(sweep_codes("testpath_pick", pins=pins, lo=1e3, hi=1e5, per_decade=50))
+    body = pins + """
 .control
 set num_threads=1
 ac lin 1 4k 4k
@@ -443,11 +465,11 @@ echo "rel_gain_db = $&rel_db"
 let gopen = abs(v(tpadp,tpadn))
 echo "gopen = $&gopen"
 .endc"""
-    log = ngspice("testpath", deck("testpath: pad gain over the main output at 4 kHz, test_en high",
-                                   test_pins() + body, code, pins=test_pins()))
-    emit("rel_gain_db", logged(log, "rel_gain_db", "testpath"))
-    gopen = logged(log, "gopen", "testpath")
-    body = """
+    log = ngspice("testpath_open", deck("testpath_open: pad gain over the main output at 4 kHz, test_en high",
+                                        body, code, pins=pins))
+    emit("rel_gain_db", logged(log, "rel_gain_db", "testpath_open"))
+    gopen = logged(log, "gopen", "testpath_open")
+    body = sel1 + """
 .control
 set num_threads=1
 ac lin 1 4k 4k
@@ -455,11 +477,16 @@ let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon))
 let rel1_db = 20*log10(rel1)
 echo "rel_gain_sel1_db = $&rel1_db"
 .endc"""
-    pins = test_pins(sel=True)
-    log = ngspice("testpath_sel1", deck("testpath: pad gain over the input stage's output at 4 kHz, mux on aop/aon",
-                                        pins + body, code, pins=pins))
-    emit("rel_gain_sel1_db", logged(log, "rel_gain_sel1_db", "testpath"))
-    body = """
+    log = ngspice("testpath_sel1", deck("testpath_sel1: pad gain over the input stage's output at 4 kHz, "
+                                        "test_en and test_sel high", body, code, pins=sel1))
+    emit("rel_gain_sel1_db", logged(log, "rel_gain_sel1_db", "testpath_sel1"))
+    # the shorted state's power-up at the picked code (its end is the
+    # .nodeset of every deck with these pins, benches/run.py nodeset); its
+    # last 100 us give the pads' settled levels
+    names, values = power_up(short, code, stop=1.5e-3, keep=1.4e-3)
+    # the shorted-input state that the test procedure reads (second review of
+    # the plan, case 3): short on, mux on the ladder
+    body = short + """
 .control
 set num_threads=1
 ac lin 1 4k 4k
@@ -469,11 +496,120 @@ noise v(tpadp,tpadn) vin1 lin 141 1k 8k
 let onz = onoise_total * 1e6
 echo "short_onoise_uvrms = $&onz"
 .endc"""
-    pins = test_pins(short=True)
-    log = ngspice("testpath_short", deck("testpath: the shorted-input state, short on, mux on the ladder",
-                                         pins + body, code, klu=False, pins=pins))
-    emit("short_rel_db", 20 * math.log10(logged(log, "gshort", "testpath") / gopen))
+    log = ngspice("testpath", deck("testpath: the shorted-input state, test_en and test_short high: the "
+                                   "source's leak to the pads at 4 kHz and the pads' noise", body, code,
+                                   klu=False, pins=short))
+    gshort = logged(log, "gshort", "testpath")
+    if gopen <= 0:
+        raise BenchError(f"testpath: the open state's pad gain is {gopen:g}")
+    emit("short_rel_db", 20 * math.log10(gshort / gopen))
     emit("short_onoise_uvrms", logged(log, "short_onoise_uvrms", "testpath"))
+
+    # ---- the shorted state's offset transfer and pad levels (R2-7, R2-8) ----
+    want = ("time", "v(tpadp)", "v(tpadn)", "v(xdut.ibn)")
+    if any(n not in names for n in want):
+        raise BenchError("testpath: the shorted power-up's raw file lacks time, v(tpadp), v(tpadn) or v(xdut.ibn)")
+    t, padp, padn, vbn = (values[:, names.index(n)] for n in want)
+    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
+        raise BenchError(f"testpath: the shorted power-up kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
+    span = t[-1] - t[0]
+    padp_tran, padn_tran, vbn_tran = (np.trapezoid(x, t) / span for x in (padp, padn, vbn))
+    drift = float(np.ptp(padp - padn))
+    if vbn_tran < 0.25:
+        raise BenchError(f"testpath: the bias is dead in the shorted power-up (ibn {vbn_tran:.4g} V)")
+    if drift > 2e-3 or max(np.ptp(padp), np.ptp(padn)) > 5e-3:
+        raise BenchError(f"testpath: the pads have not settled in the shorted power-up ({drift:.3g} V of "
+                         f"differential drift over the last 100 us)")
+    folder = Path(env("SIGNOFF_DIR"))
+    cut = folder / "cells_testpath_vos.spice"
+    cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x")]))
+    step = 2e-3
+    source = """* the offset source: in series with the gate g1x of the input pair
+Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0"""
+    # short on, from the shorted power-up's .nodeset
+    body = short + f"""
+{source}
+.control
+set num_threads=1
+op
+let vbn_op = v(xdut.ibn)
+echo "vbn_op = $&vbn_op"
+let padp_op = v(tpadp)
+echo "padp_op = $&padp_op"
+let padn_op = v(tpadn)
+echo "padn_op = $&padn_op"
+let pad_z = v(tpadp) - v(tpadn)
+echo "pad_z = $&pad_z"
+alter vos dc = {step}
+op
+let pad_p = v(tpadp) - v(tpadn)
+echo "pad_p = $&pad_p"
+alter vos dc = {-step}
+op
+let pad_m = v(tpadp) - v(tpadn)
+echo "pad_m = $&pad_m"
+.endc"""
+    log = ngspice("testpath_vos", deck("testpath_vos: the shorted state's pad DC per volt of a DC source in "
+                                       "series with one gate of the input pair", body, code, netlist=cut,
+                                       pins=short))
+    v = {k: logged(log, k, "testpath_vos") for k in ("vbn_op", "padp_op", "padn_op", "pad_z", "pad_p", "pad_m")}
+    # short off, from the open state's power-up: the main output's DC per
+    # gate volt and the gain from the source EMF at 200 Hz (each state of
+    # the pins from its own .nodeset: the docstring)
+    body = pins + f"""
+{source}
+.control
+set num_threads=1
+op
+let vbn_open = v(xdut.ibn)
+echo "vbn_open = $&vbn_open"
+let out_z = v(outp) - v(outn)
+echo "out_z = $&out_z"
+alter vos dc = {step}
+op
+let out_p = v(outp) - v(outn)
+echo "out_p = $&out_p"
+alter vos dc = {-step}
+op
+let out_m = v(outp) - v(outn)
+echo "out_m = $&out_m"
+alter vos dc = 0
+ac lin 1 200 200
+let gdb = vdb(outp,outn)
+echo "gain_200hz_db = $&gdb"
+.endc"""
+    log = ngspice("testpath_vos_open", deck("testpath_vos_open: the main output's DC per volt of a DC source "
+                                            "in series with one gate of the input pair, short off; the gain "
+                                            "from the EMF at 200 Hz", body, code, netlist=cut, pins=pins))
+    v.update({k: logged(log, k, "testpath_vos_open") for k in ("vbn_open", "out_z", "out_p", "out_m",
+                                                                "gain_200hz_db")})
+    for name in ("vbn_op", "vbn_open"):
+        if abs(v[name] - vbn_tran) > 0.02 * vbn_tran:
+            raise BenchError(f"testpath_vos: the operating point's ibn ({name} {v[name]:.4g} V) is not the "
+                             f"shorted power-up's ({vbn_tran:.4g} V)")
+    for side, op, tran in (("p", v["padp_op"], padp_tran), ("n", v["padn_op"], padn_tran)):
+        if abs(op - tran) > 5e-3:
+            raise BenchError(f"testpath_vos: pad {side} at {op:.4g} V in the .op, {tran:.4g} V in the shorted "
+                             f"power-up")
+    if abs(v["pad_z"] - (padp_tran - padn_tran)) > max(0.05 * abs(padp_tran - padn_tran), 50e-6):
+        raise BenchError(f"testpath_vos: the .op's pad offset ({v['pad_z']:.4g} V) is not the shorted "
+                         f"power-up's ({padp_tran - padn_tran:.4g} V)")
+    halves = {"short": ((v["pad_p"] - v["pad_z"]) / step, (v["pad_z"] - v["pad_m"]) / step),
+              "open": ((v["out_p"] - v["out_z"]) / step, (v["out_z"] - v["out_m"]) / step)}
+    for state, (up, down) in halves.items():
+        if not (math.isfinite(up) and math.isfinite(down)) or abs(up - down) > 0.02 * max(abs(up), abs(down)):
+            raise BenchError(f"testpath_vos: the {state} state's DC transfer is not linear over +/-{step:g} V "
+                             f"({up:.4g} and {down:.4g} V/V)")
+    short_gate = (v["pad_p"] - v["pad_m"]) / (2 * step)
+    open_gate = (v["out_p"] - v["out_m"]) / (2 * step)
+    g200 = 10 ** (v["gain_200hz_db"] / 20)
+    emit("short_gate_gain", short_gate)
+    emit("open_gate_gain", open_gate)
+    emit("gain_200hz_db", v["gain_200hz_db"])
+    # a gate volt is open_gate / g200 volts of EMF-referred offset
+    emit("short_offset_gain", short_gate * g200 / open_gate)
+    emit("short_padp_v", padp_tran)
+    emit("short_padn_v", padn_tran)
 
 
 # ---------------------------------------------------------------------------
