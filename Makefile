@@ -11,6 +11,8 @@
 #   make layout  the input stage's layout: build/gds/nl_input.gds from
 #                layout/nl_input.py (KLayout in batch, the kit's PCells) and
 #                its picture doc/img/nl_input_layout.png
+#   make logic   nl_testctl's self-checking bench and reset test in Icarus
+#   make flow    nl_testctl through the kit's stock OpenROAD flow (build/flow)
 #   make crossings  each block's shortest bench and the whole circuit's
 #                op_margins, ac and stab_input at the crossings the corners
 #                leave out (architecture, Closing the corners): doc/crossings.md
@@ -27,7 +29,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
+.PHONY: setup main check test signoff pending synth layout gds logic flow crossings mismatch clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -67,6 +69,12 @@ build/gds/nl_input.gds: layout/nl_input.py
 
 doc/img/nl_input_layout.png: build/gds/nl_input.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+logic:
+	python3 benches/logic.py
+
+flow:
+	sh flow/run.sh
 
 crossings: setup
 	$(PY) benches/crossings.py
