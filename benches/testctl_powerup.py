@@ -1,0 +1,180 @@
+"""Command bench `testctl_powerup`: the whole circuit powered up with
+nl_testctl inside ngspice (design review DR-7, R2-9; second review of the
+plan, case 1).
+
+    python3 benches/testctl_powerup.py
+
+One transient from 0 V (benches/run.py's deck with ramp=1): nl_top and its
+fixture, and nl_testctl in Icarus through d_cosim (benches/nl_testctl_cosim.sv,
+one input and one output vector). The register's bias_ok comes from nl_top's
+own bias_ok pin; the tester holds trst_n high throughout and drives tck, tdi
+and tld with 5 ns edges; the register's test_en, test_short and test_sel
+reach nl_top's pins through 1 kOhm, like the trim drivers.
+
+  - While the supply ramps and bias_ok is still low, the tester clocks a
+    whole pattern (test_en, test_short, test_sel = 1, 1, 1) and loads it:
+    a register that bias_ok does not reset would take it.
+  - The wanted tone (2 kHz, 10 mV of source EMF, the func bench's) runs from
+    the start; the filter's gain is read in normal mode over the last whole
+    periods before the pattern below.
+  - At 2.5 ms the tester clocks 1, 0, 0 in and loads it: test_en goes high
+    (the release), and stays high to the end.
+
+The fixture's sources are set to 0 V for the operating point at t = 0, so
+the run starts unpowered.
+
+Figures: bias_ok_us (when bias_ok last rises through vdd/2, to stay high),
+bias_ok_rises (how often it rose through vdd/2), ibn_at_ok (v(ibn) at
+bias_ok_us, over its value before the load), en_before_ok (the
+most of v(test_en)/vdd before that), en_normal (the most of v(test_en)/vdd
+from then to the load), en_after (v(test_en)/vdd at the end), unknown (1 if
+the wrapper's $isunknown flag was ever high, else 0), gain_db (the wanted
+tone in normal mode), and the trim code, picked by the shared rule. A
+failed simulation or measure prints no figure and exits non-zero.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import run  # noqa: E402
+from run import BenchError, emit, env  # noqa: E402
+
+import measure  # noqa: E402  (run put the project's root on the path)
+
+EDGE = 5e-9          # the tester's edges
+TCK = 1e-6           # the tester's tck period for the releasing pattern (1 MHz)
+TCK_EARLY = 0.5e-6   # and for the early one (2 MHz), which must end early in the ramp
+EARLY = 0.5e-6       # the early pattern starts here, during the supply ramp
+LOAD = 2.5e-3        # the pattern that releases test_en starts here
+STOP = LOAD + 50e-6  # test_en has stayed high for about 44 us by then
+WANTED = 2e3
+AMP = 0.01
+
+
+def pattern(start, bits, period):
+    """The tester's tck, tdi and tld for one pattern from `start`: two tck
+    edges for the reset synchroniser, one for each bit of `bits` (tdi set
+    half a period before its edge, on tck's falling edge), then one with tld
+    high. Returns the three PWL point lists and the time of the last edge."""
+    tck, tdi, tld = [], [], []
+    seq = [(0, 0), (0, 0)] + [(b, 0) for b in bits] + [(0, 1)]
+    for k, (d, ld) in enumerate(seq):
+        t0 = start + k * period           # a falling edge (or the start): data changes
+        rise, fall = t0 + period / 2, t0 + period
+        tck += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+        tdi += [(t0, None), (t0 + EDGE, d)]
+        tld += [(t0, None), (t0 + EDGE, ld)]
+    end = start + len(seq) * period
+    tdi += [(end, None), (end + EDGE, 0)]
+    tld += [(end, None), (end + EDGE, 0)]
+    return tck, tdi, tld, start + (len(seq) - 1) * period + period / 2
+
+
+def pwl(points, vdd):
+    """PWL text from (t, level) points; a level None holds the previous one."""
+    out, level = ["0 0"], 0
+    for t, lv in points:
+        level = level if lv is None else lv
+        out.append(f"{t:.9g} {level * vdd:.6g}")
+    return " ".join(out)
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    vvp = folder / "nl_testctl_cosim.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/nl_testctl.sv"),
+                           str(ROOT / "benches/nl_testctl_cosim.sv")], capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise BenchError(f"iverilog failed: {comp.stdout}{comp.stderr}")
+
+    code = run.pick(run.sweep_codes("testctl_pick", lo=1e3, hi=1e5, per_decade=50))
+
+    ck1, di1, ld1, t_early = pattern(EARLY, [1, 1, 1], TCK_EARLY)
+    ck2, di2, ld2, t_load = pattern(LOAD, [1, 0, 0], TCK)
+    body = f"""* ---- nl_testctl in Icarus, through d_cosim ----
+* the tester: trst_n high throughout; tck, tdi, tld with {EDGE * 1e9:g} ns edges
+Vtrst trst_n 0 dc {vdd}
+Vtck tck 0 pwl({pwl(ck1 + ck2, vdd)})
+Vtdi tdi 0 pwl({pwl(di1 + di2, vdd)})
+Vtld tld 0 pwl({pwl(ld1 + ld2, vdd)})
+* the register's inputs: one threshold at vdd/2 (in_low = in_high, so no
+* unknown state reaches Verilog between them) and 0.2 ns, about an input
+* buffer's delay in the flow's slow corner; bias_ok loads nl_top with about
+* a logic input's gate
+CBOK bias_ok 0 5f
+AIN [tck trst_n tdi tld bias_ok] [d_tck d_trst_n d_tdi d_tld d_bias_ok] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.2n fall_delay=0.2n
+ATC [d_tck d_trst_n d_tdi d_tld d_bias_ok] [d_en d_short d_sel d_tdo d_unknown] testctl
+.model testctl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+* the register's outputs: CMOS levels with 1 ns edges, into nl_top's test
+* pins through 1 kOhm (as the trim drivers); unknown and tdo unloaded
+AOUT [d_en d_short d_sel d_tdo d_unknown] [en_drv short_drv sel_drv tdo unknown] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n
+RTEN en_drv test_en 1k
+RTSH short_drv test_short 1k
+RTSE sel_drv test_sel 1k
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
+.control
+set num_threads=1
+* the fixture's sources hold their final values as dc, which ngspice takes
+* for the operating point at t = 0: set them to 0 V, so that the run starts
+* unpowered (and the register sees bias_ok low from its first instant)
+alter vdd dc = 0
+alter vcm dc = 0
+alter vtr2 dc = 0
+alter vtr1 dc = 0
+alter vtr0 dc = 0
+tran 0.5u {STOP:.9g} 0 0.5u
+wrdata testctl_powerup.txt v(outp,outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
+.endc"""
+    text = run.deck("testctl_powerup: power-up with nl_testctl (d_cosim, Icarus), trst_n high, "
+                    "2 kHz wanted tone", body, code, dict(ramp=1, a1=AMP))
+    run.ngspice("testctl_powerup", text)
+    t, (vout, vbn, ok, en, unk) = measure.read_wrdata(folder / "testctl_powerup.txt")
+
+    if np.mean(vbn[(t > 0.8 * LOAD) & (t < LOAD)]) < 0.25:
+        raise BenchError("testctl_powerup: the bias is dead before the pattern (ibn low)")
+    # bias_ok's rises through vdd/2; the last one, after which it stays high,
+    # is the one that counts (it may follow the supply up early in the ramp
+    # and fall again before the bias runs)
+    above = ok > vdd / 2
+    rises = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    if len(rises) == 0 or not above[-1]:
+        raise BenchError("testctl_powerup: bias_ok is not high at the end")
+    t_ok = t[rises[-1]]
+    if t_ok > LOAD:
+        raise BenchError(f"testctl_powerup: bias_ok rose at {t_ok:.4g} s, after the pattern")
+    for k in rises[:-1]:
+        print(f"# bias_ok rose through vdd/2 at {t[k] * 1e6:.3f} us and fell again")
+    if t_ok < t_early:
+        print(f"# bias_ok rose at {t_ok * 1e6:.3f} us, before the early pattern's load "
+              f"({t_early * 1e6:.3f} us)")
+    end = t >= STOP - 1e-6
+    if not np.any(end) or not np.any(t < t_ok):
+        raise BenchError("testctl_powerup: the record misses its start or its end")
+    normal = (t >= t_ok) & (t < t_load)
+    amp = measure.tone_amplitudes(t[t < t_load], vout[t < t_load], [WANTED], settle=1.5e-3)[WANTED]
+
+    emit("bias_ok_us", t_ok * 1e6)
+    emit("bias_ok_rises", len(rises))
+    # how far the bias had come when bias_ok rose: ibn then, over ibn before the load
+    emit("ibn_at_ok", float(np.interp(t_ok, t, vbn)) / np.mean(vbn[(t > 0.8 * LOAD) & (t < LOAD)]))
+    emit("en_before_ok", np.max(en[t < t_ok]) / vdd)
+    emit("en_normal", np.max(en[normal]) / vdd)
+    emit("en_after", np.mean(en[end]) / vdd)
+    emit("unknown", 1.0 if np.max(unk) > vdd / 2 else 0.0)
+    emit("gain_db", 20 * np.log10(amp / AMP))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        sys.exit(1)

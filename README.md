@@ -17,7 +17,7 @@ nothing ideal sits inside the IP.
              [TG short]                    └──► nl_testpath ◄──────┘
                    └─── test_short ──────────► (2:1 mux, source followers) ──► tpadp/tpadn (10 pF a pad)
  nl_bias: beta multiplier (rhigh, weak inversion) + start-up ─► vcm = VDD/2, ibn, ibp, tbias, bias_ok
- trim2..0 ─► 9 x nl_capbank in nl_ladder            bias_ok ─► (nl_testctl, not built yet)
+ trim2..0 ─► 9 x nl_capbank in nl_ladder            bias_ok ─► nl_testctl (SystemVerilog) ─► test_en/short/sel
 ```
 
 The input stage is drawn (layout/nl_input.py, the kit's PCells placed one
@@ -162,6 +162,7 @@ it) and its gain from input_loop on the extracted block:
 | nl_ladder | 12 nl_gm and 9 nl_capbank (bridges C2, C4 as matched p–p and n–n pairs), 10 pF common-mode cap_cmim a node side for the cells' CM loops |
 | nl_testpath | transmission-gate input short, 2:1 mux, PMOS followers in their own n-wells, weak pull-downs on test_* |
 | nl_top | the composition; ports of the architecture, plus bias_ok for the test-control logic |
+| nl_testctl | rtl/nl_testctl.sv: the 3-bit serial test register (tdi shifted on tck, copied to test_en/test_short/test_sel on tld, tdo the last stage), reset at once while trst_n or bias_ok is low, released on tck through a two-stage synchroniser; 8 flip-flops, 17 cells after synthesis (the stock flow) |
 
 ## Benches
 
@@ -193,28 +194,33 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 | startup | supply ramps of 1 us and 1 ms from 0 V; IREF and its settling time |
 | op_margins | least Vds - Vdsat of every block, normal and test mode, from the operating point checked against the settled transient; devices read from the netlist simulated, dummies left out; at 1.14 and 1.32 V, and with 10 mismatch samples at tt |
 | gm_cell, capbank | the unit cell (Gu, r_out, noise, HD3, CM) and the trim bank (ratio, R_on) |
+| logic | nl_testctl in Icarus: the self-checking bench against a reference model (directed and three fixed-seed random sequences, resets in mid-shift) and the reset test (trst_n high with only bias_ok rising; trst_n pulsed), `make logic` |
+| flow | nl_testctl through the kit's stock OpenROAD flow (flow/run.sh, CORNERS slow fast, 5 % derate, tck timed at 20 ns): route violations, setup and hold slack, `make flow` |
+| testctl_powerup | the whole circuit powered up from 0 V with nl_testctl in ngspice (d_cosim, Icarus), trst_n high: test_en low until bias_ok rises and after, the release by one pattern, $isunknown of the outputs, the wanted tone's gain (design review DR-7, R2-9) |
 
 ## Repository
 
     cells/      one block a file (hand-written SPICE)
+    rtl/        nl_testctl.sv (the test-control logic, SystemVerilog)
+    flow/       the stock OpenROAD flow's settings for nl_testctl and run.sh, which runs it into build/
     layout/     nl_input.py (the input stage's layout, KLayout) and plot_layout.py (its picture)
     benches/    ngspice decks, benches/run.py (command benches), fixture.inc (the receiver around nl_top)
     measure/    measurement code (noise integral, response figures, THD, tones, trim pick, phase margin)
     model/      synth.py (capacitor synthesis) and cell_params.py/.json (its inputs, generated)
     signoff/    nesbit.toml, nl_input.toml (configurations), *.limits.toml (locked copies), pending
-    tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults
+    tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults;
+                tests/logic/ nl_testctl's Icarus benches
     doc/        interfaces.md, design_review.rst (the review table), failures.md,
                 crossings.md and mismatch.md (generated records, when made), img/
 
 ## Not built yet
 
-The Verilog-A model, the test-control logic nl_testctl with its bench,
-reset test and flow, the test procedure, the datasheet, the adjacent-channel
-blocker bench, and the planted faults that come with the model and the
-logic; the whole-circuit rows on the extracted input stage, the skew rows,
+The Verilog-A model, the test procedure, the datasheet, the adjacent-channel
+blocker bench, and the planted fault that comes with the model; the whole-circuit rows on the extracted input stage, the skew rows,
 and the crossings and mismatch records: each stands in
 [signoff/pending](signoff/pending) with its reason.
-The two planted faults built are caught: fault_circuit_b (nl_bias's
-start-up pull-up tied off, caught by startup_iref at slow) and
+The three planted faults built are caught: fault_circuit_b (nl_bias's
+start-up pull-up tied off, caught by startup_iref at slow),
 fault_layout (Rf's segments drawn without the bends' length, about 3 %
-short, which DRC and LVS pass; caught by input_gain_match).
+short, which DRC and LVS pass; caught by input_gain_match) and
+fault_logic (nl_testctl's reset without bias_ok, caught by logic_reset).

@@ -280,6 +280,39 @@ Figures name the run that showed them (all schematic unless said).
     found on reading the change). Fix: the short_dc bench takes it from a
     settled 1.5 ms transient with the short on, as the offset bench does.
 
+## nl_testctl
+
+1. **The register never moved inside ngspice.** In the first d_cosim probe
+   (a small deck of sources and bridges, no circuit) the wrapper read its
+   input vector as pins[0] = the first node of the instance; d_cosim hands
+   the first node over as the most significant bit (a $display of the
+   vector in the probe run), so tck arrived on bias_ok's bit and the
+   register stayed in reset: test_en never rose after the pattern. Fix: the
+   wrapper unpacks {tck, trst_n, tdi, tld, bias_ok} = pins, first node
+   first, and the same for its outputs.
+2. **The power-up began powered.** The fixture's ramped sources carry their
+   final values as dc, and ngspice takes the dc value for the operating
+   point at t = 0 ("dc value used for op instead of transient time=0
+   value"), then steps the supply to 0 V at the first time point. The
+   register in d_cosim would have met bias_ok high at its first instant.
+   Fix: the testctl_powerup deck sets the five ramped sources' dc to 0 V
+   (alter) before the transient, so the run starts unpowered.
+3. **bias_ok follows the supply during a 10 us ramp** (open: nl_bias is
+   not this branch's). In the testctl_powerup deck at tt (a probe copy that
+   saved nl_bias's sd), sd stayed below 0.23 V all through the ramp, so
+   bias_ok, its inverse, followed vdd from about 2.5 us on and crossed
+   vdd/2 at 5.0 us, when ibn stood at 0.047 V against 0.433 V at the end of
+   the ramp. At slow (testctl_powerup) bias_ok rose with the supply at
+   5.05 us, fell again about 0.5 us later, and rose for good at 8.06 us
+   with ibn at 27 % of its settled value. Cause, as the runs show it: MPU,
+   sized to leak tens of nA, charges sd no faster than the supply rises,
+   and MND pulls sd down once IREF flows, so at tt sd never reaches the
+   inverter's threshold. nl_testctl then leaves reset when the supply, not
+   the bias, is up; test_en stays low all the same, since only the
+   tester's pattern sets it. A flag that reads IREF itself would make
+   bias_ok mean what its name says; the bench prints bias_ok_rises and
+   ibn_at_ok (ibn when bias_ok rises for good, over its settled value).
+
 ## Layout of nl_input
 
 Met while drawing it (layout/nl_input.py; each found by KLayout's DRC, by
