@@ -104,8 +104,8 @@ Vtdi tdi 0 pwl({pwl(di1 + di2, vdd)})
 Vtld tld 0 pwl({pwl(ld1 + ld2, vdd)})
 * the register's inputs: one threshold at vdd/2 (in_low = in_high, so no
 * unknown state reaches Verilog between them) and 0.2 ns, about an input
-* buffer's delay in the flow's slow corner; bias_ok loads nl_top with about
-* a logic input's gate
+* buffer's delay in the flow's slow corner; bias_ok loads nl_top with 5 fF,
+* an input buffer's 2.3 fF (sg13g2_buf_1, typical Liberty) and its wire
 CBOK bias_ok 0 5f
 AIN [tck trst_n tdi tld bias_ok] [d_tck d_trst_n d_tdi d_tld d_bias_ok] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.2n fall_delay=0.2n

@@ -56,8 +56,8 @@ Design review of the architecture
    * - DR-7
      - nl_testctl reaches normal mode only through trst_n: the receiver can power up deaf
      - weak pull-downs on test_* in nl_testpath (an open pin is normal mode); bias_ok brought out of nl_top for nl_testctl's reset
-     - func bench with test pins open; the whole-circuit power-up with nl_testctl is in signoff/pending (testctl_powerup), as nl_testctl is not built
-     - func with pins open: 20.04 / 19.90 / 20.08 dB, adjacent -77.9 / -72.8 / -67.1 dBc
+     - func bench with test pins open; testctl_powerup (the whole circuit powered up from 0 V with nl_testctl in ngspice through d_cosim, trst_n high, bias_ok from nl_top), rows testctl_en_before_ok, testctl_en_normal, testctl_release, testctl_gain; logic_reset; the logic fault (reset without bias_ok)
+     - func with pins open: 20.04 / 19.90 / 20.08 dB, adjacent -77.9 / -72.8 / -67.1 dBc. testctl_powerup (``signoff sim`` of commit 150c39c at each corner, input stage extracted): most of v(test_en)/vdd before bias_ok rises 2.4e-6 / 2.5e-6 / 2.7e-6, though the tester loads 1, 1, 1 then; 1.00 after one pattern once bias_ok is high; wanted tone 20.09 / 19.98 / 20.11 dB in normal mode. With the logic fault patched in (tt) the early pattern sets test_en (1.00 x vdd before bias_ok) and the wanted tone reads -4.1 dB
    * - DR-8
      - the block noise caps summed to 3.9 uV, over the stretch row with DR-1
      - budgets input stage ≤ 2.5 uV, ladder ≤ 2.0 uV
@@ -89,8 +89,8 @@ Second review of the plan
    * - 1
      - bias_ok cannot reach nl_testctl: the test register has no power-on reset
      - held for the plan
-     - bias_ok is now an output port of nl_top (after the architecture's fourteen); nl_testctl is not built: its reset rule (reset while trst_n or bias_ok is low) and the power-up run with trst_n high stand in signoff/pending (testctl, testctl_powerup)
-     - not built yet
+     - bias_ok is an output port of nl_top (after the architecture's fourteen); nl_testctl (rtl/nl_testctl.sv) resets while trst_n or bias_ok is low and leaves reset through a two-stage synchroniser on tck; the power-up run with trst_n high is the testctl_powerup bench
+     - logic_reset 0 unknown outputs (trst_n high with bias_ok rising; trst_n pulsed); testctl_powerup as DR-7 (``signoff sim`` of commit 150c39c). bias_ok itself follows the supply early in a 10 us ramp: it rises for good at 5.01 / 8.06 / 5.10 us with ibn at 11 / 27 / 79 % of its settled value, and at slow it rose with the supply and fell once before (failure notes, nl_testctl 3)
    * - 2
      - the telescopic nl_gm's NMOS cascode has no headroom at fast
      - held: a one-cell run at fast with the output at vcm - 0.08 V gave the best-biased cascode -0.070 V of Vds - Vdsat and 0.59 MOhm single-ended (-0.023 V at tt)
@@ -110,9 +110,10 @@ clone (``signoff run`` of signoff/nesbit.toml, whole circuit on the blocks'
 schematics, and of signoff/nl_input.toml, the input stage extracted from its
 layout), at tt / slow / fast unless said. The whole-circuit rows do not yet
 run on the extracted stage: its operating point does not converge at slow
-(signoff/pending, extracted_whole_circuit). R2-3 and R2-7 to R2-9 belong to the next issue (the
-blocker bench, the test procedure and the test-control logic): their part
-is not built yet and stands in signoff/pending.
+(signoff/pending, extracted_whole_circuit). R2-3, R2-7 and R2-8 belong to the next issue (the
+blocker bench and the test procedure): their part is not built yet and
+stands in signoff/pending. R2-9's figures are from ``signoff sim`` runs of
+the logic's benches, as its row says.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +165,9 @@ is not built yet and stands in signoff/pending.
      - not built yet
    * - R2-9
      - d_cosim drives 0 V for X: a never-reset register reads as reset
-     - not built yet (next issue)
-     - signoff/pending (testctl, testctl_powerup)
-     - not built yet
+     - the reset test's case with trst_n high and only bias_ok rising; the d_cosim wrapper's $isunknown flag of the four outputs; the release shown by one pattern loaded after bias_ok rises; the power-up starts unpowered (the fixture's dc values set to 0 V for the t = 0 operating point)
+     - logic_reset; testctl_unknown and testctl_release (testctl_powerup)
+     - logic_reset 0, logic_bench 0 failures in 9346 checks; testctl_powerup unknown 0 and test_en 1.00 x vdd after the pattern at tt / slow / fast (``signoff sim`` of commit 150c39c, input stage extracted). With the logic fault patched in: 28 unknown outputs in the reset test, 655 failures in the bench, and in testctl_powerup (tt) the flag 1
    * - R2-10
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there

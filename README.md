@@ -198,6 +198,13 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 | flow | nl_testctl through the kit's stock OpenROAD flow (flow/run.sh, CORNERS slow fast, 5 % derate, tck timed at 20 ns): route violations, setup and hold slack, `make flow` |
 | testctl_powerup | the whole circuit powered up from 0 V with nl_testctl in ngspice (d_cosim, Icarus), trst_n high: test_en low until bias_ok rises and after, the release by one pattern, $isunknown of the outputs, the wanted tone's gain (design review DR-7, R2-9) |
 
+The power-up with nl_testctl at tt (testctl_powerup, input stage extracted;
+benches/plot_testctl.py): bias_ok follows the supply early in the ramp (failure
+notes, nl_testctl 3); test_en stays low though the tester loads
+1, 1, 1 at 0.5-3.5 us, and rises only with the pattern at 2.5 ms.
+
+![the power-up with nl_testctl](doc/img/testctl_powerup_tt.png)
+
 ## Repository
 
     cells/      one block a file (hand-written SPICE)
