@@ -55,7 +55,7 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
   Not met during a 10 us supply ramp: bias_ok then follows the supply
   before the loop runs (testctl_powerup; failure notes, nl_testctl 3).
   nl_testctl resets on it (asynchronously while it or trst_n is low,
-  released on tck) and reads it at one threshold, vdd/2.
+  released on tck); the power-up bench reads it at one threshold, vdd/2.
 - tbias: gate voltage for the PMOS current sources of nl_testpath's
   followers, made like ibp (same master, same degeneration rule); it is
   pulled to vdd (sources off) while test_en is low.
