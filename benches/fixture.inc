@@ -3,7 +3,9 @@
 *
 * Supply: with ramp=1, a power-up: the supply, the mixer's common mode and
 * the trim drivers rise from 0 V (the supply in {tramp}), for a transient
-* from power-up. With ramp=0, DC sources only, for decks that find an
+* from power-up; their dc values are 0 V too, since ngspice takes the dc
+* value for the operating point at t = 0 (with the final values there, a
+* run started powered and stepped to 0 V at its first point). With ramp=0, DC sources only, for decks that find an
 * operating point (.op, .ac, .noise) by Newton from the end of a power-up
 * run with ramp=1 (benches/run.py, power_up).
 * The mixer model: a differential EMF v(vin) split about a common mode of
@@ -15,8 +17,8 @@
 * bench's own business (left open unless a bench drives them).
 * The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
 .if (ramp == 1)
-Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-Vcm cmsrc 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
+Vdd vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
+Vcm cmsrc 0 dc 0 pwl(0 0 {tramp} {vdd/2})
 .else
 Vdd vdd 0 dc {vdd}
 Vcm cmsrc 0 dc {vdd/2}
@@ -35,9 +37,9 @@ CPP tpadp 0 10p
 CPN tpadn 0 10p
 * trim drivers: CMOS outputs, 10 ns edges, through 1 kOhm
 .if (ramp == 1)
-Vtr2 tr2s 0 dc {b2*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b2*vdd})
-Vtr1 tr1s 0 dc {b1*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b1*vdd})
-Vtr0 tr0s 0 dc {b0*vdd} pwl(0 0 {tramp} 0 {tramp+10n} {b0*vdd})
+Vtr2 tr2s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b2*vdd})
+Vtr1 tr1s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b1*vdd})
+Vtr0 tr0s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b0*vdd})
 .else
 Vtr2 tr2s 0 dc {b2*vdd}
 Vtr1 tr1s 0 dc {b1*vdd}

@@ -14,11 +14,12 @@ power: supply power of the whole circuit, test path off, from a settled transien
 * gives its capacitor-only nets a DC path (benches/run.py, KLU)
 .option klu rshunt=1e12
 .option method=gear reltol=1e-4
-.save i(vdd) v(xdut.ibn) v(outp) v(outn)
+.save i(vdd) v(vdd) v(xdut.ibn) v(outp) v(outn)
 .control
 set num_threads=1
 tran 1u 1m 0 2u
-let vv = @vdd[dc]
+* the supply's settled value (its source's dc is 0 V, the power-up's start)
+meas tran vv avg v(vdd) from=0.9m to=1m
 meas tran iavg avg i(vdd) from=0.9m to=1m
 meas tran vbn avg v(xdut.ibn) from=0.9m to=1m
 * a dead bias draws almost nothing and would pass: print no figure then

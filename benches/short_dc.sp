@@ -12,9 +12,9 @@ short_dc: DC between the test pads in the shorted-input state, one mismatch samp
 .include $ROOT/cells/nl_top.spice
 .include $ROOT/benches/fixture.inc
 * test pins through 1 kOhm, rising with the supply
-Vten ten 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vten ten 0 dc 0 pwl(0 0 {tramp} {vdd})
 Rten ten test_en 1k
-Vtsh tsh 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vtsh tsh 0 dc 0 pwl(0 0 {tramp} {vdd})
 Rtsh tsh test_short 1k
 Vtsl tsl 0 dc 0
 Rtsl tsl test_sel 1k

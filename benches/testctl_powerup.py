@@ -20,8 +20,9 @@ reach nl_top's pins through 1 kOhm, like the trim drivers.
   - At 2.5 ms the tester clocks 1, 0, 0 in and loads it: test_en goes high
     (the release), and stays high to the end.
 
-The fixture's sources are set to 0 V for the operating point at t = 0, so
-the run starts unpowered.
+The fixture's power-up sources are 0 V at t = 0, operating point included
+(benches/fixture.inc), so the run starts unpowered and the register sees
+bias_ok low from its first instant.
 
 Figures: bias_ok_us (when bias_ok last rises through vdd/2, to stay high),
 bias_ok_rises (how often it rose through vdd/2), ibn_at_ok (v(ibn) at
@@ -122,14 +123,6 @@ RTSE sel_drv test_sel 1k
 .save v(outp) v(outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
 .control
 set num_threads=1
-* the fixture's sources hold their final values as dc, which ngspice takes
-* for the operating point at t = 0: set them to 0 V, so that the run starts
-* unpowered (and the register sees bias_ok low from its first instant)
-alter vdd dc = 0
-alter vcm dc = 0
-alter vtr2 dc = 0
-alter vtr1 dc = 0
-alter vtr0 dc = 0
 tran 0.5u {STOP:.9g} 0 0.5u
 wrdata testctl_powerup.txt v(outp,outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
 .endc"""

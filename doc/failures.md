@@ -312,8 +312,10 @@ Figures name the run that showed them (all schematic unless said).
    point at t = 0 ("dc value used for op instead of transient time=0
    value"), then steps the supply to 0 V at the first time point. The
    register in d_cosim would have met bias_ok high at its first instant.
-   Fix: the testctl_powerup deck sets the five ramped sources' dc to 0 V
-   (alter) before the transient, so the run starts unpowered.
+   Fix: the fixture's power-up sources (ramp=1) have dc 0 V, so every
+   power-up run starts unpowered (first in the testctl_powerup deck, by
+   alter; then in benches/fixture.inc for every bench; power.sp reads the
+   supply's settled value instead of its dc).
 3. **bias_ok follows the supply during a 10 us ramp** (open: nl_bias is
    not this branch's). In the testctl_powerup deck at tt (a probe copy that
    saved nl_bias's sd), sd stayed below 0.23 V all through the ramp, so
