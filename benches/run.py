@@ -644,10 +644,15 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 def mos_paths(subckts, top, prefix):
     """Every MOS below the instance `prefix` of `top`: [(path, kind)],
     path as ngspice names the PSP device (n.<prefix>.<...>.xm1.nsg13_lv_nmos),
-    kind its model, "diode" where its drain is its gate, or "dummy" where
-    its drain is its source (a layout's dummy: it carries no current and has
-    no margin to keep; design review R2-6). The subcircuits are those of the
-    netlist simulated, so an extracted block's renumbered devices count."""
+    kind its model, "diode" where its gate is tied to one of its channel
+    terminals, or "dummy" where its drain is its source (a layout's dummy:
+    it carries no current and has no margin to keep; design review R2-6).
+    An extractor may name either channel terminal the drain: the extracted
+    input stage writes one finger of the diode XMNL as drain vss, gate and
+    source vnl, which op_margins read as a saturated device 4.7 mV short
+    (ff MOS, wcs passives, 85 C, 1.32 V). No schematic device has its gate
+    on its source. The subcircuits are those of the netlist simulated, so
+    an extracted block's renumbered devices count."""
     found = []
     for line in subckts[top][1]:
         words = line.split()
@@ -658,7 +663,7 @@ def mos_paths(subckts, top, prefix):
         inst = f"{prefix}.{words[0].lower()}"
         if model in MOS:
             d, g, src = (a.lower() for a in args[:3])
-            kind = "dummy" if d == src else "diode" if d == g else model
+            kind = "dummy" if d == src else "diode" if g in (d, src) else model
             found.append((f"n.{inst}.n{model}", kind))
         elif model in subckts:
             found += mos_paths(subckts, model, inst)
