@@ -1,4 +1,4 @@
-input_block: nl_input with nl_bias, gain, noise, current, headroom, offset
+input_block: nl_input with nl_bias, gain, noise, current, offset, output limit
 * Source: the mixer's EMF vsig (differential, floating) behind 1 kOhm a side,
 * CM vdd/2; each output carries 6.4 pF, the estimated ladder input (two cells)
 * until integration.
@@ -9,9 +9,15 @@ input_block: nl_input with nl_bias, gain, noise, current, headroom, offset
 *   i_ua       nl_input's supply current, settled transient after a 1 us ramp
 *   ibias_ua   nl_bias's supply current, same transient
 *   vos_mv     input-referred offset: v(outp,outn)/gain at the end of it
-*   margin_v   least Vds - Vdsat (PSP vdss) over nl_input's devices (.op after
-*              checking that the .op current equals the transient's), and
-*              margin_DEVICE for the headroom table
+*   iop_ua     nl_input's supply current at the .op, beside the transient's
+*   en_1k_nv, en_8k_nv  .noise, input-referred density at 1 and 8 kHz (noiseless
+*              source): the Verilog-A model's white and 1/f noise of the stage
+*   vout_150mv_v  .dc, v(outp,outn) with 150 mV of EMF (the output's limit);
+*              the whole transfer, -150 to 150 mV, is written to input_dc.txt,
+*              from which the model bench fits the stage's tanh limit
+* The headroom of nl_input is op_margins' (the whole circuit, every device of
+* the netlist simulated): device names are the schematic's only, and the
+* extracted netlist that signoff/nesbit.toml simulates renumbers them.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vte te 0 0
 xb vdd 0 vcm ibn ibp ok te tb nl_bias
@@ -41,29 +47,9 @@ meas tran vo avg vod from=350u to=400u
 set iin = $&iin
 set ibt = $&ibt
 set vo = $&vo
-* ---- .op: headroom ----
+* ---- .op: current ----
 op
 let iop = i(vmi)
-let mmin = 10
-set worst = none
-foreach d xmn1x xmn1y xmnt xmnsx xmnsy xmncx xmncy xmc1 xmc2 xmnct xmnb2 xmnb1
-  let mg = @n.xi.{$d}.nsg13_lv_nmos[vds] - @n.xi.{$d}.nsg13_lv_nmos[vdss]
-  echo "margin_$d = $&mg"
-  if mg < mmin
-    let mmin = mg
-    set worst = $d
-  end
-end
-foreach d xmpsx xmpsy xmpcfx xmpcfy xmpcx xmpcy xmpd1 xmpd2 xmpb2 xmpb1
-  let mg = @n.xi.{$d}.nsg13_lv_pmos[vds] - @n.xi.{$d}.nsg13_lv_pmos[vdss]
-  echo "margin_$d = $&mg"
-  if mg < mmin
-    let mmin = mg
-    set worst = $d
-  end
-end
-echo "worst device: $worst"
-set mmin = $&mmin
 set iop = $&iop
 * ---- .ac: gain ----
 ac dec 20 100 1e7
@@ -79,6 +65,8 @@ setplot noise2
 let nx = inoise_total
 setplot noise1
 let nd2k = inoise_spectrum[50]
+let nd1k = inoise_spectrum[0]
+let nd8k = inoise_spectrum[350]
 * the same with noisy source resistors (second source path, same circuit)
 alter rsp noisy=1
 alter rsn noisy=1
@@ -95,16 +83,24 @@ let vos_mv = 1e3*$vo/gain
 let in_uvrms = 1e6*noise2.nx
 let in_src_uvrms = 1e6*noise4.ns
 let en_2k_nv = 1e9*noise1.nd2k
-let margin_v = $mmin
+let en_1k_nv = 1e9*noise1.nd1k
+let en_8k_nv = 1e9*noise1.nd8k
 echo "gain_db = $&gain_db"
 echo "phase_2k_deg = $ph2k"
 echo "in_uvrms = $&in_uvrms"
 echo "in_src_uvrms = $&in_src_uvrms"
 echo "en_2k_nv = $&en_2k_nv"
+echo "en_1k_nv = $&en_1k_nv"
+echo "en_8k_nv = $&en_8k_nv"
 echo "i_ua = $&i_ua"
 echo "iop_ua = $&iop_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vos_mv = $&vos_mv"
-echo "margin_v = $&margin_v"
+* ---- .dc: the transfer from the EMF, -150 to 150 mV (the output's limit) ----
+dc vsig -0.15 0.15 0.005
+let vod = v(outp,outn)
+wrdata input_dc.txt vod
+let vmax = vod[60]
+echo "vout_150mv_v = $&vmax"
 .endc
 .end
