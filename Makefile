@@ -17,7 +17,13 @@
 #   make mismatch   the offset at slow and fast and the test path's shorted
 #                state at every corner, 30 fixed seeds (architecture,
 #                Mismatch): doc/mismatch.md
-#   (crossings and mismatch run outside CI, for tens of minutes: not in check;
+#   make model-records  the records that use the Verilog-A model: the model
+#                bench at tt, slow and fast (its parameters from the block
+#                benches there), then the model's response at the eight trim
+#                codes and its gain against input level at each corner:
+#                doc/model_records.md, doc/img/model_codes.png and
+#                doc/img/model_compression.png
+#   (crossings, mismatch and model-records run outside CI, for tens of minutes: not in check;
 #   make mismatch JOBS=6 runs six samples at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
@@ -27,7 +33,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds crossings mismatch clean
+.PHONY: setup main check test signoff pending synth layout gds crossings mismatch model-records clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -73,6 +79,9 @@ crossings: setup
 
 mismatch: setup
 	$(PY) benches/mismatch.py --jobs $(JOBS)
+
+model-records: setup gds
+	$(PY) benches/model_records.py
 
 clean:
 	rm -rf build
