@@ -19,8 +19,9 @@ SIGNOFF_DIR set. The bench
        input_block  the stage's gain from the EMF at 2 kHz (a0), its pole
                     from the phase at 2 kHz, its input-referred noise
                     density at 1 and 8 kHz (split into white and 1/f), its
-                    offset, and its output limit (vlin, a tanh fitted to
-                    its .dc transfer, input_dc.txt)
+                    offset, and its output limit (vlin: a tanh that
+                    compresses 1 dB where its .dc transfer, input_dc.txt,
+                    does)
      and reads from cells/nl_ladder.spice the banks' c0 and what the ladder
      puts from each node to vss (wires, common-mode capacitors), and from
      cells/nl_top.spice the output wires;
@@ -161,29 +162,33 @@ def top_output_wire():
 
 def fit_vlin(a0):
     """The input stage's output limit: vlin of vout = vlin tanh(a0 v / vlin),
-    least squares on the .dc transfer that input_block wrote."""
+    from the .dc transfer that input_block wrote. The stage clips hard,
+    which no tanh follows everywhere: a least-squares fit over the whole
+    transfer pulls vlin down to the clipping level and puts the tanh's 1 dB
+    compression at about 80 % of the stage's (tt: 75 against 93 mV). So
+    the tanh is set to compress 1 dB where the stage does: the EMF v1 at
+    which the odd part of the transfer, over v, falls 1 dB below its
+    small-signal value, and vlin = a0 v1 / x1 with tanh(x1)/x1 = -1 dB."""
     v, (vout,) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / "input_dc.txt")
     if len(v) < 20 or v[0] > -0.1 or v[-1] < 0.1:
         raise BenchError(f"input_block: the .dc transfer holds {len(v)} points over {v[0]:g}..{v[-1]:g} V")
-    vout = vout - np.interp(0.0, v, vout)       # about its own offset
-    # the stage clips hard: the tanh is fitted where the output is below 95 %
-    # of its limit (the linear range and the knee), not on the flat beyond,
-    # which would pull vlin down to the clipping level and put the tanh's
-    # 1 dB compression at about 80 % of the stage's (tt: 75 against 93 mV)
-    inside = np.abs(vout) <= 0.95 * np.max(np.abs(vout))
-    if np.count_nonzero(inside) < 10:
-        raise BenchError("input_block: fewer than 10 points of the .dc transfer below the output's limit")
-    v, vout = v[inside], vout[inside]
-
-    def err(vl):
-        return np.sum((vout - vl * np.tanh(a0 * v / vl)) ** 2)
-    r = optimize.minimize_scalar(err, bounds=(0.05, 5.0), method="bounded")
-    if not r.success or not 0.06 < r.x < 4.9:
-        raise BenchError(f"input_block: no tanh fits the .dc transfer (vlin {r.x:.4g} V)")
-    rms = math.sqrt(err(r.x) / len(v))
-    print(f"# input stage: tanh fit to the .dc transfer below 95 % of its limit ({len(v)} points), "
-          f"vlin {r.x:.4g} V, rms error {1e3 * rms:.3g} mV")
-    return float(r.x)
+    pos = v[v > 0]
+    odd = (np.interp(pos, v, vout) - np.interp(-pos, v, vout)) / 2
+    gain = odd / pos
+    small = gain[0]
+    if abs(small / a0 - 1) > 0.02:
+        raise BenchError(f"input_block: the .dc transfer's slope {small:.4g} is not the .ac gain {a0:.4g}")
+    below = np.nonzero(gain <= small * 10 ** (-1 / 20))[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError("input_block: the .dc transfer does not compress by 1 dB within its range")
+    k = below[0]
+    level = small * 10 ** (-1 / 20)
+    v1 = pos[k - 1] + (level - gain[k - 1]) * (pos[k] - pos[k - 1]) / (gain[k] - gain[k - 1])
+    x1 = optimize.brentq(lambda x: math.tanh(x) / x - 10 ** (-1 / 20), 0.1, 2.0)
+    vlin = a0 * v1 / x1
+    print(f"# input stage: 1 dB compression at {1e3 * v1:.4g} mV of EMF (.dc transfer), output limit "
+          f"{np.max(np.abs(vout)):.4g} V; tanh vlin {vlin:.4g} V")
+    return float(vlin)
 
 
 def parameters():
