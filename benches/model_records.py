@@ -248,7 +248,10 @@ def main():
               "A 2 kHz tone from the mixer's EMF (2 kOhm differential source, 2 pF a side on the outputs),",
               "a 3 ms transient, the fundamental measured over the last 2 ms; the gain is compressed by the",
               "model's tanh limits: the input stage's output limit (fitted to input_block's .dc transfer)",
-              "and each unit cell's linear range (from gm_cell's HD3 at 150 mV peak).", "",
+              "and each unit cell's linear range (from gm_cell's HD3 at 150 mV peak). The input stage's tanh",
+              "is set to compress 1 dB where the stage's own .dc transfer does; the stage clips hard near its",
+              "output limit (about 1 V differential in that transfer), while the tanh goes on rising towards",
+              "vlin: past the 1 dB level the figures are the model's, not a prediction of the stage's.", "",
               "![the model's gain against input level](img/model_compression.png)", ""]
     if comps:
         lines += ["| EMF mV peak | " + " | ".join(f"{c} (code {k}) dB" for c, (k, _) in comps.items()) + " |",

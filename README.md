@@ -192,7 +192,9 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 | stab_gm_cm | the cells' CM loops in place, all sense pins of a node group ({V1,V3,V5}, {VL2}, {VL4}) broken by one probe, codes 0 and 7 |
 | startup | supply ramps of 1 us and 1 ms from 0 V; IREF and its settling time |
 | op_margins | least Vds - Vdsat of every block, normal and test mode, from the operating point checked against the settled transient; devices read from the netlist simulated, dummies left out; at 1.14 and 1.32 V, and with 10 mismatch samples at tt |
-| gm_cell, capbank | the unit cell (Gu, r_out, noise, HD3, CM) and the trim bank (ratio, R_on) |
+| gm_cell, capbank | the unit cell (Gu, r_out, noise, HD3, CM) and the trim bank (ratio, R_on, its capacitance at each code) |
+| input_block | the input stage with nl_bias alone: gain and phase at 2 kHz, noise (.noise), current, offset, its .dc transfer to 150 mV of EMF |
+| model | the Verilog-A model (`model/nesbit.va`, OpenVAF) against the transistors: gm_cell, capbank and input_block at the corner give its parameters; its .ac, .noise and .op at the code the transistors pick there; f3db_err_pct, and gain, noise and offset of both side by side |
 
 ## Repository
 
@@ -200,21 +202,26 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
     layout/     nl_input.py (the input stage's layout, KLayout) and plot_layout.py (its picture)
     benches/    ngspice decks, benches/run.py (command benches), fixture.inc (the receiver around nl_top)
     measure/    measurement code (noise integral, response figures, THD, tones, trim pick, phase margin)
-    model/      synth.py (capacitor synthesis) and cell_params.py/.json (its inputs, generated)
+    model/      nesbit.va (the Verilog-A model), synth.py (capacitor synthesis) and
+                cell_params.py/.json (its inputs, generated)
     signoff/    nesbit.toml, nl_input.toml (configurations), *.limits.toml (locked copies), pending
     tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults
     doc/        interfaces.md, design_review.rst (the review table), failures.md,
-                crossings.md and mismatch.md (generated records, when made), img/
+                crossings.md, mismatch.md and model_records.md (generated records,
+                when made), img/
 
 ## Not built yet
 
-The Verilog-A model, the test-control logic nl_testctl with its bench,
-reset test and flow, the test procedure, the datasheet, the adjacent-channel
-blocker bench, and the planted faults that come with the model and the
-logic; the whole-circuit rows on the extracted input stage, the skew rows,
+The test-control logic nl_testctl with its bench, reset test and flow, the
+test procedure, the datasheet, the adjacent-channel blocker bench, and the
+planted fault that comes with the logic; the whole-circuit rows on the extracted input stage, the skew rows,
 and the crossings and mismatch records: each stands in
 [signoff/pending](signoff/pending) with its reason.
-The two planted faults built are caught: fault_circuit_b (nl_bias's
-start-up pull-up tied off, caught by startup_iref at slow) and
+The three planted faults built are caught: fault_circuit_a (nl_gm's
+degeneration resistor drawn 35.5 um long instead of 25.5 um: Gu falls from
+19.8 to 15.0 uS at tt, which moves the Verilog-A model's figures, and the
+cell's noise rises over gm_noise's 80 nV/rtHz at every corner),
+fault_circuit_b (nl_bias's start-up pull-up tied off, caught by
+startup_iref at slow) and
 fault_layout (Rf's segments drawn without the bends' length, about 3 %
 short, which DRC and LVS pass; caught by input_gain_match).

@@ -279,6 +279,14 @@ Figures name the run that showed them (all schematic unless said).
     the testpath bench, guarded only by a check of the bias in that .op;
     found on reading the change). Fix: the short_dc bench takes it from a
     settled 1.5 ms transient with the short on, as the offset bench does.
+15. **input_block voided on the extracted input stage**: its headroom
+    section named nl_input's devices (n.xi.xmn1x and 21 more), which the
+    extracted netlist renumbers: 44 ngspice errors at tt (`signoff sim
+    signoff/nesbit.toml input_block --corner tt`), so any run of it was
+    void while its other figures printed. Fix: nl_input's headroom is
+    op_margins' (it reads the devices of the netlist simulated, dummies
+    left out); input_block keeps gain, noise, current and offset, and adds
+    what the Verilog-A model needs (noise at 1 and 8 kHz, the .dc transfer).
 
 ## Layout of nl_input
 
@@ -313,3 +321,14 @@ LVS, or by the script's own check of touching nets):
     times what a wire run gives here. The fault planted is a resistor
     length slip that LVS lets through, caught by input_gain_match.
 
+## Model
+
+1. **The input stage's tanh compressed 20 % early.** A least-squares tanh
+   over the whole .dc transfer of input_block (-150 to 150 mV of EMF)
+   gave vlin 1.26 V at tt: the stage clips hard at 0.97-0.99 V, and the
+   flat beyond pulled the tanh down, so it compressed 1 dB at 75 mV of EMF
+   where the stage does at 93 mV. Fitting below 95 % of the limit gave
+   1.62 V at tt but 2.07 V at slow, with no rule for where to stop. Fix:
+   the tanh is set to compress 1 dB where the stage's own transfer does
+   (vlin 1.58 V at tt); beyond that point the model's output goes on
+   rising past the stage's hard limit, which the compression record says.
