@@ -25,7 +25,7 @@ SIGNOFF_DIR set. The bench
      and reads from cells/nl_ladder.spice the banks' c0 and what the ladder
      puts from each node to vss (wires, common-mode capacitors), and from
      cells/nl_top.spice the output wires;
-  2. writes the parameters as model_params.inc (a .model line) in
+  2. writes the parameters as model_params_CODE.inc (a .model line) in
      SIGNOFF_DIR and compiles model/nesbit.va there with OpenVAF;
   3. runs .ac of the whole circuit on transistors at codes 0..7 (run.py's
      sweep_codes) and picks the code with the shared rule (run.py's pick),
@@ -36,7 +36,8 @@ SIGNOFF_DIR set. The bench
   5. prints f3db_err_pct = 100 |f3dB(model) / f3dB(transistors) - 1| and
      beside each other the gain at 2 kHz, the input-referred noise 1-8 kHz
      (from .noise, source resistors included) and the input-referred offset
-     (output DC over the DC gain) of the model and of the transistors.
+     (the output's DC over the gain at 100 Hz) of the model and of the
+     transistors.
 A failed simulation, fit or measure exits non-zero with no figure for it.
 Every figure names where it comes from: _model (the Verilog-A model) or _tr
 (the transistors, with the netlist signoff simulates).

@@ -77,6 +77,11 @@ def model_bench(corner):
         tail = " / ".join(line.strip() for line in text.strip().split("\n")[-4:])
         raise RecordError(f"`{' '.join(cmd)}` gave no figures: {tail}")
     folder = ROOT / "build/signoff/nesbit.sim.model/spec/model" / corner
+    log = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""
+    stage = re.search(r"^# input stage: 1 dB compression at (\S+) mV of EMF", log, re.M)
+    if not stage:
+        raise RecordError(f"{folder}/command.log: no line on the input stage's 1 dB compression")
+    figures["stage_p1db_mv"] = float(stage.group(1))
     keep = OUT / corner
     if keep.exists():
         shutil.rmtree(keep)
@@ -115,8 +120,11 @@ def codes_response(folder):
 
 def response_figures(f, h):
     m = 20 * np.log10(np.abs(h))
-    n1, n2 = measure.notch_frequencies_hz(f, m)
-    return {"gain_db": measure.gain_at_db(f, m, 2e3), "f3db_khz": measure.f3db_hz(f, m) / 1e3,
+    f3 = measure.f3db_hz(f, m)
+    # the notches lie above the cutoff; at slow, code 7, the first is below
+    # the 10 kHz where the ac bench starts looking
+    n1, n2 = measure.notch_frequencies_hz(f, m, f_min=f3)
+    return {"gain_db": measure.gain_at_db(f, m, 2e3), "f3db_khz": f3 / 1e3,
             "ripple_db": measure.ripple_db(f, m), "atten_db": measure.attenuation_db(f, m),
             "notch1_khz": n1 / 1e3, "notch2_khz": n2 / 1e3}
 
@@ -261,8 +269,10 @@ def main():
         lines.append("")
         for corner, (_, g) in comps.items():
             p = p1db(g)
-            lines.append(f"- {corner}: 1 dB compression at "
-                         + (f"{p:.3g} mV peak of EMF" if p else f"no level up to {LEVELS_MV[-1]} mV") + ".")
+            lines.append(f"- {corner}: the model compresses 1 dB at "
+                         + (f"{p:.3g} mV peak of EMF" if p else f"no level up to {LEVELS_MV[-1]} mV")
+                         + f"; the input stage alone, in input_block's .dc transfer (transistors), at "
+                         f"{bench[corner]['stage_p1db_mv']:.3g} mV of EMF.")
         lines.append("")
     lines += ["## Failures", ""]
     lines += [f"- {c}, {what}: {why}" for c, what, why in failures] or ["None in this run."]
