@@ -242,7 +242,10 @@ def main():
                      + " | ".join(f"{fig[k]:.4g}" if k in fig else "-" for k in keys) + " |")
     lines += ["", "Noise is input-referred, 1 to 8 kHz, from .noise, source resistors included.", "",
               "## The response at the eight trim codes (model)", "",
-              "![the model's response at each code and corner](img/model_codes.png)", ""]
+              "![the model's response at each code and corner](img/model_codes.png)", "",
+              "Ripple is read over 0.5 to 7 kHz and attenuation from 20 kHz, as the ac bench reads them:",
+              "at codes whose cutoff falls below 7 kHz or above 20 kHz those figures show where the code",
+              "puts the cutoff, not a miss; the rows judge only the code that the pick rule takes.", ""]
     for corner, by_code in figs.items():
         lines += [f"### {corner}", "",
                   "| code | gain_db | f3db_khz | ripple_db | atten_db | notch1_khz | notch2_khz |",
