@@ -275,7 +275,9 @@ def main():
             lines.append(f"- {corner}: the model compresses 1 dB at "
                          + (f"{p:.3g} mV peak of EMF" if p else f"no level up to {LEVELS_MV[-1]} mV")
                          + f"; the input stage alone, in input_block's .dc transfer (transistors), at "
-                         f"{bench[corner]['stage_p1db_mv']:.3g} mV of EMF.")
+                         f"{bench[corner]['stage_p1db_mv']:.3g} mV of DC EMF (a static level, which the "
+                         "model's input stage matches; the figure before it is a sine's peak, measured "
+                         "on its fundamental, a different measure).")
         lines.append("")
     lines += ["## Failures", ""]
     lines += [f"- {c}, {what}: {why}" for c, what, why in failures] or ["None in this run."]

@@ -7,9 +7,12 @@
 //              output conductance go) and nine trimmed capacitor banks
 //           -> outp/outn (the ladder's V5 pair)
 //
-// Every parameter comes from a block simulation at the corner (the command
-// bench `model`, benches/model.py, writes them); the defaults below are
-// only placeholders that keep the model well defined.
+// The command bench `model` (benches/model.py) writes the parameters at a
+// corner: Gu, go, vl, en_cell, kc0..kc7, a0, fpole, vlin, nw, kf and vos
+// from the block benches there (gm_cell, capbank, input_block); the banks'
+// c0 from nl_ladder; cs1..cs5 from the cells' capacitances (gm_cell) and
+// the wires and common-mode capacitors that nl_ladder and nl_top carry.
+// The defaults below are only placeholders that keep the model defined.
 //
 // Ladder state equations, differential, with f(v) = Gu*vl*tanh(v/vl) the
 // unit cell's large-signal transfer (f(v) = Gu*v for small v) and the
