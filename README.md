@@ -150,8 +150,9 @@ Blocks (one file each in `cells/`; interfaces in
 [doc/interfaces.md](doc/interfaces.md)). Figures below are schematic, at
 tt: nl_gm's from the gm_cell bench of the CI run named above, nl_bias's
 current from its startup bench, nl_input's current from the input_block
-bench (a block bench that `signoff sim` runs on the schematic; no row uses
-it) and its gain from input_loop on the extracted block:
+bench (a block bench with no row of its own; under signoff/nesbit.toml it
+simulates the extracted stage, and the model bench runs it for the
+model's parameters) and its gain from input_loop on the extracted block:
 
 | block | what it is |
 |---|---|
