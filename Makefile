@@ -25,8 +25,15 @@
 #                testproc/data/figures.json (testpath and noise at tt, slow
 #                and fast through signoff sim, and the spreads of
 #                doc/mismatch.md); about 25 minutes, two simulations at a time
-#   (crossings, mismatch, blocker and testproc run outside CI, for tens of
-#   minutes: not in check; make mismatch JOBS=6 runs six samples at once)
+#   make model-records  the records that use the Verilog-A model: the model
+#                bench at tt, slow and fast (its parameters from the block
+#                benches there), then the model's response at the eight trim
+#                codes and its gain against input level at each corner:
+#                doc/model_records.md, doc/img/model_codes.png and
+#                doc/img/model_compression.png
+#   (crossings, mismatch, blocker, testproc and model-records run outside CI,
+#   for tens of minutes: not in check; make mismatch JOBS=6 runs six samples
+#   at once)
 VENV    := .venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -35,7 +42,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds logic flow crossings mismatch blocker testproc clean
+.PHONY: setup main check test signoff pending synth layout gds logic flow crossings mismatch blocker testproc model-records clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -93,6 +100,9 @@ blocker: setup gds
 
 testproc: setup gds
 	$(PY) testproc/make_figures.py
+
+model-records: setup gds
+	$(PY) benches/model_records.py
 
 clean:
 	rm -rf build

@@ -150,8 +150,9 @@ Blocks (one file each in `cells/`; interfaces in
 [doc/interfaces.md](doc/interfaces.md)). Figures below are schematic, at
 tt: nl_gm's from the gm_cell bench of the CI run named above, nl_bias's
 current from its startup bench, nl_input's current from the input_block
-bench (a block bench that `signoff sim` runs on the schematic; no row uses
-it) and its gain from input_loop on the extracted block:
+bench (a block bench with no row of its own; under signoff/nesbit.toml it
+simulates the extracted stage, and the model bench runs it for the
+model's parameters) and its gain from input_loop on the extracted block:
 
 | block | what it is |
 |---|---|
@@ -193,7 +194,10 @@ code is `measure/` (numpy, scipy), tested by pytest on spectra made up in
 | stab_gm_cm | the cells' CM loops in place, all sense pins of a node group ({V1,V3,V5}, {VL2}, {VL4}) broken by one probe, codes 0 and 7 |
 | startup | supply ramps of 1 us and 1 ms from 0 V; IREF and its settling time |
 | op_margins | least Vds - Vdsat of every block, normal and test mode, from the operating point checked against the settled transient; devices read from the netlist simulated, dummies left out; at 1.14 and 1.32 V, and with 10 mismatch samples at tt |
-| gm_cell, capbank | the unit cell (Gu, r_out, noise, HD3, CM) and the trim bank (ratio, R_on) |
+| gm_cell, capbank | the unit cell (Gu, r_out, noise, HD3, CM) and the trim bank (ratio, R_on, its capacitance at each code) |
+| input_block | the input stage with nl_bias alone: gain and phase at 2 kHz, noise (.noise), current, offset, its .dc transfer to 150 mV of EMF |
+| model | the Verilog-A model (`model/nesbit.va`, OpenVAF) against the transistors: gm_cell, capbank and input_block at the corner give its parameters; its .ac, .noise and .op at the code the transistors pick there; f3db_err_pct, and gain, noise and offset of both side by side |
+
 | logic | nl_testctl in Icarus: the self-checking bench against a reference model (directed and three fixed-seed random sequences, resets in mid-shift) and the reset test (trst_n high with only bias_ok rising; trst_n pulsed), `make logic` |
 | flow | nl_testctl through the kit's stock OpenROAD flow (flow/run.sh, CORNERS slow fast, 5 % derate, tck timed at 20 ns): route violations, setup and hold slack, `make flow` |
 | testctl_powerup | the whole circuit powered up from 0 V with nl_testctl in ngspice (d_cosim, Icarus), trst_n high: test_en low until bias_ok rises and after, the release by one pattern, $isunknown of the outputs, the wanted tone's gain (design review DR-7, R2-9) |
@@ -215,21 +219,26 @@ notes, nl_testctl 3); test_en stays low though the tester loads
     measure/    measurement code (noise integral, response figures, THD, tones, trim pick, phase margin)
     testproc/   the test procedure (nesbit_testproc.py), its table data/figures.json and
                 its generator make_figures.py (`make testproc`); doc/test_procedure.md
-    model/      synth.py (capacitor synthesis) and cell_params.py/.json (its inputs, generated)
+    model/      nesbit.va (the Verilog-A model), synth.py (capacitor synthesis) and
+                cell_params.py/.json (its inputs, generated)
     signoff/    nesbit.toml, nl_input.toml (configurations), *.limits.toml (locked copies), pending
     tests/      pytest; tests/cases/ made-up spectra, loops and netlists; tests/faults/ planted faults;
                 tests/logic/ nl_testctl's Icarus benches
     doc/        interfaces.md, design_review.rst (the review table), failures.md,
-                crossings.md and mismatch.md (generated records, when made), img/
+                crossings.md, mismatch.md and model_records.md (generated records,
+                when made), img/
 
 ## Not built yet
 
-The Verilog-A model, the datasheet's figures, the planted fault that comes
-with the model, the crossings and mismatch records, and the test
+The datasheet's figures, the crossings and mismatch records, and the test
 procedure's limits (they need the mismatch record's spread): each stands in
 [signoff/pending](signoff/pending) with its reason.
-The three planted faults built are caught: fault_circuit_b (nl_bias's
-start-up pull-up tied off, caught by startup_iref at slow),
+The four planted faults built are caught: fault_circuit_a (nl_gm's
+degeneration resistor drawn 35.5 um long instead of 25.5 um: Gu falls from
+19.8 to 15.0 uS at tt, which moves the Verilog-A model's figures, and the
+cell's noise rises over gm_noise's 80 nV/rtHz at every corner),
+fault_circuit_b (nl_bias's start-up pull-up tied off, caught by
+startup_iref at slow),
 fault_layout (Rf's segments drawn without the bends' length, about 3 %
 short, which DRC and LVS pass; caught by input_gain_match) and
 fault_logic (nl_testctl's reset without bias_ok, caught by logic_reset).
