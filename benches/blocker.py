@@ -13,12 +13,13 @@ Each level is a 3 ms transient from the operating point (4.5 ms from
 power-up took about 6 minutes a level, extracted, slow); the tones'
 amplitudes come from whole 1 ms periods after 1 ms
 (measure.tone_amplitudes). The reference is the same run with A = 0. A
-doubles from 10 mV until the wanted
+rises by steps of sqrt(2) from 10 mV (a level of 40 mV took over 17
+minutes at slow, the cells far past their linear range) until the wanted
 tone's output falls by more than 1 dB; the level for 1 dB is interpolated
 between the two levels that straddle it, on log(fall) against log(A) (a
 third-order fall goes as A squared), or on the fall in dB against log(A)
 where the lower level fell by under 0.01 dB. Prints drop_db_<A>mv for each level,
-desense_1db_mv, and the code. A level past 640 mV without a 1 dB fall, or a
+desense_1db_mv, and the code. A level past 160 mV without a 1 dB fall, or a
 fall that does not grow with A, ends the bench with no figure.
 """
 import datetime
@@ -34,7 +35,7 @@ from run import BenchError, emit  # noqa: E402
 import measure  # noqa: E402
 
 WANTED_V = 1e-3
-LEVELS_MV = [10, 20, 40, 80, 160, 320, 640]
+LEVELS_MV = [10, 14, 20, 28, 40, 57, 80, 113, 160]
 
 
 def wanted_out(code, a2, name):

@@ -1,6 +1,4 @@
 nl_capbank: C0, code 7 / code 0 ratio, R_on of the largest unit, Q at 9 kHz, C at each code
-* Bank of c0 = 200 pF, cu = 50 pF between a (driven, ac 1 V) and b (held) at vcm;
-* trim pins from ideal sources (the bench's CMOS levels).
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vcm b 0 {vdd/2}
@@ -37,7 +35,8 @@ echo "ron_ohm = $&ron"
 * the limit: 1/(300*w_p*C_half), C_half = 2*cu = 100 pF
 let ronmax = 1/(300*2*pi*8.5e3*100e-12)
 echo "ron_max_ohm = $&ronmax"
-* ---- the bank's capacitance at each code, 9 kHz (the Verilog-A model's node
+* THE BANK'S CAPACITANCE AT EACH CODE
+* 9 kHz (the Verilog-A model's node
 * capacitances: each bank of nl_ladder is this bank scaled by its c0/200 pF) ----
 alter vt2 dc = 0
 alter vt1 dc = 0

@@ -1,21 +1,3 @@
-* fixture.inc: nl_top as the receiver sees it, shared by the whole-circuit
-* benches. Included by plain decks and by benches/run.py.
-*
-* Supply: with ramp=1, a power-up: the supply, the mixer's common mode and
-* the trim drivers rise from 0 V (the supply in {tramp}), for a transient
-* from power-up; their dc values are 0 V too, since ngspice takes the dc
-* value for the operating point at t = 0 (with the final values there, a
-* run started powered and stepped to 0 V at its first point). With ramp=0, DC sources only, for decks that find an
-* operating point (.op, .ac, .noise) by Newton from the end of a power-up
-* run with ramp=1 (benches/run.py, power_up).
-* The mixer model: a differential EMF v(vin) split about a common mode of
-* vdd/2 (which follows the supply ramp, as the mixer's own does), 1 kOhm a
-* side (2 kOhm differential source). Loads: 2 pF a side on
-* the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm by CMOS
-* drivers that rise with 10 ns edges once the supply is up (at {tramp}).
-* Test pins are the
-* bench's own business (left open unless a bench drives them).
-* The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
 .if (ramp == 1)
 Vdd vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
 Vcm cmsrc 0 dc 0 pwl(0 0 {tramp} {vdd/2})

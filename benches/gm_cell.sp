@@ -1,14 +1,4 @@
 nl_gm unit cell: Gu, r_out, noise (.noise), HD3, current, output CM, headroom
-* Bench-side bias: a PTAT voltage 0.125 V * T/300.15 K across rhigh w=1u l=35u, as the
-* nl_bias beta multiplier makes IREF (about 1.5 / 2.5 / 4.6 uA at slow / tt / fast),
-* copied by ideal current-controlled sources into the two nl_bias masters.
-* XDUT: outputs held at vcm (Gu, r_out, HD3, current, headroom).
-* XNZ:  outputs loaded by a noiseless 1 MOhm differential resistor (.noise).
-* XCM:  outputs open, sense pins on them (output common mode).
-* XNZ and XCM close their own CMFB loops, so each output carries the ladder's 10 pF
-* common-mode capacitor (as on every node of nl_ladder, whose loops stab_gm_cm
-* judges). Unloaded, those loops ring at about 1.7 MHz (slow, 1.32 V) and stop the
-* transient; the input-referred noise does not change (74.9 nV/rtHz either way).
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -39,7 +29,8 @@ CCMP cop 0 10p
 CCMN con 0 10p
 .control
 set num_threads=1
-* ---- DC: Gu and r_out (outputs held), output CM (XCM) ----
+* DC
+* Gu and r_out (outputs held), output CM (XCM)
 op
 let cmout = 1000*((v(cop)+v(con))/2 - v(vcm))
 let i0 = (i(vop) - i(von))/2
@@ -71,7 +62,8 @@ let ib = (i(vop) - i(von))/2
 * v(outp)-v(outn) is 0.2 V (+0.1 to -0.1), so g_o = |ias - ib|/0.2
 let rout = 0.2/abs($ias - ib)/1e6
 echo "rout_mohm = $&rout"
-* ---- headroom: least Vds - Vdsat of every saturated device (diodes excepted) with the
+* HEADROOM
+* least Vds - Vdsat of every saturated device (diodes excepted) with the
 * outputs at vcm +/- 0.08 V, both ways (the ladder's largest swing, 300 mVpp differential) ----
 set least = 1
 set devs = ( xm1.nsg13_lv_nmos xm2.nsg13_lv_nmos xmt1.nsg13_lv_nmos xmt2.nsg13_lv_nmos xmnc1.nsg13_lv_nmos xmnc2.nsg13_lv_nmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmgf.nsg13_lv_nmos xmgs.nsg13_lv_nmos xmgu.nsg13_lv_nmos xmpmb.nsg13_lv_nmos xmpmk.nsg13_lv_nmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xsa1.nsg13_lv_nmos xsa2.nsg13_lv_nmos xsb1.nsg13_lv_nmos xsb2.nsg13_lv_nmos xmf.nsg13_lv_nmos xmfk.nsg13_lv_nmos xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos xmpc1.nsg13_lv_pmos xmpc2.nsg13_lv_pmos xmgt.nsg13_lv_pmos xmtb.nsg13_lv_pmos xpa2.nsg13_lv_pmos )
@@ -96,7 +88,8 @@ end
 echo "margin_v = $least"
 alter vop dc = 0
 alter von dc = 0
-* ---- node capacitance at 100 kHz: each output (outputs driven DM), each input ----
+* NODE CAPACITANCE AT 100 KHZ
+* each output (outputs driven DM), each input
 alter vin ac = 0
 alter vop ac = 0.5
 alter von ac = -0.5
@@ -109,11 +102,13 @@ alter vin ac = 1
 ac lin 1 100k 100k
 let cin = abs(imag(i(ep)))/(2*pi*100k*0.5)*1e15
 echo "c_in_ff = $&cin"
-* ---- noise: input-referred, 1 to 8 kHz, from .noise ----
+* NOISE
+* input-referred, 1 to 8 kHz, from .noise
 noise v(onp,onn) vin dec 40 1k 8k
 let nv = sqrt(inoise_total^2/7000)*1e9
 echo "noise_nv = $&nv"
-* ---- transient: 300 mVpp differential, 2 kHz; HD3 of the short-circuit current ----
+* TRANSIENT
+* 300 mVpp differential, 2 kHz; HD3 of the short-circuit current
 tran 1u 1.5m 0 1u
 linearize i(vop) i(von) i(vdd)
 let t = time

@@ -1,23 +1,4 @@
 input_block: nl_input with nl_bias, gain, noise, current, offset, output limit
-* Source: the mixer's EMF vsig (differential, floating) behind 1 kOhm a side,
-* CM vdd/2; each output carries 6.4 pF, the estimated ladder input (two cells)
-* until integration.
-* Figures:
-*   gain_db    .ac, v(outp,outn)/EMF at 2 kHz; phase_2k_deg its phase (0: non-inverting)
-*   in_uvrms   .noise, input-referred to the EMF, 1-8 kHz, source resistors
-*              noiseless (their share excluded); in_src_uvrms with them
-*   i_ua       nl_input's supply current, settled transient after a 1 us ramp
-*   ibias_ua   nl_bias's supply current, same transient
-*   vos_mv     input-referred offset: v(outp,outn)/gain at the end of it
-*   iop_ua     nl_input's supply current at the .op, beside the transient's
-*   en_1k_nv, en_8k_nv  .noise, input-referred density at 1 and 8 kHz (noiseless
-*              source): the Verilog-A model's white and 1/f noise of the stage
-*   vout_150mv_v  .dc, v(outp,outn) with 150 mV of EMF (the output's limit);
-*              the whole transfer, -150 to 150 mV, is written to input_dc.txt,
-*              from which the model bench fits the stage's tanh limit
-* The headroom of nl_input is op_margins' (the whole circuit, every device of
-* the netlist simulated): device names are the schematic's only, and the
-* extracted netlist that signoff/nesbit.toml simulates renumbers them.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vte te 0 0
 xb vdd 0 vcm ibn ibp ok te tb nl_bias
@@ -38,7 +19,8 @@ cln outn 0 6.4p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* ---- settled transient from a supply ramp: current, offset ----
+* SETTLED TRANSIENT FROM A SUPPLY RAMP
+* current, offset
 tran 0.2u 400u 0 0.5u
 meas tran iin avg i(vmi) from=350u to=400u
 meas tran ibt avg i(vdd) from=350u to=400u
@@ -47,11 +29,13 @@ meas tran vo avg vod from=350u to=400u
 set iin = $&iin
 set ibt = $&ibt
 set vo = $&vo
-* ---- .op: current ----
+* .OP
+* current
 op
 let iop = i(vmi)
 set iop = $&iop
-* ---- .ac: gain ----
+* .AC
+* gain
 ac dec 20 100 1e7
 let ad = v(outp,outn)
 meas ac g2k find vdb(ad) at=2k
@@ -59,7 +43,8 @@ let phd = 180/pi*cph(ad)
 meas ac ph2k find phd at=2k
 set g2k = $&g2k
 set ph2k = $&ph2k
-* ---- .noise: EMF-referred, 1-8 kHz ----
+* .NOISE
+* EMF-referred, 1-8 kHz
 noise v(outp,outn) vsig lin 351 1k 8k
 setplot noise2
 let nx = inoise_total
@@ -96,7 +81,8 @@ echo "i_ua = $&i_ua"
 echo "iop_ua = $&iop_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vos_mv = $&vos_mv"
-* ---- .dc: the transfer from the EMF, -150 to 150 mV (the output's limit) ----
+* .DC
+* the transfer from the EMF, -150 to 150 mV (the output's limit)
 dc vsig -0.15 0.15 0.005
 let vod = v(outp,outn)
 wrdata input_dc.txt vod

@@ -1,10 +1,4 @@
 power: supply power of the whole circuit, test path off, from a settled transient
-* nl_top from a power-up ramp (supply 0 -> {vdd} in 10 us), test pins open
-* (their on-chip pull-downs hold normal mode), trim at code 3 (the capacitors
-* draw no DC current, so the code does not matter here). A dead bias loop
-* would read as low power, so the bench checks the ibn bus first. Power is vdd times
-* the mean supply current over the last 100 us of 1 ms; the trim drivers and
-* the source are the bench's, not the IP's, and are not counted.
 .param ramp=1 tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
 .include $ROOT/cells/nl_ladder.spice
 .include $ROOT/cells/nl_top.spice

@@ -1,12 +1,4 @@
 short_dc: DC between the test pads in the shorted-input state, one mismatch sample a run
-* nl_top from a power-up ramp with test_en and test_short high (the input
-* short on, the mux on the ladder's output, as the tester reads it; test_sel
-* low), no signal, trim code 3. The pads' differential DC is averaged over
-* the last 100 us of a 1.5 ms transient (the ladder's slowest mode, about
-* 0.3 ms, has settled by then), from a settled transient, not an .op (a
-* beta multiplier may sit at zero there). No row: `make mismatch` runs it
-* with 30 fixed seeds for the test procedure's guard band (architecture,
-* Mismatch).
 .param ramp=1 tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
 .include $ROOT/cells/nl_ladder.spice
 .include $ROOT/cells/nl_top.spice

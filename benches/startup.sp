@@ -1,17 +1,4 @@
 startup: nl_bias from supply ramps of 1 us and 1 ms, 0 -> {vdd}
-* IREF is read from a bench-side copy of the ibn master (sg13_lv_nmos w=4u
-* l=2u over rhigh w=1u l=35u, the interface's rule) through the 0 V ammeter
-* VMEAS; an ideal VCVS holds the copy's drain at v(ibn), the master's own
-* drain, so the copy reads what the master and the blocks' copies carry
-* (a drain at vdd would read ~10 % more: DIBL of the l=2u device).
-* Bus loads: the consumers' gates, estimated for the two channels (I/Q) the
-* bias is sized for: ibn ~190 units of 8 um2 a channel (12 nl_gm at 10 units,
-* nl_input ~70) and ibp about as much PMOS gate area (units of 16 um2); at
-* ~6 fF/um2 in saturation that is ~20 pF on each bus.
-* Figures: iref_ua (after settling, lower of the two ramps), settle_us (from
-* the supply at 90 % to IREF inside +-2 % of its final value, worse ramp),
-* okv_min (bias_ok after settling, lower of the two, in V), idd_ua (supply
-* current settled, higher of the two ramps).
 vdd vdd 0 pwl(0 0 1u {vdd})
 vte te 0 0
 x1 vdd 0 vcm ibn ibp ok te tb nl_bias
@@ -25,7 +12,7 @@ vmeas dd d 0
 .save i(vmeas) i(vdd) v(vdd) v(ok)
 .control
 set num_threads=1
-* ---- ramp of 1 us ----
+* RAMP OF 1 US
 tran 0.1u 300u 0 0.2u
 meas tran vfin find v(vdd) at=299u
 let ir = i(vmeas)
@@ -38,7 +25,7 @@ set sa = $&sa
 set ifa = $&ifa
 set ida = $&ida
 set oka = $&oka
-* ---- ramp of 1 ms ----
+* RAMP OF 1 MS
 alter @vdd[pwl] = [ 0 0 1m $&vfin ]
 tran 1u 1.6m 0 1u
 let ir = i(vmeas)

@@ -1,13 +1,4 @@
 nl_testpath block bench: gain a mux setting, currents, off-state isolation
-* The IP's neighbours are modelled: aop/aon (input stage out) through 1 kOhm,
-* lop/lon (ladder V5 nodes) through 25 kOhm a side, inp/inn from the mixer
-* (1 kOhm a side), 10 pF a pad, digital pins through 1 kOhm with 10 ns
-* edges or left open. tbias comes from a copy of nl_bias's ibp master (w=8u
-* l=2u over rhigh w=1u l=35u, bulk vdd) fed by IREF, gated by test_en as
-* nl_bias does: a gated NMOS mirror feeds the master, a PMOS pulls tbias to
-* vdd while test_en is low. IREF is 2.5 uA at tt and follows nl_bias's law
-* IREF ~ T/R_rhigh at the other corners (sensed on a bench rhigh), so the
-* followers' headroom at slow and fast is that of the real circuit.
 
 .param pen=1 psh=0 psel=0 ropen=1k
 .param vcm={vdd/2}
@@ -16,7 +7,8 @@ vdut vddd 0 {vdd}
 vbch vddb 0 {vdd}
 vcmsrc ncm 0 {vcm}
 
-* ---- digital pins: sources through 1 kOhm (ropen = 1e12 leaves them open)
+* DIGITAL PINS
+* sources through 1 kOhm (ropen = 1e12 leaves them open)
 vten  ten_d 0 dc {pen*vdd} pwl(0 0 2u 0 2.01u {vdd} 40u {vdd} 40.01u 0)
 vtsh  tsh_d 0 dc {psh*vdd}
 vtsel tsel_d 0 dc {psel*vdd}
@@ -24,7 +16,8 @@ rten  ten_d  ten  {ropen}
 rtsh  tsh_d  tsh  {ropen}
 rtsel tsel_d tsel {ropen}
 
-* ---- tbias: IREF (PTAT / R_rhigh like nl_bias), gated NMOS mirror, ibp master
+* TBIAS
+* IREF (PTAT / R_rhigh like nl_bias), gated NMOS mirror, ibp master
 vrs nrs 0 1
 xrs nrs 0 0 rhigh w=1u l=35u
 * i(vrs) at tt: the bench normalises IREF to 2.5 uA there
@@ -38,7 +31,8 @@ xmpm tbias tbias sm vddb sg13_lv_pmos w=8u l=2u
 xrpm sm vddb 0 rhigh w=1u l=35u
 xmpu tbias ten vddb vddb sg13_lv_pmos w=1u l=0.5u
 
-* ---- signal sources: differential AC on one pair at a time (alter acmag)
+* SIGNAL SOURCES
+* differential AC on one pair at a time (alter acmag)
 vap  aps 0 dc {vcm} ac 0
 van  ans 0 dc {vcm} ac 0
 vlp  lps 0 dc {vcm} ac 0

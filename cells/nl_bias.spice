@@ -1,24 +1,7 @@
-* nl_bias: weak-inversion beta multiplier with an rhigh resistor, start-up,
-* vcm = vdd/2 divider, bias_ok and the test-buffer bias tbias.
-*
-* IREF = n*UT*ln(K)/R_C with K = 8 (MN2 is eight copies of MN1) and R_C of
-* rhigh. Both core NMOS sit in weak inversion, so IREF ~ T/R_rhigh, and every
-* degeneration drop IREF*R_rhigh in the IP scales with T alone
-* (simulated 2.49 uA at tt, 1.44 uA slow, 4.87 uA fast, read by a copy of the
-* ibn master at its own Vds; RC = 18.9 um sets the tt value).
-* The core's PMOS mirror is two ibp masters (Interfaces between the blocks): MP1 is the
-* ibp master itself, so ibp carries IREF by construction. MN3 is the ibn
-* master, fed by MP3, a third copy of the ibp master.
-*
-* Start-up: while the loop is dead, MND (a small copy of MN1) sinks nothing,
-* the weak MPU pulls sd to vdd, and MST pushes current from ibp into vn.
-* Once IREF flows MND pulls sd to vss; MST then has Vgs = -v(vn) and is off.
-* bias_ok is sd inverted: high while IREF flows, low while the loop is dead.
-*
-* Ports: vdd vss vcm ibn ibp bias_ok test_en tbias
 .subckt nl_bias vdd vss vcm ibn ibp bias_ok test_en tbias
 
-* ---- core: beta multiplier ----
+* CORE
+* beta multiplier
 * MN1: core unit, W/L = 20 so it stays in weak inversion at 4.6 uA (fast)
 XMN1  vn   vn   vss  vss sg13_lv_nmos w=40u l=2u ng=4
 * MN2a..h: K = 8 copies of MN1, separate instances so each has its own mismatch
@@ -39,14 +22,15 @@ XRP1  vdd  sp1  vss rhigh w=1u l=35u
 XMP2  vn   ibp  sp2  vdd sg13_lv_pmos w=8u l=2u
 XRP2  vdd  sp2  vss rhigh w=1u l=35u
 
-* ---- ibn master, fed by a third copy of the ibp master ----
+* IBN MASTER
+* fed by a third copy of the ibp master
 XMP3  ibn  ibp  sp3  vdd sg13_lv_pmos w=8u l=2u
 XRP3  vdd  sp3  vss rhigh w=1u l=35u
 * MN3: the ibn master (interface): NMOS w=4u l=2u over rhigh 1u/35u, diode
 XMN3  ibn  ibn  sn3  vss sg13_lv_nmos w=4u l=2u
 XRN3  sn3  vss  vss rhigh w=1u l=35u
 
-* ---- start-up and bias_ok ----
+* START-UP AND BIAS_OK
 * MPU: always-on pull-up, long and narrow so it leaks only tens of nA
 XMPU  sd   vss  vdd  vdd sg13_lv_pmos w=0.15u l=40u
 * MND: quarter copy of MN1 (about 0.6 uA), outruns MPU as soon as IREF flows
@@ -57,14 +41,16 @@ XMST  ibp  sd   vn   vss sg13_lv_nmos w=1u l=1u
 XMOP  bias_ok sd vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XMON  bias_ok sd vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* ---- vcm = vdd/2: rhigh divider (~1.2 MOhm a side, 0.5 uA at tt, 0.85 uA fast) ----
+* VCM = VDD/2
+* rhigh divider (~1.2 MOhm a side, 0.5 uA at tt, 0.85 uA fast)
 XRV1  vdd  vcm  vss rhigh w=0.5u l=40u b=9
 XRV2  vcm  vss  vss rhigh w=0.5u l=40u b=9
 * CV1, CV2: filter, 2 x 1.35 pF against ~600 kOhm: corner near 100 kHz
 XCV1  vcm  vss  cap_cmim w=30u l=30u
 XCV2  vcm  vss  cap_cmim w=30u l=30u
 
-* ---- tbias: a copy of the ibp master, biased only while test_en is high ----
+* TBIAS
+* a copy of the ibp master, biased only while test_en is high
 * MPT: the tbias master, same as MP1 (same rule as ibp)
 XMPT  tbias tbias spt vdd sg13_lv_pmos w=8u l=2u
 XRPT  vdd  spt  vss rhigh w=1u l=35u

@@ -1,22 +1,14 @@
-* nl_capbank: trimmed floating capacitor C0 + t0*Cu + t1*2Cu + t2*4Cu between a and b.
-* Every capacitor is two cap_cmim halves of opposite orientation (PLUS to a for one,
-* to b for the other) so that each node sees the same bottom-plate load. A switched
-* unit is capacitor - transmission gate in series; the gate is long-channel
-* (|Vth| about 0.2 N / 0.36 P, DR-4) and sized from the half it switches:
-* R_on <= 1/(300*w_p*C_half) at slow, w_p = 2*pi*8.5 kHz. At slow the NMOS alone
-* (Vov about 0.27 V at vcm, uCox about 250 uA/V2) gives W/L = 300*w_p*C/(uCox*Vov)
-* = 2.4e11*C per um; the widths below carry 1.5x that, the PMOS twice the NMOS.
-* cap_cmim: 1.5 fF/um2, square plates, w = l = sqrt(C/1.5e-3) in metres.
 .subckt nl_capbank a b t2 t1 t0 vdd vss c0=200p cu=50p
 
-* ---- fixed part C0 ----
+* FIXED PART C0
 XC0A a b cap_cmim w={sqrt(c0/2/1.5e-3)} l={sqrt(c0/2/1.5e-3)}
 XC0B b a cap_cmim w={sqrt(c0/2/1.5e-3)} l={sqrt(c0/2/1.5e-3)}
 * bottom plates (Metal5 over substrate, about 0.006 fF/um2 of plate area: 0.4 % of C)
 CBP0A b vss {0.004*c0/2}
 CBP0B a vss {0.004*c0/2}
 
-* ---- control inverters (minimum-length logic, one per bit) ----
+* CONTROL INVERTERS
+* (minimum-length logic, one per bit)
 XI0N t0b t0 vss vss sg13_lv_nmos w=1u l=0.13u
 XI0P t0b t0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XI1N t1b t1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -24,7 +16,8 @@ XI1P t1b t1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XI2N t2b t2 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2P t2b t2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* ---- unit 1 (Cu): halves of Cu/2, each through its own gate ----
+* UNIT 1
+* (Cu): halves of Cu/2, each through its own gate
 XC1A a x1a cap_cmim w={sqrt(cu/2/1.5e-3)} l={sqrt(cu/2/1.5e-3)}
 XN1A x1a t0 b vss sg13_lv_nmos w={3.6e5*cu/2} l=1u
 XP1A x1a t0b b vdd sg13_lv_pmos w={7.2e5*cu/2} l=1u
@@ -35,7 +28,8 @@ XP1B x1b t0b a vdd sg13_lv_pmos w={7.2e5*cu/2} l=1u
 CBP1A x1a vss {0.004*cu/2+1.5f}
 CBP1B x1b vss {0.004*cu/2+1.5f}
 
-* ---- unit 2 (2 Cu) ----
+* UNIT 2
+* (2 Cu)
 XC2A a x2a cap_cmim w={sqrt(cu/1.5e-3)} l={sqrt(cu/1.5e-3)}
 XN2A x2a t1 b vss sg13_lv_nmos w={3.6e5*cu} l=1u
 XP2A x2a t1b b vdd sg13_lv_pmos w={7.2e5*cu} l=1u
@@ -45,7 +39,8 @@ XP2B x2b t1b a vdd sg13_lv_pmos w={7.2e5*cu} l=1u
 CBP2A x2a vss {0.004*cu+1.5f}
 CBP2B x2b vss {0.004*cu+1.5f}
 
-* ---- unit 4 (4 Cu) ----
+* UNIT 4
+* (4 Cu)
 XC4A a x4a cap_cmim w={sqrt(2*cu/1.5e-3)} l={sqrt(2*cu/1.5e-3)}
 XN4A x4a t2 b vss sg13_lv_nmos w={3.6e5*2*cu} l=1u
 XP4A x4a t2b b vdd sg13_lv_pmos w={7.2e5*2*cu} l=1u

@@ -1,36 +1,6 @@
-* nl_gm: unit transconductor of the nesbit-ladder gyrator-C ladder (third cut).
-* Gu = 20 uS differential (i out of outp = Gu*(v(inp)-v(inn))), rhigh-degenerated
-* NMOS pair folded into rhigh-degenerated PMOS sources; the outputs sit between
-* P and N cascodes (a telescopic NMOS cascode over a pair whose gates and drains
-* are both at vcm has no room at fast).
-* Unit current IU = IREF/2 = 1.25 uA at tt. Every signal current is a whole (or
-* half) unit of ONE local master, the tail master MTM (an ibp copy, k = 1/2), so
-* the common-mode balance fold = pair + sink (11 = 7 + 4 units) holds by ratio:
-* tails 7 IU, fold sources 11 IU (their master MPM is fed by a tail-master unit),
-* N sinks 4 IU (set by the CMFB from two half units of the tail master).
-* Copies are exact: each copy repeats its master's finger (same W, L a finger) and
-* its rhigh is k unit widths, w = 0.92u*k + 0.08u (the kit loses 0.08 um of width:
-* weff = w - 0.04u and xw = -0.04u; w = k*1u would be 3-4 % strong).
-* Supply current at tt: 2 x 11 IU + 8.5 IU (masters, cascode gate generator, CMFB)
-* = 30.5 IU, 37.3 uA simulated (gm_cell.i_ua; IREF is 2.41 uA there). The ibn
-* port is kept for the interface; no device of this cut uses it.
-* Cascode gates track vcm (design review R2-2; architecture, Closing the corners):
-* both output stacks hang from the outputs at vcm, so the gate generator starts
-* from vcm, not from a rail. At 1.14 V, fast and hot, each stack has about 0.07 V
-* of room beyond the sum of its Vdsat and degeneration drops. The generator gives
-* the cascodes about 0.02 V of it in gm_cell (margin_v 0.021 V at fast, 1.14 V;
-* the second cut's biases, k*IU*R from a rail, gave -0.071 V there) and the sinks
-* and fold sources the rest, since nl_bias carries 6 % more current there than
-* gm_cell's PTAT stand-in and that extra current costs the sources, not the
-* cascodes: with gm_cell's bias scaled to that current the split is about even
-* (0.025-0.03 V each), and op_margins reads 0.027 V for nl_gm there.
-* CMFB: gate-sensed, proportional: two NMOS pairs compare cmsp and cmsn with vcm;
-* their summed current, with a fixed 1.5 IU, mirrored 2:1 into the sink master MND,
-* sets both N sinks, so CMFB noise is common mode only. Gain about 18 uA/V a side,
-* set by ratios and I/(n*UT), so alike at every corner.
 .subckt nl_gm vdd vss inp inn outp outn cmsp cmsn vcm ibn ibp
 
-* ---- input pair and degeneration ----
+* INPUT PAIR AND DEGENERATION
 * pair: W/L 64 keeps it in weak inversion (gm/I high: 2/gm small against RD, HD3 at
 * slow; low Vgs leaves the tail its headroom); 1024 um2 for 1/f noise and offset
 XM1 fn inp s1 vss sg13_lv_nmos w=256u l=4u ng=32
@@ -54,8 +24,9 @@ XRTB tb vdd vss rhigh w=1u l=70u
 XMTM vtn vtn tm vss sg13_lv_nmos w=16u l=8u ng=2
 XRTM tm vss vss rhigh w=1u l=82u
 
-* ---- fold sources, 11 IU = 13.75 uA: units of the P master MPM (40u/4u in 10u fingers
-* over rhigh 1u/67u, 0.12 V at tt) ----
+* FOLD SOURCES
+* 11 IU = 13.75 uA: units of the P master MPM (40u/4u in 10u fingers
+* over rhigh 1u/67u, 0.12 V at tt)
 * W/L 110 puts PSP's Vdsat at 0.14 V at fast (0.16 V at W/L 55) and 1760 um2 halves
 * their 1/f noise; 0.12 V of degeneration (0.14 V in the second cut) gives the stack
 * 0.025 V more room at fast: these set the noise of the cell
@@ -78,7 +49,8 @@ XMPMB pmd vtn pmb vss sg13_lv_nmos w=16u l=8u ng=2
 XRPMB pmb vss vss rhigh w=1u l=82u
 XMPMK vpm vnc pmd vss sg13_lv_nmos w=160u l=4u ng=20
 
-* ---- output stack: P cascode | out | N cascode | N sink ----
+* OUTPUT STACK
+* P cascode | out | N cascode | N sink
 * P cascodes: 5 uA, W/L 64 for a Vdsat of 0.14 V at fast (0.17 V at W/L 16), l=4u for
 * gm/gds about 200
 XMPC1 outp vpc fp vdd sg13_lv_pmos w=256u l=4u ng=16
@@ -96,7 +68,8 @@ XRN1 n1 vss vss rhigh w=3.76u l=59u
 XMN2 nn vcmfb n2 vss sg13_lv_nmos w=64u l=4u ng=8
 XRN2 n2 vss vss rhigh w=3.76u l=59u
 
-* ---- cascode gate generator: the gates track vcm (design review R2-2) ----
+* CASCODE GATE GENERATOR
+* the gates track vcm (design review R2-2)
 * N side: vnc = vcm - Vgs(MGF) - IU*RGB + Vgs(MGG); MGF and MGG are alike, so the sink
 * node np sits at vcm - 0.25..0.30 V (fast..slow), whatever the supply: the cascode
 * keeps its room under the output, and the sink's growing needs at fast (I*R and
@@ -133,7 +106,7 @@ XMGR vpc vpc gr vdd sg13_lv_pmos w=64u l=4u ng=4
 XMGU vpc vtn gu vss sg13_lv_nmos w=16u l=8u ng=2
 XRGU gu vss vss rhigh w=1u l=82u
 
-* ---- common-mode feedback ----
+* COMMON-MODE FEEDBACK
 * sense tails: half units of the tail master (one 8u finger over twice its resistor), IU/2 each
 XMSA ta vtn tsa vss sg13_lv_nmos w=8u l=8u
 XRSA tsa vss vss rhigh w=1u l=164u

@@ -1,21 +1,7 @@
-* nl_input: input stage of nesbit-ladder, gain x10.35 (20.3 dB) from the
-* mixer's EMF (1 kOhm a side), non-inverting: v(outp)-v(outn) = +A*(v(inp)-v(inn)).
-*
-* Fully differential folded cascode: NMOS pair in weak inversion (gm/ID ~ 28)
-* over a degenerated tail, folding into rhigh-degenerated PMOS sources; PMOS
-* and NMOS cascodes biased by replicas inside the cell (DR-5); rppd Rin, Rf;
-* continuous-time resistive-sense CMFB against vcm, acting on a small
-* undegenerated share of the PMOS sources.
-* Loop gain T ~ gm1*(Rin + 1 kOhm) ~ 10 (DR-1), so Rf/(Rin + 1k) ~ 11.4.
-* Currents in units of IREF (2.5 uA tt): tail 50, each PMOS source 30 + 2 (CMFB),
-* each NMOS sink 7, CMFB tail 4, cascode replicas 1 + 1 and their local
-* mirror 1: 71 IREF = 178 uA (176 uA at tt, input_block bench, schematic;
-* it scales with IREF ~ T/R_rhigh, about x0.6 at slow and x2 at fast).
-*
-* Ports: vdd vss inp inn outp outn vcm ibn ibp
 .subckt nl_input vdd vss inp inn outp outn vcm ibn ibp
 
-* ---- feedback network (rppd, no DC current at nominal source CM) ----
+* FEEDBACK NETWORK
+* (rppd, no DC current at nominal source CM)
 * RINP, RINN: Rin = 6 kOhm: T ~ gm1*(Rin+1k) >= 8 at slow; Rin's noise ~1.2 uVrms
 XRINP inp  gx   vss rppd w=2u l=46.2u
 XRINN inn  gy   vss rppd w=2u l=46.2u
@@ -34,7 +20,7 @@ XCFP2 gx   outn cap_cmim w=12u l=12u
 XCFN1 outp gy   cap_cmim w=12u l=12u
 XCFN2 gy   outp cap_cmim w=12u l=12u
 
-* ---- input pair and tail ----
+* INPUT PAIR AND TAIL
 * MN1X, MN1Y: 1000u/2u: weak inversion at 62.5 uA (gm ~ 1.8 mS, T ~ 10);
 * 2000 um2 each for the 1/f budget (~0.45 uVrms a device 1-8 kHz); l=2u
 * rather than 1u halves neither gds nor noise much, but helps both
@@ -48,7 +34,8 @@ XRGY  gy   g1y  vss  rppd w=4u l=1u
 XMNT  tl   ibn  stl  vss sg13_lv_nmos w=4u l=2u m=50
 XRNT  stl  vss  vss  rhigh w=1u l=35u m=50
 
-* ---- PMOS sources (fold nodes fn, fp) ----
+* PMOS SOURCES
+* (fold nodes fn, fp)
 * MPSX, MPSY: 30 ibp units (75 uA) each, copies of the ibp master with rhigh
 XMPSX fn   ibp  spx  vdd sg13_lv_pmos w=8u l=2u m=30
 XRPSX vdd  spx  vss  rhigh w=1u l=35u m=30
@@ -59,7 +46,7 @@ XRPSY vdd  spy  vss  rhigh w=1u l=35u m=30
 XMPCFX fn  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
 XMPCFY fp  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
 
-* ---- cascodes ----
+* CASCODES
 * MPCX, MPCY: PMOS cascodes, 17.5 uA, 7 x the vpc replica's MPB2 (same density);
 * wide for gm (the pair's signal current splits between it and the fold node)
 * and a low Vdsat at fast
@@ -75,7 +62,8 @@ XRNSX snx  vss  vss  rhigh w=1u l=35u m=7
 XMNSY dny  ibn  sny  vss sg13_lv_nmos w=4u l=2u m=7
 XRNSY sny  vss  vss  rhigh w=1u l=35u m=7
 
-* ---- cascode biases, referenced to the stacks they bias (DR-5) ----
+* CASCODE BIASES
+* referenced to the stacks they bias (DR-5)
 * Each output stack runs from a rail to the output at vcm: a degenerated
 * source (P) or sink (N) and a cascode share the room between. The replicas
 * split it evenly at the tightest crossing, ff / 85 C / 1.14 V (design review
@@ -100,7 +88,8 @@ XRNB  snb  vss  vss  rhigh w=1u l=84u
 XMPB1 vnc  ibp  spb1 vdd sg13_lv_pmos w=8u l=2u
 XRPB1 vdd  spb1 vss  rhigh w=1u l=35u
 
-* ---- CMFB: resistive sense, NMOS pair against vcm ----
+* CMFB
+* resistive sense, NMOS pair against vcm
 * RSX, RSY: ~2 MOhm rhigh each (>= 500 kOhm): loads the output 30x less than
 * the feedback network (T loses ~3 %)
 XRSX  outp cms  vss  rhigh w=0.5u l=68u b=9
@@ -123,7 +112,8 @@ XRNCT stc  vss  vss  rhigh w=1u l=35u m=4
 XMPD1 dc1  dc1  vdd  vdd sg13_lv_pmos w=40u l=2u
 XMPD2 vcf  vcf  vdd  vdd sg13_lv_pmos w=40u l=2u
 
-* ---- output compensation (to vss) ----
+* OUTPUT COMPENSATION
+* (to vss)
 * COX, COY: 2 pF a side: dominant pole of both loops at the output (PM > 120 deg
 * for 0.3 pF of ladder; leaves room for the real ladder load and wiring)
 XCOX  outp vss  cap_cmim w=36u l=36u

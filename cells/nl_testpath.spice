@@ -1,22 +1,14 @@
-* nl_testpath: test path of nesbit-ladder.
-* Transmission-gate input short (on only while test_en AND test_short), a
-* 2:1 transmission-gate mux a side (test_sel 0: ladder out lop/lon, 1: input
-* stage out aop/aon), PMOS source followers in their own n-wells driving the
-* test pads (10 pF a pad). test_en = 0 opens every switch, parks the
-* follower gates at vdd and (through nl_bias, tbias at vdd) turns the
-* follower sources off: the pads are then high impedance and the block draws
-* only leakage. Weak pull-downs on test_* make an open pin normal mode (DR-7).
-* Followers: 4 x IREF = 10 uA a side at tt, from tbias through a local mirror;
-* an rhigh across the pads sets a corner-steady -1.5 dB (gm*R ratio).
 .subckt nl_testpath vdd vss inp inn aop aon lop lon tpadp tpadn test_en test_short test_sel tbias
 
-* ---- weak pull-downs (DR-7): about 1 uA when a pin is driven high, long so
+* WEAK PULL-DOWNS
+* (DR-7): about 1 uA when a pin is driven high, long so
 * the driver barely notices; enough to hold an open pin at vss against leakage
 xmpd_en  test_en    vdd vss vss sg13_lv_nmos w=0.15u l=10u  ; weak pull-down, ~1 uA at a high pin
 xmpd_sh  test_short vdd vss vss sg13_lv_nmos w=0.15u l=10u  ; weak pull-down, ~1 uA at a high pin
 xmpd_sel test_sel   vdd vss vss sg13_lv_nmos w=0.15u l=10u  ; weak pull-down, ~1 uA at a high pin
 
-* ---- gating logic, static CMOS; l=0.5u cuts leakage (speed is irrelevant)
+* GATING LOGIC
+* static CMOS; l=0.5u cuts leakage (speed is irrelevant)
 * en = buffered test_en
 xmi1p enb test_en vdd vdd sg13_lv_pmos w=1u l=0.5u    ; inverter, P twice N for a mid-rail trip
 xmi1n enb test_en vss vss sg13_lv_nmos w=0.5u l=0.5u  ; inverter
@@ -47,13 +39,15 @@ xmn3nb n3  selb vss vss sg13_lv_nmos w=1u l=0.5u        ; NAND stack
 xmi6p m0 m0b vdd vdd sg13_lv_pmos w=1u l=0.5u           ; inverter
 xmi6n m0 m0b vss vss sg13_lv_nmos w=0.5u l=0.5u         ; inverter
 
-* ---- input short: inp-inn through a transmission gate at the input CM
+* INPUT SHORT
+* inp-inn through a transmission gate at the input CM
 * (0.57 V at slow); wide, long-channel (lower |Vth| in this kit) so R_on
 * stays far below the 2 kOhm source and shorts the stage's input
 xmshn inp sh  inn vss sg13_lv_nmos w=40u l=0.5u ng=8    ; R_on ~ 0.1 kOhm: -25 dB of the 2 kOhm source
 xmshp inp shb inn vdd sg13_lv_pmos w=80u l=0.5u ng=16   ; parallel P, helps where N overdrive is low
 
-* ---- 2:1 mux a side. Ladder nodes lop/lon: small, long switches keep the
+* 2:1 MUX A SIDE
+* Ladder nodes lop/lon: small, long switches keep the
 * off-state junction and subthreshold leakage at pA; the load is only the
 * follower gate, so R_on of tens of kOhm costs nothing at 4 kHz
 xmm0pn lop m0  gp vss sg13_lv_nmos w=1u l=1u            ; ladder path, p side; small for leakage
@@ -69,14 +63,16 @@ xmm1np aon m1b gn vdd sg13_lv_pmos w=2u l=1u            ; input-stage path, n si
 xmpkp gp en vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; park, p side; only charges a gate
 xmpkn gn en vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; park, n side
 
-* ---- PMOS source followers, each in its own n-well (bulk = source: no
+* PMOS SOURCE FOLLOWERS
+* each in its own n-well (bulk = source: no
 * body effect), drain to vss. Narrow 5u fingers and l=0.5u give the lowest
 * |Vgs| in this kit (probe: 0.45 V at slow, 10-20 uA), so the pad sits at
 * vcm + 0.45 V at slow and leaves the plain source below it about 0.12 V
 xmfp vss gp tpadp tpadp sg13_lv_pmos w=80u l=0.5u ng=16 ; follower p, own well; gm ~ 0.3 mS at 10 uA
 xmfn vss gn tpadn tpadn sg13_lv_pmos w=80u l=0.5u ng=16 ; follower n, own well
 
-* ---- follower current sources. An exact copy (k = 1) of the ibp master
+* FOLLOWER CURRENT SOURCES
+* An exact copy (k = 1) of the ibp master
 * (w=8u l=2u over rhigh w=1u l=35u) takes IREF from tbias; the degeneration
 * drop (0.11 V at tt) does not fit under the follower at slow, so IREF is
 * turned by a local NMOS mirror into a plain, undegenerated PMOS master
@@ -93,7 +89,8 @@ xmcn tpadn pb vdd vdd sg13_lv_pmos w=40u l=1u ng=8       ; 4 x: 10 uA a side at 
 * with no current but an undefined gate)
 xmpkb pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u           ; park; off in test mode
 
-* ---- designed pad loss: rhigh across the pads (no DC current: both pads
+* DESIGNED PAD LOSS
+* rhigh across the pads (no DC current: both pads
 * sit at the same level). Each follower sees R/2 against 1/gm, and in weak
 * inversion gm*R/2 = I*R/(2*n*UT) with I ~ T/R_rhigh: the same rhigh ratio
 * as the ladder, so the loss stays near -1.5 dB at every corner and the

@@ -1,13 +1,3 @@
-* nl_top: the nesbit-ladder channel-select filter, one I (or Q) channel.
-*
-*  inp/inn -> nl_input (x10) -> aop/aon -> nl_ladder (elliptic, gain 1) -> outp/outn
-*                         \-> nl_testpath <-/  (test_en: short, mux, followers -> tpadp/tpadn)
-*  nl_bias: beta multiplier (rhigh, weak inversion) -> vcm, ibn, ibp, tbias, bias_ok
-*
-* Ports, in the architecture's order (Top-level ports), and one more at the
-* end: bias_ok, the bias block's power-on flag, brought out so that the
-* test-control logic, which sits outside nl_top, can hold its register in
-* reset until the bias runs (second review of the plan, case 1).
 .subckt nl_top vdd vss inp inn outp outn trim2 trim1 trim0 test_en test_short test_sel tpadp tpadn bias_ok
 XBIAS vdd vss vcm ibn ibp bias_ok test_en tbias nl_bias
 XIN   vdd vss inp inn aop aon vcm ibn ibp nl_input

@@ -67,3 +67,133 @@ wcs passives for the skew rows (design review R2-10).
 
 The pins are set by the test register nl_testctl (tck, trst_n, tdi, tld),
 which holds test_en low until bias_ok and trst_n are high.
+
+## Design notes
+
+Moved from the heads of the cells (cells/), where each size's reason stays beside its device; figures named here come from the runs the notes name.
+
+### nl_bias
+
+Weak-inversion beta multiplier with an rhigh resistor, start-up,
+vcm = vdd/2 divider, bias_ok and the test-buffer bias tbias.
+
+IREF = n*UT*ln(K)/R_C with K = 8 (MN2 is eight copies of MN1) and R_C of
+rhigh. Both core NMOS sit in weak inversion, so IREF ~ T/R_rhigh, and every
+degeneration drop IREF*R_rhigh in the IP scales with T alone
+(simulated 2.49 uA at tt, 1.44 uA slow, 4.87 uA fast, read by a copy of the
+ibn master at its own Vds; RC = 18.9 um sets the tt value).
+The core's PMOS mirror is two ibp masters (Interfaces between the blocks): MP1 is the
+ibp master itself, so ibp carries IREF by construction. MN3 is the ibn
+master, fed by MP3, a third copy of the ibp master.
+
+Start-up: while the loop is dead, MND (a small copy of MN1) sinks nothing,
+the weak MPU pulls sd to vdd, and MST pushes current from ibp into vn.
+Once IREF flows MND pulls sd to vss; MST then has Vgs = -v(vn) and is off.
+bias_ok is sd inverted: high while IREF flows, low while the loop is dead.
+
+### nl_capbank
+
+Trimmed floating capacitor C0 + t0*Cu + t1*2Cu + t2*4Cu between a and b.
+Every capacitor is two cap_cmim halves of opposite orientation (PLUS to a for one,
+to b for the other) so that each node sees the same bottom-plate load. A switched
+unit is capacitor - transmission gate in series; the gate is long-channel
+(|Vth| about 0.2 N / 0.36 P, DR-4) and sized from the half it switches:
+R_on <= 1/(300*w_p*C_half) at slow, w_p = 2*pi*8.5 kHz. At slow the NMOS alone
+(Vov about 0.27 V at vcm, uCox about 250 uA/V2) gives W/L = 300*w_p*C/(uCox*Vov)
+= 2.4e11*C per um; the widths below carry 1.5x that, the PMOS twice the NMOS.
+cap_cmim: 1.5 fF/um2, square plates, w = l = sqrt(C/1.5e-3) in metres.
+
+### nl_gm
+
+Unit transconductor of the nesbit-ladder gyrator-C ladder (third cut).
+Gu = 20 uS differential (i out of outp = Gu*(v(inp)-v(inn))), rhigh-degenerated
+NMOS pair folded into rhigh-degenerated PMOS sources; the outputs sit between
+P and N cascodes (a telescopic NMOS cascode over a pair whose gates and drains
+are both at vcm has no room at fast).
+Unit current IU = IREF/2 = 1.25 uA at tt. Every signal current is a whole (or
+half) unit of ONE local master, the tail master MTM (an ibp copy, k = 1/2), so
+the common-mode balance fold = pair + sink (11 = 7 + 4 units) holds by ratio:
+tails 7 IU, fold sources 11 IU (their master MPM is fed by a tail-master unit),
+N sinks 4 IU (set by the CMFB from two half units of the tail master).
+Copies are exact: each copy repeats its master's finger (same W, L a finger) and
+its rhigh is k unit widths, w = 0.92u*k + 0.08u (the kit loses 0.08 um of width:
+weff = w - 0.04u and xw = -0.04u; w = k*1u would be 3-4 % strong).
+Supply current at tt: 2 x 11 IU + 8.5 IU (masters, cascode gate generator, CMFB)
+= 30.5 IU, 37.3 uA simulated (gm_cell.i_ua; IREF is 2.41 uA there). The ibn
+port is kept for the interface; no device of this cut uses it.
+Cascode gates track vcm (design review R2-2; architecture, Closing the corners):
+both output stacks hang from the outputs at vcm, so the gate generator starts
+from vcm, not from a rail. At 1.14 V, fast and hot, each stack has about 0.07 V
+of room beyond the sum of its Vdsat and degeneration drops. The generator gives
+the cascodes about 0.02 V of it in gm_cell (margin_v 0.021 V at fast, 1.14 V;
+the second cut's biases, k*IU*R from a rail, gave -0.071 V there) and the sinks
+and fold sources the rest, since nl_bias carries 6 % more current there than
+gm_cell's PTAT stand-in and that extra current costs the sources, not the
+cascodes: with gm_cell's bias scaled to that current the split is about even
+(0.025-0.03 V each), and op_margins reads 0.027 V for nl_gm there.
+CMFB: gate-sensed, proportional: two NMOS pairs compare cmsp and cmsn with vcm;
+their summed current, with a fixed 1.5 IU, mirrored 2:1 into the sink master MND,
+sets both N sinks, so CMFB noise is common mode only. Gain about 18 uA/V a side,
+set by ratios and I/(n*UT), so alike at every corner.
+
+### nl_input
+
+Input stage of nesbit-ladder, gain x10.35 (20.3 dB) from the
+mixer's EMF (1 kOhm a side), non-inverting: v(outp)-v(outn) = +A*(v(inp)-v(inn)).
+
+Fully differential folded cascode: NMOS pair in weak inversion (gm/ID ~ 28)
+over a degenerated tail, folding into rhigh-degenerated PMOS sources; PMOS
+and NMOS cascodes biased by replicas inside the cell (DR-5); rppd Rin, Rf;
+continuous-time resistive-sense CMFB against vcm, acting on a small
+undegenerated share of the PMOS sources.
+Loop gain T ~ gm1*(Rin + 1 kOhm) ~ 10 (DR-1), so Rf/(Rin + 1k) ~ 11.4.
+Currents in units of IREF (2.5 uA tt): tail 50, each PMOS source 30 + 2 (CMFB),
+each NMOS sink 7, CMFB tail 4, cascode replicas 1 + 1 and their local
+mirror 1: 71 IREF = 178 uA (176 uA at tt, input_block bench, schematic;
+it scales with IREF ~ T/R_rhigh, about x0.6 at slow and x2 at fast).
+
+### nl_ladder
+
+Fifth-order elliptic gyrator-C ladder of twelve identical nl_gm
+cells and nine trimmed capacitor banks (nl_capbank).
+
+Prototype (architecture, Filter prototype and trim): elliptic, order 5,
+Ap 0.25 dB, As 60 dB, fp 8.5 kHz. Doubly terminated LC ladder, shunt C1,
+series L2 || C2, shunt C3, series L4 || C4, shunt C5; each inductor is a
+floating gyrator-C (two gyrators, four cells) whose capacitor sits on the
+state node VL2 or VL4. With the cell's polarity (Interfaces between the blocks:
+current out of outp = Gu*(v(inp)-v(inn))) the node equations are
+
+      V1:  C1 V1' + C2 (V1-V3)' = 2 Gu Vin - Gu V1 - Gu VL2
+      VL2: CL2 VL2'             = Gu V1 - Gu V3
+      V3:  C3 V3' + C2 (V3-V1)' + C4 (V3-V5)' = Gu VL2 - Gu VL4
+      VL4: CL4 VL4'             = Gu V3 - Gu V5
+      V5:  C5 V5' + C4 (V5-V3)' = Gu VL4 - Gu V5
+
+The two Vin cells are the Norton source that makes up the ladder's 6 dB
+loss (in-band gain 1, thesis Section 4.4.2); a cell whose input is its own
+output, crossed, is the termination 1/Gu. V1 carries four cell outputs,
+the other nodes two (design review DR-10). No resistor touches a ladder
+node. Each cell's CMFB senses its own outputs (cmsp/cmsn tied to
+outp/outn, DR-3). The ladder's outputs are the V5 pair (v5p/v5n).
+
+### nl_testpath
+
+Test path of nesbit-ladder.
+Transmission-gate input short (on only while test_en AND test_short), a
+2:1 transmission-gate mux a side (test_sel 0: ladder out lop/lon, 1: input
+stage out aop/aon), PMOS source followers in their own n-wells driving the
+test pads (10 pF a pad). test_en = 0 opens every switch, parks the
+follower gates at vdd and (through nl_bias, tbias at vdd) turns the
+follower sources off: the pads are then high impedance and the block draws
+only leakage. Weak pull-downs on test_* make an open pin normal mode (DR-7).
+Followers: 4 x IREF = 10 uA a side at tt, from tbias through a local mirror;
+an rhigh across the pads sets a corner-steady -1.5 dB (gm*R ratio).
+
+### nl_top
+
+Ports, in the architecture's order (Top-level ports), and one more at the
+end: bias_ok, the bias block's power-on flag, brought out so that the
+test-control logic, which sits outside nl_top, can hold its register in
+reset until the bias runs (second review of the plan, case 1).
+

@@ -1,0 +1,127 @@
+# Bench notes
+
+What each plain deck does and why, moved from the heads of the decks (benches/*.sp) and of the receiver fixture (benches/fixture.inc); the command benches say it in their own docstrings (benches/*.py).
+
+### capbank.sp
+
+Title: nl_capbank: C0, code 7 / code 0 ratio, R_on of the largest unit, Q at 9 kHz, C at each code
+
+Bank of c0 = 200 pF, cu = 50 pF between a (driven, ac 1 V) and b (held) at vcm;
+trim pins from ideal sources (the bench's CMOS levels).
+
+### gm_cell.sp
+
+Title: nl_gm unit cell: Gu, r_out, noise (.noise), HD3, current, output CM, headroom
+
+Bench-side bias: a PTAT voltage 0.125 V * T/300.15 K across rhigh w=1u l=35u, as the
+nl_bias beta multiplier makes IREF (about 1.5 / 2.5 / 4.6 uA at slow / tt / fast),
+copied by ideal current-controlled sources into the two nl_bias masters.
+XDUT: outputs held at vcm (Gu, r_out, HD3, current, headroom).
+XNZ:  outputs loaded by a noiseless 1 MOhm differential resistor (.noise).
+XCM:  outputs open, sense pins on them (output common mode).
+XNZ and XCM close their own CMFB loops, so each output carries the ladder's 10 pF
+common-mode capacitor (as on every node of nl_ladder, whose loops stab_gm_cm
+judges). Unloaded, those loops ring at about 1.7 MHz (slow, 1.32 V) and stop the
+transient; the input-referred noise does not change (74.9 nV/rtHz either way).
+
+### input_block.sp
+
+Title: input_block: nl_input with nl_bias, gain, noise, current, offset, output limit
+
+Source: the mixer's EMF vsig (differential, floating) behind 1 kOhm a side,
+CM vdd/2; each output carries 6.4 pF, the estimated ladder input (two cells)
+until integration.
+Figures:
+  gain_db    .ac, v(outp,outn)/EMF at 2 kHz; phase_2k_deg its phase (0: non-inverting)
+  in_uvrms   .noise, input-referred to the EMF, 1-8 kHz, source resistors
+             noiseless (their share excluded); in_src_uvrms with them
+  i_ua       nl_input's supply current, settled transient after a 1 us ramp
+  ibias_ua   nl_bias's supply current, same transient
+  vos_mv     input-referred offset: v(outp,outn)/gain at the end of it
+  iop_ua     nl_input's supply current at the .op, beside the transient's
+  en_1k_nv, en_8k_nv  .noise, input-referred density at 1 and 8 kHz (noiseless
+             source): the Verilog-A model's white and 1/f noise of the stage
+  vout_150mv_v  .dc, v(outp,outn) with 150 mV of EMF (the output's limit);
+             the whole transfer, -150 to 150 mV, is written to input_dc.txt,
+             from which the model bench fits the stage's tanh limit
+The headroom of nl_input is op_margins' (the whole circuit, every device of
+the netlist simulated): device names are the schematic's only, and the
+extracted netlist that signoff/nesbit.toml simulates renumbers them.
+
+### power.sp
+
+Title: power: supply power of the whole circuit, test path off, from a settled transient
+
+nl_top from a power-up ramp (supply 0 -> {vdd} in 10 us), test pins open
+(their on-chip pull-downs hold normal mode), trim at code 3 (the capacitors
+draw no DC current, so the code does not matter here). A dead bias loop
+would read as low power, so the bench checks the ibn bus first. Power is vdd times
+the mean supply current over the last 100 us of 1 ms; the trim drivers and
+the source are the bench's, not the IP's, and are not counted.
+
+### short_dc.sp
+
+Title: short_dc: DC between the test pads in the shorted-input state, one mismatch sample a run
+
+nl_top from a power-up ramp with test_en and test_short high (the input
+short on, the mux on the ladder's output, as the tester reads it; test_sel
+low), no signal, trim code 3. The pads' differential DC is averaged over
+the last 100 us of a 1.5 ms transient (the ladder's slowest mode, about
+0.3 ms, has settled by then), from a settled transient, not an .op (a
+beta multiplier may sit at zero there). No row: `make mismatch` runs it
+with 30 fixed seeds for the test procedure's guard band (architecture,
+Mismatch).
+
+### startup.sp
+
+Title: startup: nl_bias from supply ramps of 1 us and 1 ms, 0 -> {vdd}
+
+IREF is read from a bench-side copy of the ibn master (sg13_lv_nmos w=4u
+l=2u over rhigh w=1u l=35u, the interface's rule) through the 0 V ammeter
+VMEAS; an ideal VCVS holds the copy's drain at v(ibn), the master's own
+drain, so the copy reads what the master and the blocks' copies carry
+(a drain at vdd would read ~10 % more: DIBL of the l=2u device).
+Bus loads: the consumers' gates, estimated for the two channels (I/Q) the
+bias is sized for: ibn ~190 units of 8 um2 a channel (12 nl_gm at 10 units,
+nl_input ~70) and ibp about as much PMOS gate area (units of 16 um2); at
+~6 fF/um2 in saturation that is ~20 pF on each bus.
+Figures: iref_ua (after settling, lower of the two ramps), settle_us (from
+the supply at 90 % to IREF inside +-2 % of its final value, worse ramp),
+okv_min (bias_ok after settling, lower of the two, in V), idd_ua (supply
+current settled, higher of the two ramps).
+
+### testpath_block.sp
+
+Title: nl_testpath block bench: gain a mux setting, currents, off-state isolation
+
+The IP's neighbours are modelled: aop/aon (input stage out) through 1 kOhm,
+lop/lon (ladder V5 nodes) through 25 kOhm a side, inp/inn from the mixer
+(1 kOhm a side), 10 pF a pad, digital pins through 1 kOhm with 10 ns
+edges or left open. tbias comes from a copy of nl_bias's ibp master (w=8u
+l=2u over rhigh w=1u l=35u, bulk vdd) fed by IREF, gated by test_en as
+nl_bias does: a gated NMOS mirror feeds the master, a PMOS pulls tbias to
+vdd while test_en is low. IREF is 2.5 uA at tt and follows nl_bias's law
+IREF ~ T/R_rhigh at the other corners (sensed on a bench rhigh), so the
+followers' headroom at slow and fast is that of the real circuit.
+
+### fixture.inc
+
+fixture.inc: nl_top as the receiver sees it, shared by the whole-circuit
+benches. Included by plain decks and by benches/run.py.
+
+Supply: with ramp=1, a power-up: the supply, the mixer's common mode and
+the trim drivers rise from 0 V (the supply in {tramp}), for a transient
+from power-up; their dc values are 0 V too, since ngspice takes the dc
+value for the operating point at t = 0 (with the final values there, a
+run started powered and stepped to 0 V at its first point). With ramp=0, DC sources only, for decks that find an
+operating point (.op, .ac, .noise) by Newton from the end of a power-up
+run with ramp=1 (benches/run.py, power_up).
+The mixer model: a differential EMF v(vin) split about a common mode of
+vdd/2 (which follows the supply ramp, as the mixer's own does), 1 kOhm a
+side (2 kOhm differential source). Loads: 2 pF a side on
+the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm by CMOS
+drivers that rise with 10 ns edges once the supply is up (at {tramp}).
+Test pins are the
+bench's own business (left open unless a bench drives them).
+The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
+
