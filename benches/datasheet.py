@@ -181,15 +181,16 @@ def main(build):
     lines = [BEGIN, "",
              f"Generated from the whole signoff runs of commit {commit} (.ci/run; `signoff run "
              f"signoff/nesbit.toml` ended SIGNOFF {verdict}). Every figure is from the transistor-level "
-             "circuit in ngspice, its netlist as the column says (layout: the input stage extracted from "
-             "its layout, the other blocks from their schematics; model: the Verilog-A model); noise "
-             "figures come from .noise. min and max are over the corners tt, slow and fast (and the "
-             "supply's ends where a row has them).", "",
+             "circuit in ngspice with the input stage extracted from its layout and the other blocks "
+             "from their schematics (estimated wire loads), except model_f3db, the Verilog-A model against "
+             "that circuit; the netlist column is signoff's word for the run ('schematic' where any block "
+             "of the bench is one). Noise figures come from .noise. min and max are over the corners tt, "
+             "slow and fast (and the supply's ends where a row has them).", "",
              "### Electrical characteristics", ""]
     lines += electrical(run, values, netlist, limits)
     lines += ["", "### Trim table", "",
               "f-3dB in kHz at every trim code and corner, from the ac bench's sweeps of the same run "
-              "(layout netlist); in bold the code each corner picks (the code nearest 9.15 kHz on a log "
+              "(input stage extracted); in bold the code each corner picks (the code nearest 9.15 kHz on a log "
               f"scale): {', '.join(f'{c} {picked[c]}' for c in CORNERS)}.", ""]
     lines += trim
     blocker = ROOT / "doc/blocker.md"
@@ -207,11 +208,11 @@ def main(build):
               f"The drawn input stage: {area:,.0f} um2 (nl_input.area_um2 of the same run, layout), reported, "
               "not binding.",
               "", "### Plots", "",
-              "Response at the picked code, each corner (ac bench, layout netlist):", "",
+              "Response at the picked code, each corner (ac bench, input stage extracted):", "",
               "![response at three corners](img/response_corners.png)", "",
-              "Input-referred noise density (.noise, noise bench, layout netlist):", "",
+              "Input-referred noise density (.noise, noise bench, input stage extracted):", "",
               "![noise density](img/noise_density.png)", "",
-              "Output spectrum of the THD bench at tt (transient):", "",
+              "Output spectrum of the THD bench at tt (transient, input stage extracted):", "",
               "![THD spectrum](img/thd_spectrum.png)", "",
               "The drawn input stage:", "", "![layout](img/nl_input_layout.png)", "", END]
     sheet = ROOT / "doc/datasheet.md"

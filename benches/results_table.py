@@ -101,8 +101,10 @@ def main(build):
     lines = [BEGIN, "",
              f"From the whole signoff runs of commit {commit} (.ci/run on a clean clone), written "
              f"{datetime.date.today().isoformat()}; every figure is from the transistor-level circuit in "
-             "ngspice, netlist as its column says (layout: the input stage extracted from its layout, the other "
-             "blocks from their schematics); noise figures come from .noise. Rows marked own are the "
+             "ngspice. In signoff/nesbit.toml the input stage is extracted from its layout and the other blocks "
+             "are schematics (estimated wire loads); in signoff/nl_input.toml the input stage alone is extracted. "
+             "The netlist column is signoff's word for the run ('schematic' where any block of the bench is one, "
+             "'layout' where all are drawn). Noise figures come from .noise. Rows marked own are the "
              "project's, each guarding a finding of a design review; a figure with a supply in brackets "
              "is that corner at that supply.", ""]
     for config in CONFIGS:
