@@ -17,7 +17,6 @@ measured; a folder or file that is missing stops the script.
 """
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -54,11 +53,6 @@ ROWS = [
     ("startup_time", "Bias start-up time", ""),
     ("model_f3db", "Model -3 dB frequency against the transistors'", "same corner and code"),
 ]
-
-
-def git_commit(tree):
-    return subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"],
-                          capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
 
 
 def corner_folder(run, bench, corner):
@@ -172,7 +166,7 @@ def main(build):
     values, netlist = results_table.read(run)
     verdict = json.loads((run / "report.json").read_text())["verdict"]
     limits = {r["name"]: r for r, _ in results_table.rows("nesbit")}
-    commit = git_commit(build.resolve().parents[1])
+    commit = results_table.commit_of(build)
     trim, picked, curves = trim_table(run)
     plots(run, curves)
     area = json.loads((build / "nl_input/report.json").read_text())["figures"].get("nl_input.area_um2")

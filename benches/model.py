@@ -54,6 +54,8 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
 from run import BenchError, ROOT, env, emit, ngspice, deck, sweep_codes, pick, db  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from synth import spice_value  # noqa: E402
 import measure  # noqa: E402
 
 CAPBANK_C0_PF = 200.0        # benches/capbank.sp's bank: c0 = 200 pF
@@ -70,16 +72,6 @@ BANKS = {"xc1": "c1", "xc2p": "c2", "xc2n": "c2", "xcl2": "cl2", "xc3": "c3",
          "xc4p": "c4", "xc4n": "c4", "xcl4": "cl4", "xc5": "c5"}
 NOISE_POINTS = 71            # .noise, 1 to 8 kHz, linear: 100 Hz a step
 _PAIR = re.compile(r"^([A-Za-z_]\w*) = (\S+)", re.M)
-
-
-def spice_value(text):
-    """A SPICE number with its suffix, in SI."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    t = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
-        if t.endswith(suffix):
-            return float(t[:-len(suffix)]) * scale[suffix]
-    return float(t)
 
 
 # ---------------------------------------------------------------------------

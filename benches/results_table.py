@@ -93,11 +93,16 @@ def table(config, run):
     return lines
 
 
+def commit_of(build):
+    """The commit of the checkout whose build/signoff folder this is."""
+    tree = Path(build).resolve().parents[1]
+    return subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
+
+
 def main(build):
     build = Path(build)
-    tree = build.resolve().parents[1]          # the checkout that made the runs
-    commit = subprocess.run(["git", "-C", str(tree), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
+    commit = commit_of(build)
     lines = [BEGIN, "",
              f"From the whole signoff runs of commit {commit} (.ci/run on a clean clone), written "
              f"{datetime.date.today().isoformat()}; every figure is from the transistor-level circuit in "

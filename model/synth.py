@@ -154,7 +154,7 @@ NODES = ["v1", "l2", "v3", "l4", "v5"]
 CMIM_F_PER_M2 = 1.5e-3  # cap_cmim, 1.5 fF/um2
 
 
-def _value(text):
+def spice_value(text):
     """A SPICE number with its suffix (f p n u m k meg), in SI."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
     t = text.lower()
@@ -184,10 +184,10 @@ def node_loads(ladder):
             continue
         node = (nodes - {"vss"}).pop()
         if w[0][0].upper() == "C":
-            loads[node] += _value(w[3])
+            loads[node] += spice_value(w[3])
         elif w[0][0].upper() == "X" and w[3].lower() == "cap_cmim":
             kv = dict(x.lower().split("=") for x in w[4:] if "=" in x)
-            loads[node] += CMIM_F_PER_M2 * _value(kv["w"]) * _value(kv["l"])
+            loads[node] += CMIM_F_PER_M2 * spice_value(kv["w"]) * spice_value(kv["l"])
     return {n: (loads[n + "p"] + loads[n + "n"]) / 2 for n in NODES}
 
 
