@@ -306,6 +306,22 @@ Figures name the run that showed them (all schematic unless said).
     left out); input_block keeps gain, noise, current and offset, and adds
     what the Verilog-A model needs (noise at 1 and 8 kHz, the .dc transfer).
 
+17. **op_margins read a diode of the extracted input stage as a saturated
+    device 4.7 mV short** (the crossings run at ff MOS with wcs passives,
+    85 C, 1.32 V, and the skew bench, on the extracted stage; the schematic
+    read 0.070 V there): Magic wrote one finger of the diode XMNL as drain
+    vss, gate and source vnl, and op_margins took a diode to be a device
+    whose gate is its drain. Fix: a MOS whose gate is on either channel
+    terminal is a diode (no schematic device has its gate on its source);
+    the crossings record then reads 0.0697 V there.
+18. **The blocker bench timed out at slow** (signoff's 30-minute limit for
+    a command bench): five levels of a 4.5 ms transient from power-up,
+    about 6 minutes each with the extracted input stage, and 17 minutes at
+    40 mV, where the ladder's cells run far past their linear range. Fix:
+    3 ms transients from the operating point (the tones start at 0, whole
+    periods after 1 ms), levels by steps of sqrt(2), and patience = 2 in
+    signoff/nesbit.toml; no row depends on the bench.
+
 ## nl_testctl
 
 1. **The register never moved inside ngspice.** In the first d_cosim probe
