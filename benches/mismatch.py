@@ -1,10 +1,10 @@
 """make mismatch: the offset at slow and fast with the offset row's 30 fixed
 seeds, and the test path's shorted state at every corner with 30 samples
 (architecture, Mismatch: the pad offset's spread, which the test
-procedure's guard band needs), written to doc/mismatch.md with its commit
-and date. The shorted state's pad noise is not sampled: the testpath bench
-takes about 5 minutes a sample with the extracted input stage (four
-power-ups and a trim sweep), 90 samples about 7 hours of one core.
+procedure's guard band needs) and its pad noise (short_noise: one power-up
+and a .noise at trim code 3; the testpath bench's own figure takes about
+5 minutes a sample with the extracted input stage), written to
+doc/mismatch.md with its commit and date.
 
     python3 benches/mismatch.py [--samples N] [--out FILE]
 
@@ -12,13 +12,15 @@ Runs, through signoff (two simulations at a time):
     signoff sim signoff/nesbit.toml offset --corner slow --samples 30 -j 2
     signoff sim signoff/nesbit.toml offset --corner fast --samples 30 -j 2
     signoff sim signoff/nesbit.toml short_dc --corner tt,slow,fast --samples 30 -j 2
+    signoff sim signoff/nesbit.toml short_noise --corner tt,slow,fast --samples 30 -j 2
 The offset row (samples = 30) draws seeds 1..30 in `signoff run`; `signoff
 sim --samples 30` draws the same (signoff's points(): seed = sample + 1
 with no --seed), and this script reads the `.option seed` of every
 sample's header and stops if sample k was not run with seed k.
 
 For each corner and figure (offset.vos_mv, short_dc.pad_dc_mv: the DC
-between the pads with the short on, from a settled transient) it
+between the pads with the short on, from a settled transient;
+short_noise.short_onoise_uvrms) it
 writes the count, mean, sigma, the 3-sigma range about the mean, the least
 and greatest sample, and lists every sample that gave no figure, with its
 reason. Statistics are of the samples that gave a figure; the failures are
@@ -40,7 +42,8 @@ import skews  # noqa: E402
 # (bench, corners, figures)
 JOBS = [("offset", ["slow"], ["vos_mv"]),
         ("offset", ["fast"], ["vos_mv"]),
-        ("short_dc", ["tt", "slow", "fast"], ["pad_dc_mv"])]
+        ("short_dc", ["tt", "slow", "fast"], ["pad_dc_mv"]),
+        ("short_noise", ["tt", "slow", "fast"], ["short_onoise_uvrms"])]
 WORDS = {"vos_mv": "input-referred offset, untrimmed (mV)",
          "pad_dc_mv": "DC between the pads, short on, settled transient (mV)",
          "short_onoise_uvrms": "pad noise 1-8 kHz, short on, from .noise (uVrms)"}

@@ -2,7 +2,7 @@
 trim code, the loops of the input stage and the ladder's common-mode loops,
 and the headroom bench.
 
-    python3 benches/run.py ac|noise|thd|func|offset|testpath|op_margins|stab_gm_cm|stab_input|stab_input_cm|input_loop
+    python3 benches/run.py ac|noise|thd|func|offset|testpath|short_noise|op_margins|stab_gm_cm|stab_input|stab_input_cm|input_loop
 
 signoff runs this once for each corner (and sample) with SIGNOFF_HEADER
 (models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the leaf cells)
@@ -409,6 +409,33 @@ echo "gain_200hz_db = $&gdb"
     emit("vdrift_v", drift)
     emit("gain_200hz_db", gdb)
     emit("vos_mv", 1e3 * vout / 10 ** (gdb / 20))
+
+
+def bench_short_noise():
+    """The shorted-input state's pad noise alone, one mismatch sample a run,
+    for `make mismatch` (no row): test_en and test_short high, mux on the
+    ladder, trim code 3 (the test procedure reads the pads with the input
+    shorted; the code moves the ladder's band edge, not the stage's noise
+    that dominates there), from that state's power-up; .noise of the pads
+    1-8 kHz: short_onoise_uvrms. The testpath bench prints the same figure
+    at its picked code with its other figures, about five times as long."""
+    pins = """* test pins driven through 1 kOhm: test_en high, short on, mux on the ladder
+Vten ten 0 dc {vdd}
+Rten ten test_en 1k
+Vtsh tsh 0 dc {vdd}
+Rtsh tsh test_short 1k
+Vtsl tsl 0 dc 0
+Rtsl tsl test_sel 1k"""
+    body = pins + """
+.control
+set num_threads=1
+noise v(tpadp,tpadn) vin1 lin 141 1k 8k
+let onz = onoise_total * 1e6
+echo "short_onoise_uvrms = $&onz"
+.endc"""
+    log = ngspice("short_noise", deck("short_noise: the shorted state's pad noise 1-8 kHz, trim code 3", body, 3,
+                                      klu=False, pins=pins))
+    emit("short_onoise_uvrms", logged(log, "short_onoise_uvrms", "short_noise"))
 
 
 def bench_testpath():
@@ -1084,6 +1111,7 @@ echo "{name} = $&g"
 
 BENCHES = {"ac": bench_ac, "noise": bench_noise, "thd": bench_thd, "func": bench_func,
            "testpath": bench_testpath, "op_margins": bench_op_margins, "offset": bench_offset,
+           "short_noise": bench_short_noise,
            "stab_gm_cm": bench_stab_gm_cm, "stab_input": bench_stab_input,
            "stab_input_cm": bench_stab_input_cm, "input_loop": bench_input_loop}
 

@@ -26,7 +26,8 @@ seeds; its section "Every sample") for each corner:
     stands in: with the follower's and the input stage's offsets
     independent it bounds the residual's from above (the guard grows);
     `how` says which.
-  - short_onoise_uvrms: the pads' noise with the short on, per seed.
+  - short_onoise_uvrms: the pads' noise with the short on, per seed
+    (short_noise.short_onoise_uvrms, or testpath's in an older record).
 Without the record the table says so (mismatch: null) and the procedure
 gives no limits at that corner.
 
@@ -131,7 +132,8 @@ def spread(values):
 def mismatch_at(samples, corner, gain):
     """The corner's spreads from the record, or None where it lacks them."""
     pad = samples.get(("short_dc", corner, "pad_dc_mv"))
-    noise = samples.get(("testpath", corner, "short_onoise_uvrms"))
+    noise = (samples.get(("short_noise", corner, "short_onoise_uvrms"))
+             or samples.get(("testpath", corner, "short_onoise_uvrms")))
     vos = samples.get(("offset", corner, "vos_mv"))
     if not pad or not noise:
         return None
@@ -147,7 +149,7 @@ def mismatch_at(samples, corner, gain):
     if res is None or nz is None:
         return None
     res["how"] = how
-    nz["how"] = "testpath.short_onoise_uvrms over the record's seeds"
+    nz["how"] = "the shorted state's pad noise (short_noise or testpath) over the record's seeds"
     return {"pad_residual_mv": res, "short_onoise_uvrms": nz}
 
 
