@@ -135,9 +135,9 @@ the logic's benches, as its row says.
      - margins at 1.14 / 1.32 V: tt 0.043 / 0.055, slow 0.037 / 0.051, fast 0.027 / 0.053 V; gm_margin fast 0.021 / 0.033 V; gm_rout at least 46.7 MOhm (fast, 1.14 V); margins_matched 0.039 to 0.048 V over 10 samples at tt. The crossings record is not written yet (signoff/pending, crossings_record)
    * - R2-3
      - the 20 dB input stage passes the adjacent channel at full level: desensitisation by a blocker
-     - not built yet (next issue: a blocker bench, the datasheet's figure)
-     - signoff/pending (blocker_bench, datasheet)
-     - not built yet
+     - the blocker bench: a 1 mV wanted tone at 2 kHz and a 25 kHz tone (peak EMF of the 2 kOhm source) raised by steps of sqrt(2) until the wanted tone falls 1 dB, interpolated; ``make blocker`` records it at tt, slow and fast
+     - no row (a recorded figure of the datasheet, as the review asks): doc/blocker.md
+     - 1 dB of desensitisation at 24.4 / 21.4 / 32.9 mV peak of the 25 kHz tone's EMF at tt / slow / fast (the record of commit 500c82c, transients, input stage extracted; the review's hand estimate was about 20 mV at slow). The fall jumps from 0.2 to 3 dB between 20 and 28 mV at tt (0.6 to 5.9 at slow), where the ladder's first cells leave their linear range, so the interpolated level is known only to lie between those two levels
    * - R2-4
      - every bench picks its code at its own temperature; the part is trimmed once at 27 C
      - fixed_trim bench: the code picked at 27 C in the corner's process and supply, the response judged at the corner's temperature; notch_adjacent says it is a figure of the corner's own pick
@@ -152,7 +152,7 @@ the logic's benches, as its row says.
      - stab_input and stab_input_cm broke their loops by ``alter`` on device names, which an extracted, renumbered netlist does not have; op_margins would count a layout's dummies
      - the benches rewrite, in a copy of the netlist they simulate, the rppd found between the feedback node and the gate (gx-g1x, gy-g1y, cms-cmg); gx, gy, g1x, g1y, cms, cmg are labelled on metal in the layout's top cell; op_margins reads the devices of the netlist it simulates and leaves out those whose drain is their source
      - stab_input, stab_input_cm, input_loop and margins rows with the layout key set; a test of the break on a made-up netlist
-     - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes. stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
+     - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes; stab_input and stab_input_cm now break the loop in the whole circuit's extracted stage (STAB_FIGURES). op_margins also leaves out diodes whose gate is on either channel terminal: Magic wrote one finger of XMNL with drain and source swapped, which read as a saturated device 4.7 mV short (failure notes, Benches 17) stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
    * - R2-7
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)
@@ -172,4 +172,4 @@ the logic's benches, as its row says.
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
-     - open: the skew bench fails at ss MOS with bcs passives, where the whole circuit's .op lands in the bias's zero state after nl_gm's third cut; op_margins' own check refuses it (signoff/pending, the four skew rows, with the second cut's figures)
+     - SKEW_FIGURES. The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80 (signoff/pending, crossing_gm_noise_ffwcs)
