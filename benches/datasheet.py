@@ -209,10 +209,7 @@ def main(build):
               "Output spectrum of the THD bench at tt (transient, input stage extracted):", "",
               "![THD spectrum](img/thd_spectrum.png)", "",
               "The drawn input stage:", "", "![layout](img/nl_input_layout.png)", "", END]
-    sheet = ROOT / "doc/datasheet.md"
-    text = sheet.read_text()
-    a, b = text.index(BEGIN), text.index(END) + len(END)
-    sheet.write_text(text[:a] + "\n".join(lines) + text[b:])
+    results_table.replace_between(ROOT / "doc/datasheet.md", BEGIN, END, lines)
 
 
 if __name__ == "__main__":

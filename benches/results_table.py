@@ -115,10 +115,15 @@ def main(build):
     for config in CONFIGS:
         lines += table(config, build / config) + [""]
     lines += [END]
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    a, b = text.index(BEGIN), text.index(END) + len(END)
-    readme.write_text(text[:a] + "\n".join(lines) + text[b:])
+    replace_between(ROOT / "README.md", BEGIN, END, lines)
+
+
+def replace_between(path, begin, end, lines):
+    """Rewrite the part of a file from the line `begin` to the line `end`
+    (both included; lines holds them) with lines."""
+    text = Path(path).read_text()
+    a, b = text.index(begin), text.index(end) + len(end)
+    Path(path).write_text(text[:a] + "\n".join(lines) + text[b:])
 
 
 if __name__ == "__main__":
