@@ -194,8 +194,12 @@ def run_bench(bench, name, folder, netlist, schematic=False):
         found = figures(run.stdout)
     elif "deck" in entry:
         text = deck_text(ROOT / entry["deck"], header, netlist)
+        # the deck's own cards and the project files it includes, not the
+        # cells' netlist, which holds every cell of the bench (a deck that
+        # never names a drawn cell, as gm_cell, simulates no drawn node)
         included = "\n".join(Path(p).read_text() for p in re.findall(rf"^\.include\s+({re.escape(str(ROOT))}/\S+)",
-                                                                     text, re.M | re.I))
+                                                                     text, re.M | re.I)
+                              if Path(p).resolve() != Path(netlist).resolve())
         cards = re.sub(r"(?m)^\s*\*.*$", "", text + "\n" + included)
         drawn = [] if schematic else [c for c in drawn_cells() if re.search(rf"\b{c}\b", cards, re.I)]
         if drawn:

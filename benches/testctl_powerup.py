@@ -111,7 +111,9 @@ CBOK bias_ok 0 5f
 AIN [tck trst_n tdi tld bias_ok] [d_tck d_trst_n d_tdi d_tld d_bias_ok] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.2n fall_delay=0.2n
 ATC [d_tck d_trst_n d_tdi d_tld d_bias_ok] [d_en d_short d_sel d_tdo d_unknown] testctl
-.model testctl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+* the compiled register by its name in the run's folder (ngspice's working
+* folder): ngspice lowercases the netlist, so a path with capitals fails
+.model testctl d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
 * the register's outputs: CMOS levels with 1 ns edges, into nl_top's test
 * pins through 1 kOhm (as the trim drivers); unknown and tdo unloaded
 AOUT [d_en d_short d_sel d_tdo d_unknown] [en_drv short_drv sel_drv tdo unknown] bridge_out
