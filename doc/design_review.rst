@@ -152,7 +152,7 @@ the logic's benches, as its row says.
      - stab_input and stab_input_cm broke their loops by ``alter`` on device names, which an extracted, renumbered netlist does not have; op_margins would count a layout's dummies
      - the benches rewrite, in a copy of the netlist they simulate, the rppd found between the feedback node and the gate (gx-g1x, gy-g1y, cms-cmg); gx, gy, g1x, g1y, cms, cmg are labelled on metal in the layout's top cell; op_margins reads the devices of the netlist it simulates and leaves out those whose drain is their source
      - stab_input, stab_input_cm, input_loop and margins rows with the layout key set; a test of the break on a made-up netlist
-     - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes; stab_input and stab_input_cm now break the loop in the whole circuit's extracted stage (STAB_FIGURES). op_margins also leaves out diodes whose gate is on either channel terminal: Magic wrote one finger of XMNL with drain and source swapped, which read as a saturated device 4.7 mV short (failure notes, Benches 17) stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
+     - input_loop's break is made in the extracted netlist at every corner (83.5 / 90.4 / 75.0 deg); the layout's top cell carries the fifteen labels (tests/test_layout.py); the break test passes; stab_input and stab_input_cm now break the loop in the whole circuit's extracted stage (stab_input 83.5 / 90.4 / 75.0 deg, stab_input_cm 89.2 / 95.5 / 82.4 deg, the CI run of ed1352d). op_margins also leaves out diodes whose gate is on either channel terminal: Magic wrote one finger of XMNL with drain and source swapped, which read as a saturated device 4.7 mV short (failure notes, Benches 17) stab_input and stab_input_cm run on the schematic while the whole circuit stays there (extracted_whole_circuit); at tt and fast they ran on the extracted stage too, 83.6 / 75.2 deg (signoff sim, before that row was listed)
    * - R2-7
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)

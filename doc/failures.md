@@ -322,6 +322,18 @@ Figures name the run that showed them (all schematic unless said).
     periods after 1 ms), levels by steps of sqrt(2), and patience = 2 in
     signoff/nesbit.toml; no row depends on the bench.
 
+19. **The skew bench refused gm_cell in CI** (the clean-clone CI run of
+    ed1352d, stopped): with nl_input's layout key, the skew bench's cells
+    include the extracted input stage, and its guard against running a
+    plain deck on a drawn cell read the whole cells netlist, which names
+    nl_input. Fix: the guard reads the deck and the project files it
+    includes, not the cells' netlist (gm_cell names no drawn cell).
+20. **testctl_powerup could not open its compiled register in CI** (the
+    same run: 'Unable to open input file' at tt and fast): ngspice
+    lowercases the netlist, and the clean clone's folder had capitals.
+    Fix: d_cosim gets the file's name in the run's folder, ngspice's
+    working folder.
+
 ## nl_testctl
 
 1. **The register never moved inside ngspice.** In the first d_cosim probe
