@@ -108,12 +108,15 @@ Review of the first landed circuit, and of the plan for the drawn core
 R2-1 to R2-10. Figures are from the ``.ci/run`` of commit eb20c70 on a clean
 clone (``signoff run`` of signoff/nesbit.toml, whole circuit on the blocks'
 schematics, and of signoff/nl_input.toml, the input stage extracted from its
-layout), at tt / slow / fast unless said. The whole-circuit rows do not yet
-run on the extracted stage: its operating point does not converge at slow
-(signoff/pending, extracted_whole_circuit). R2-3, R2-7 and R2-8 belong to the next issue (the
-blocker bench and the test procedure): their part is not built yet and
-stands in signoff/pending. R2-9's figures are from ``signoff sim`` runs of
-the logic's benches, as its row says.
+layout), at tt / slow / fast unless said, or from the run a row names. Since
+then the whole circuit runs with the input stage extracted (its layout key in
+signoff/nesbit.toml; every operating point from a power-up, failure notes,
+Benches 12); no whole CI run of it finished in this session, so the rows
+below that name the extracted whole circuit quote ``signoff sim`` runs or
+the CI run of ed1352d, stopped after its benches had run. R2-7 to R2-9 are
+built (the test procedure and the test-control logic); the procedure's
+limits wait for the pad noise's spread (signoff/pending,
+test_procedure_limits).
 
 .. list-table::
    :header-rows: 1
@@ -172,4 +175,4 @@ the logic's benches, as its row says.
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
-     - SKEW_FIGURES. The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80 (signoff/pending, crossing_gm_noise_ffwcs)
+     - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80 (signoff/pending, crossing_gm_noise_ffwcs)
