@@ -111,9 +111,10 @@ schematics, and of signoff/nl_input.toml, the input stage extracted from its
 layout), at tt / slow / fast unless said, or from the run a row names. Since
 then the whole circuit runs with the input stage extracted (its layout key in
 signoff/nesbit.toml; every operating point from a power-up, failure notes,
-Benches 12); no whole CI run of it finished in this session, so the rows
-below that name the extracted whole circuit quote ``signoff sim`` runs or
-the CI run of ed1352d, stopped after its benches had run. R2-7 to R2-9 are
+Benches 12); the rows below that name the extracted whole circuit quote
+``signoff sim`` runs or the CI run of ed1352d (stopped after its benches had
+run); the clean-clone CI run of 648d8bc ends SIGNOFF PASS on both
+configurations with it, and README's table comes from that run. R2-7 to R2-9 are
 built (the test procedure and the test-control logic); the procedure's
 limits wait for the pad noise's spread (signoff/pending,
 test_procedure_limits).
