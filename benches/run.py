@@ -358,6 +358,25 @@ def bench_func():
     emit("adjacent_dbc", 20 * math.log10(adj / w))
 
 
+def settled_window(names, values, nodes, what):
+    """The kept end of a power-up (power_up with keep): time and each of
+    `nodes` (raw-file names), and each node's time average, after checking
+    that the window holds at least 20 points over about 100 us and that the
+    bias (v(xdut.ibn)) is alive in it. `what` names the run in errors."""
+    want = ("time", "v(xdut.ibn)", *nodes)
+    missing = [n for n in want if n not in names]
+    if missing:
+        raise BenchError(f"{what}'s raw file lacks {', '.join(missing)}")
+    col = {n: values[:, names.index(n)] for n in want}
+    t = col["time"]
+    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
+        raise BenchError(f"{what} kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
+    mean = {n: np.trapezoid(col[n], t) / (t[-1] - t[0]) for n in want[1:]}
+    if mean["v(xdut.ibn)"] < 0.25:
+        raise BenchError(f"the bias is dead in {what} (ibn {mean['v(xdut.ibn)']:.4g} V)")
+    return col, mean
+
+
 def bench_offset():
     """Input-referred offset of the whole circuit, untrimmed, one mismatch
     sample a run: nl_top powered up with no signal, test pins open, trim
@@ -367,20 +386,11 @@ def bench_offset():
     sample's own gain at 200 Hz, from .ac about the operating point that
     Newton finds from the end of that power-up; the bias bus and the
     output's differential DC must agree between the two."""
-    names, values = power_up(stop=1.5e-3, keep=1.4e-3)
-    col = {n: values[:, names.index(n)] for n in ("time", "v(outp)", "v(outn)", "v(xdut.ibn)")
-           if n in names}
-    if len(col) != 4:
-        raise BenchError("offset: the power-up's raw file lacks time, v(outp), v(outn) or v(xdut.ibn)")
-    t, vd, vbn = col["time"], col["v(outp)"] - col["v(outn)"], col["v(xdut.ibn)"]
-    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
-        raise BenchError(f"offset: the power-up kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
-    span = t[-1] - t[0]
-    vout = np.trapezoid(vd, t) / span
-    vbn_tran = np.trapezoid(vbn, t) / span
+    col, mean = settled_window(*power_up(stop=1.5e-3, keep=1.4e-3), ("v(outp)", "v(outn)"), "offset: the power-up")
+    vd = col["v(outp)"] - col["v(outn)"]
+    vout = mean["v(outp)"] - mean["v(outn)"]
+    vbn_tran = mean["v(xdut.ibn)"]
     drift = float(np.max(vd) - np.min(vd))
-    if vbn_tran < 0.25:
-        raise BenchError(f"offset: the bias is dead in the power-up (ibn {vbn_tran:.4g} V)")
     if drift > 2e-3:
         raise BenchError(f"offset: the output has not settled ({drift:.3g} V of drift over the last 100 us)")
     body = """
@@ -533,17 +543,10 @@ echo "short_onoise_uvrms = $&onz"
     emit("short_onoise_uvrms", logged(log, "short_onoise_uvrms", "testpath"))
 
     # ---- the shorted state's offset transfer and pad levels (R2-7, R2-8) ----
-    want = ("time", "v(tpadp)", "v(tpadn)", "v(xdut.ibn)")
-    if any(n not in names for n in want):
-        raise BenchError("testpath: the shorted power-up's raw file lacks time, v(tpadp), v(tpadn) or v(xdut.ibn)")
-    t, padp, padn, vbn = (values[:, names.index(n)] for n in want)
-    if len(t) < 20 or t[-1] - t[0] < 0.9e-4:
-        raise BenchError(f"testpath: the shorted power-up kept {len(t)} points over {t[-1] - t[0]:.3g} s, not 100 us")
-    span = t[-1] - t[0]
-    padp_tran, padn_tran, vbn_tran = (np.trapezoid(x, t) / span for x in (padp, padn, vbn))
+    col, mean = settled_window(names, values, ("v(tpadp)", "v(tpadn)"), "testpath: the shorted power-up")
+    padp, padn = col["v(tpadp)"], col["v(tpadn)"]
+    padp_tran, padn_tran, vbn_tran = mean["v(tpadp)"], mean["v(tpadn)"], mean["v(xdut.ibn)"]
     drift = float(np.ptp(padp - padn))
-    if vbn_tran < 0.25:
-        raise BenchError(f"testpath: the bias is dead in the shorted power-up (ibn {vbn_tran:.4g} V)")
     if drift > 2e-3 or max(np.ptp(padp), np.ptp(padn)) > 5e-3:
         raise BenchError(f"testpath: the pads have not settled in the shorted power-up ({drift:.3g} V of "
                          f"differential drift over the last 100 us)")
