@@ -74,7 +74,16 @@ KLU = ".option klu rshunt=1e12"
 # for ngspice's own ramped transient, same gain to 1e-6 dB). A 0.3 ms
 # power-up left the ladder's common mode unsettled and Newton needed gmin
 # stepping, about 66 s a trim code there.
+# The power-up's own accuracy: reltol 1e-3 (the header's 1e-4 holds for
+# every other deck) and steps up to 10 us, against 1e-4 and 2 us before.
+# At tt its end moved by at most 7.5 uV on any node and 3 nV on the
+# differential output, and it took 12.7 s against about 50 s; Newton starts
+# from it, so no figure rests on the power-up's precision. A kept window
+# (offset, testpath) is written at 1 us intervals (ngspice's linearize, from
+# the steps it took), the points that its means and drift checks read.
 POWER_UP_S = 1e-3
+POWER_UP_OPTIONS = ".option method=gear reltol=1e-3"
+POWER_UP_MAX_STEP = 10e-6
 _powerups = {}
 _nodesets = {}
 
@@ -149,11 +158,12 @@ def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
     folder = Path(env("SIGNOFF_DIR"))
     name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
+    even = "\nlinearize" if keep is not None else ""
     body = f"""{pins}
-.option method=gear
+{POWER_UP_OPTIONS}
 .control
 set num_threads=1
-tran 1u {stop:g} {start:g} 2u
+tran 1u {stop:g} {start:g} {POWER_UP_MAX_STEP:g}{even}
 set filetype=ascii
 write {name}.raw
 .endc"""
@@ -317,20 +327,40 @@ print all
         raise BenchError(f"noise: the blocks' shares add to {covered:.4g} V, not the total {total:.4g} V")
 
 
-def tran_settled(name, title, code, params, stop, save, pins=""):
+def tran_settled(name, title, code, params, stop, save, pins="", ramp=True, step="0.5u"):
+    """A transient of the whole circuit with the bench's tones: from 0 V
+    (the fixture's ramps) when `ramp`, else from the operating point that
+    Newton finds from the power-up's .nodeset at this code; steps up to
+    `step`. Returns (t, differential output)."""
     body = f"""{pins}
 .option method=gear reltol=1e-4
 .save {save}
 .control
 set num_threads=1
-tran 0.5u {stop} 0 0.5u
+tran {step} {stop} 0 {step}
 wrdata {name}.txt v(outp,outn) v(xdut.ibn)
 .endc"""
-    ngspice(name, deck(title, body, code, dict(params, ramp=1)))
+    ngspice(name, deck(title, body, code, dict(params, ramp=1 if ramp else 0), pins=pins))
     t, (vout, vbn) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / f"{name}.txt")
     if np.mean(vbn[t > 0.8 * t[-1]]) < 0.25:
         raise BenchError(f"{name}: the bias is dead at the end of the run (ibn low)")
     return t, vout
+
+
+# THD from the operating point: the 2 kHz tone starts at t = 0 on the
+# settled circuit, and 1.5 ms later (the ladder's slowest mode is about
+# 0.3 ms) four periods are read. With steps up to 2 us this gave -54.399 dBc
+# at tt, against -54.400 dBc from the 4.5 ms power-up with 0.5 us steps
+# that it replaces (run of 648d8bc), in a sixth of the time; HD3 and the
+# output swing agreed to 0.002 dB and 0.002 mV.
+THD_STOP, THD_SETTLE, THD_STEP = "3.5m", 1.5e-3, "2u"
+# func stays a power-up with 0.5 us steps: its adjacent tone sits near the
+# upper notch, where the step moves the figure (at tt, trapezoidal: -77.44,
+# -77.86, -79.35 dBc at 0.5, 1 and 2 us; the .ac's -76.5). Both tones have
+# settled 1.5 ms after the ramp: the 1.5-3.5 ms window read the 2.5-4.5 ms
+# window's figures to 0.004 dB (tt) and 0.09 dB (slow, adjacent tone) in
+# the run of 648d8bc.
+FUNC_STOP, FUNC_SETTLE = "3.5m", 1.5e-3
 
 
 def bench_thd():
@@ -339,20 +369,21 @@ def bench_thd():
     f, h = resp[code]
     g = 10 ** (measure.gain_at_db(f, db(h), 2e3) / 20)
     amp = 0.1 / g              # 100 mV peak = 200 mVpp differential at the output
-    t, v = tran_settled("thd", "thd: 2 kHz for 200 mVpp differential output", code,
-                        dict(a1=f"{amp:.6g}"), "4.5m", "v(outp) v(outn) v(xdut.ibn)")
-    thd, hd = measure.thd_dbc(t, v, 2e3, harmonics=5, settle=2.5e-3)
+    t, v = tran_settled("thd", "thd: 2 kHz for 200 mVpp differential output, from the operating point", code,
+                        dict(a1=f"{amp:.6g}"), THD_STOP, "v(outp) v(outn) v(xdut.ibn)", ramp=False,
+                        step=THD_STEP)
+    thd, hd = measure.thd_dbc(t, v, 2e3, harmonics=5, settle=THD_SETTLE)
     emit("thd_dbc", thd)
     emit("hd3_dbc", hd[3])
-    emit("vout_mvpp", 2e3 * measure.tone_amplitudes(t, v, [2e3], settle=2.5e-3)[2e3])
+    emit("vout_mvpp", 2e3 * measure.tone_amplitudes(t, v, [2e3], settle=THD_SETTLE)[2e3])
 
 
 def bench_func():
     code = pick(sweep_codes("func_pick", lo=1e3, hi=1e5, per_decade=50))
     a = 0.01
     t, v = tran_settled("func", "func: power-up, 2 kHz wanted and 25 kHz adjacent tones, test pins open",
-                        code, dict(a1=a, a2=a), "4.5m", "v(outp) v(outn) v(xdut.ibn)")
-    amp = measure.tone_amplitudes(t, v, [2e3, 25e3], settle=2.5e-3)
+                        code, dict(a1=a, a2=a), FUNC_STOP, "v(outp) v(outn) v(xdut.ibn)")
+    amp = measure.tone_amplitudes(t, v, [2e3, 25e3], settle=FUNC_SETTLE)
     w, adj = amp[2e3], amp[25e3]
     emit("gain_db", 20 * math.log10(w / a))
     emit("adjacent_dbc", 20 * math.log10(adj / w))
@@ -380,15 +411,18 @@ def settled_window(names, values, nodes, what):
 def bench_offset():
     """Input-referred offset of the whole circuit, untrimmed, one mismatch
     sample a run: nl_top powered up with no signal, test pins open, trim
-    code 3 (the code moves no DC). The output's differential DC is averaged
-    over the last 100 us of a 1.5 ms power-up (the ladder's slowest mode,
-    about 0.3 ms, has settled by then) and referred to the input by this
-    sample's own gain at 200 Hz, from .ac about the operating point that
-    Newton finds from the end of that power-up; the bias bus and the
-    output's differential DC must agree between the two."""
+    code 3 (the code moves no DC). The circuit powers up for 1.5 ms (the
+    ladder's slowest mode, about 0.3 ms, has settled by then); Newton finds
+    the operating point from its end, and that operating point's
+    differential output DC is referred to the input by this sample's own
+    gain at 200 Hz (.ac about it). The power-up's last 100 us must have
+    settled (under 2 mV of drift), and its bias bus and mean differential
+    output must agree with the operating point's: the operating point is
+    the powered-up state, and its figure does not rest on the power-up's
+    looser tolerance (power_up)."""
     col, mean = settled_window(*power_up(stop=1.5e-3, keep=1.4e-3), ("v(outp)", "v(outn)"), "offset: the power-up")
     vd = col["v(outp)"] - col["v(outn)"]
-    vout = mean["v(outp)"] - mean["v(outn)"]
+    vout_tran = mean["v(outp)"] - mean["v(outn)"]
     vbn_tran = mean["v(xdut.ibn)"]
     drift = float(np.max(vd) - np.min(vd))
     if drift > 2e-3:
@@ -411,9 +445,10 @@ echo "gain_200hz_db = $&gdb"
     gdb = logged(log, "gain_200hz_db", "offset")
     if abs(vbn_op - vbn_tran) > 0.02 * vbn_tran:
         raise BenchError(f"offset: the operating point's ibn ({vbn_op:.4g} V) is not the power-up's ({vbn_tran:.4g} V)")
-    if abs(vout_op - vout) > max(0.05 * abs(vout), 20e-6):
+    if abs(vout_op - vout_tran) > max(0.05 * abs(vout_tran), 20e-6):
         raise BenchError(f"offset: the operating point's output DC ({vout_op:.4g} V) is not the power-up's "
-                         f"({vout:.4g} V)")
+                         f"({vout_tran:.4g} V)")
+    vout = vout_op
     emit("vout_v", vout)
     emit("vbn_v", vbn_tran)
     emit("vdrift_v", drift)
@@ -863,26 +898,30 @@ wrdata {fn}.txt t
 def cm_step(folder, group, nodes, ends):
     """DR-3's transient check: with every loop closed, a 100 nA common-mode
     current step into each node of the group (trim code 0, the least
-    capacitance) at 150 us, after the bias (about 50 us) and the loops have
-    settled; returns the overshoot of the
-    group's mean common mode over its final shift, in percent."""
+    capacitance) at 20 us, from the operating point that Newton finds from
+    the power-up's .nodeset (the injections carry no DC), and 50 us after
+    it; returns the overshoot of the group's mean common mode over its
+    final shift, in percent. (Until commit 648d8bc the deck powered up and
+    stepped at 150 us; at tt the step from the operating point read 0.469,
+    6.663 and 7.010 % against 0.469, 6.672 and 7.017 %, in a third of the
+    time.)"""
     inj = [f"Ginj_{n}{side} 0 {n}{side} cmstep 0 100n" for n in nodes for side in "pn"]
     path = folder / f"ladder_cmstep_{group}.spice"
     path.write_text(ladder_variant((ROOT / "cells/nl_ladder.spice").read_text(), "cmstep", inj))
     mean = " + ".join(f"v({p})+v({q})" for p, q in ends.values())
-    body = f"""Vstep cmstep 0 dc 0 pwl(0 0 150u 0 150.01u 1)
+    body = f"""Vstep cmstep 0 dc 0 pwl(0 0 20u 0 20.01u 1)
 .option method=gear
 .control
 set num_threads=1
-tran 0.1u 200u 0 0.1u
+tran 0.1u 70u 0 0.1u
 let cm = ({mean}) / {2 * len(ends)}
 wrdata cmstep_{group}.txt cm
 .endc"""
-    ngspice(f"cmstep_{group}", deck(f"stab_gm_cm: common-mode current step into group {group}", body, 0,
-                                    dict(ramp=1), ladder=path))
+    ngspice(f"cmstep_{group}", deck(f"stab_gm_cm: common-mode current step into group {group}, from the "
+                                    "operating point", body, 0, ladder=path))
     t, (cm,) = measure.read_wrdata(folder / f"cmstep_{group}.txt")
-    before = np.mean(cm[(t > 140e-6) & (t < 150e-6)])
-    after = cm[t > 150e-6] - before
+    before = np.mean(cm[(t > 10e-6) & (t < 20e-6)])
+    after = cm[t > 20e-6] - before
     final = np.mean(after[-20:])
     if abs(final) < 1e-6:
         raise BenchError(f"stab_gm_cm: the step moved group {group}'s common mode by {final:.3g} V, too little to judge")
