@@ -202,7 +202,9 @@ circuit from 0 V (the fixture's supply ramp, 1 ms, at trim codes 0 and 7 or
 at its own code and test pins), and each deck that needs an operating point
 takes the end of that run as .nodeset, each trim bank's switch nodes in
 their own code's state; Newton then converges beside the powered-up
-solution. A deck that falls back to ngspice's 10 us transient operating
+solution. The power-up itself runs at a looser tolerance (reltol 1e-3,
+steps up to 10 us: its end moved by under 8 uV at tt), since Newton
+refines it and no figure rests on it. A deck that falls back to ngspice's 10 us transient operating
 point fails (failure notes, Benches 12). The measurement code is
 `measure/` (numpy, scipy), tested by pytest on spectra made up in
 `tests/cases/`.
@@ -211,16 +213,16 @@ point fails (failure notes, Benches 12). The measurement code is
 |---|---|
 | ac | .ac at codes 0-7, pick; gain at 2 kHz, ripple 0.5-7 kHz, attenuation from 20 kHz, f-3dB, both notch frequencies |
 | noise | .noise at the picked code, input-referred 1-8 kHz, source included; each block's share |
-| thd | transient at 200 mVpp differential output, 2 kHz, FFT of whole periods after 2.5 ms |
-| func | power-up ramp, 2 kHz and 25 kHz tones of 10 mV each, test pins open; gain and adjacent-channel ratio |
-| offset | the output's DC over the last 100 us of a 1.5 ms power-up, 30 fixed-seed mismatch samples, referred by each sample's own gain at 200 Hz |
+| thd | transient from the operating point at 200 mVpp differential output, 2 kHz, FFT of the whole periods after 1.5 ms (3.5 ms run) |
+| func | power-up ramp, 2 kHz and 25 kHz tones of 10 mV each, test pins open; gain and adjacent-channel ratio over the whole periods after 1.5 ms (3.5 ms run) |
+| offset | the output's DC at the operating point reached from a 1.5 ms power-up (whose last 100 us must have settled and agree with it), 30 fixed-seed mismatch samples, referred by each sample's own gain at 200 Hz |
 | power | 1 ms transient from power-up, mean of the last 100 us |
 | testpath | .ac at 4 kHz, test_en high: pad over main output, both mux settings; the shorted-input state's gain and pad noise (.noise), its offset transfer (pad DC per volt of input-referred offset, a DC source in series with one input gate) and each pad's settled DC; each state of the test pins from its own power-up |
 | stab_input, stab_input_cm | Middlebrook's double injection at the input stage's loops, inside the whole nl_top in the receiver's fixture (real source and load); the loop broken at the rppd found between feedback node and gate, in a copy of the netlist simulated; T at 2 kHz |
 | input_loop | the same on the drawn block alone (nl_input.toml): source, nl_bias, the ladder's two input cells, the test path off, wires; and the extracted stage's gain against its schematic's |
 | fixed_trim | the code picked at 27 C, the response at the corner's own temperature (design review R2-4) |
 | skew | op_margins and gm_cell under headers of its own: ss MOS with bcs passives, ff MOS with wcs passives (design review R2-10) |
-| stab_gm_cm | the cells' CM loops in place, all sense pins of a node group ({V1,V3,V5}, {VL2}, {VL4}) broken by one probe, codes 0 and 7 |
+| stab_gm_cm | the cells' CM loops in place, all sense pins of a node group ({V1,V3,V5}, {VL2}, {VL4}) broken by one probe, codes 0 and 7; a CM current step into each group from the operating point |
 | startup | supply ramps of 1 us and 1 ms from 0 V; IREF and its settling time |
 | op_margins | least Vds - Vdsat of every block, normal and test mode, each from its own power-up's operating point (the bias checked alive); devices read from the netlist simulated, dummies and diodes (gate on either channel terminal) left out; at 1.14 and 1.32 V, and with 10 mismatch samples at tt |
 | blocker | a 1 mV wanted tone at 2 kHz and a 25 kHz tone raised by steps of sqrt(2) from 10 mV until the wanted tone falls 1 dB; no row, a recorded figure (design review R2-3, `make blocker`) |
