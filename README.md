@@ -202,9 +202,9 @@ circuit from 0 V (the fixture's supply ramp, 1 ms, at trim codes 0 and 7 or
 at its own code and test pins), and each deck that needs an operating point
 takes the end of that run as .nodeset, each trim bank's switch nodes in
 their own code's state; Newton then converges beside the powered-up
-solution. The power-up itself runs at a looser tolerance (reltol 1e-3,
-steps up to 10 us: its end moved by under 8 uV at tt), since Newton
-refines it and no figure rests on it. A deck that falls back to ngspice's 10 us transient operating
+solution. The power-up takes steps up to 10 us (its end moved by under
+8 uV at tt against 2 us steps); one whose step collapses runs again with
+2 us steps and says so. A deck that falls back to ngspice's 10 us transient operating
 point fails (failure notes, Benches 12). The measurement code is
 `measure/` (numpy, scipy), tested by pytest on spectra made up in
 `tests/cases/`.

@@ -413,3 +413,13 @@ LVS, or by the script's own check of touching nets):
    the tanh is set to compress 1 dB where the stage's own transfer does
    (vlin 1.58 V at tt); beyond that point the model's output goes on
    rising past the stage's hard limit, which the compression record says.
+21. **A looser power-up let ngspice's step collapse at slow**
+    (`signoff sim signoff/nesbit.toml offset --corner slow --samples 30`
+    with the power-up at reltol 1e-3 and steps up to 10 us, to shorten CI;
+    then ac at slow): "Timestep too small" near 0.42 ms ("trouble with
+    node inp") in 26 of 30 samples and at code 0 of the nominal slow
+    corner; at reltol 3e-4, in two of four samples. The same decks at the
+    header's reltol 1e-4 ran through with steps up to 10 us as with 2 us.
+    Fix: the power-up keeps reltol 1e-4 and takes steps up to 10 us (22 s
+    at tt against about 50 s, its end within 7.4 uV); one whose step
+    collapses all the same runs again with 2 us steps and says so.
