@@ -25,20 +25,28 @@ XMTM vtn vtn tm vss sg13_lv_nmos w=16u l=8u ng=2
 XRTM tm vss vss rhigh w=1u l=82u
 
 * FOLD SOURCES
-* 11 IU = 13.75 uA: units of the P master MPM (40u/4u in 10u fingers
-* over rhigh 1u/67u, 0.12 V at tt)
-* W/L 110 puts PSP's Vdsat at 0.14 V at fast (0.16 V at W/L 55) and 1760 um2 halves
-* their 1/f noise; 0.12 V of degeneration (0.14 V in the second cut) gives the stack
-* 0.025 V more room at fast: these set the noise of the cell
-XMP1 fp vpm p1 vdd sg13_lv_pmos w=440u l=4u ng=44
-XRP1 p1 vdd vss rhigh w=10.2u l=67u
-XMP2 fn vpm p2 vdd sg13_lv_pmos w=440u l=4u ng=44
-XRP2 p2 vdd vss rhigh w=10.2u l=67u
+* 11 IU = 13.75 uA: units of the P master MPM (160u/4u in 10u fingers over rhigh
+* 1.92u/150u, 0.136 V at tt). These set the noise of the cell: with ff MOS and wcs
+* passives at 85 C, 1.32 V (the crossings record's worst case: the third cut read
+* 81.95 nV/rtHz there) .noise gave the fold sources 49 % of the noise power (RP
+* thermal 26 %, MP 19 %, half of it 1/f, RP's 1/f 3 %), RD 15 %, sinks 18 %, tails
+* 15 %, the pair 3 % (fourth cut: 76.7 nV/rtHz there)
+* MP: W/L 440 puts PSP's Vdsat at 0.128 V at fast, 1.14 V (0.144 V at the third
+* cut's W/L 110), and 7040 um2 quarter their 1/f noise; the 0.016 V gained pays for
+* 0.136 V of degeneration (0.12 V in the third cut), so the fold source keeps its
+* room (gm_cell: 0.042 V at fast, 1.14 V; 0.033 V with ss MOS and bcs passives)
+XMP1 fp vpm p1 vdd sg13_lv_pmos w=1760u l=4u ng=176
+* RP: 22 unit widths at the master's length (1/11 of RPM); 3048 um2 quarter the
+* rhigh 1/f noise that its DC current brings (the third cut's 10.2u/67u, 683 um2)
+XRP1 p1 vdd vss rhigh w=20.32u l=150u
+XMP2 fn vpm p2 vdd sg13_lv_pmos w=1760u l=4u ng=176
+XRP2 p2 vdd vss rhigh w=20.32u l=150u
 * P master, a plain diode: its Vds is about 0.25 V above the fold sources', which at
-* gm/gds about 100 and 0.12 V of degeneration skews the copy by about 1 %, 2 mV of CM
-* against the CMFB (a low-voltage cascode here had no Vds left at fast)
-XMPM vpm vpm pm vdd sg13_lv_pmos w=40u l=4u ng=4
-XRPM pm vdd vss rhigh w=1u l=67u
+* gm/gds about 100 and 0.14 V of degeneration skews the copy by about 1 %, 2 mV of CM
+* against the CMFB (a low-voltage cascode here had no Vds left at fast). One unit:
+* 16 fingers of the fold sources' 10u over rhigh of 2 unit widths, 150u long
+XMPM vpm vpm pm vdd sg13_lv_pmos w=160u l=4u ng=16
+XRPM pm vdd vss rhigh w=1.92u l=150u
 * its current: one tail-master unit (not an ibn copy: the fold current is then 11/7 of
 * the pair current by ratio); MPMK, a cascode on vnc, gives it about the Vds of the
 * tails (within 0.02 V at slow and fast), since NMOS gm/gds is only about 40 here.
@@ -97,8 +105,8 @@ XRGP gh vnc vss rhigh w=1u l=88u
 XMGH gr gr gh vss sg13_lv_nmos w=128u l=4u ng=16
 * source of gr: 2 units of the P master (IU into MGH, IU into MGR); it stands where
 * the fold sources stand, so its margin is theirs
-XMGT gr vpm gt vdd sg13_lv_pmos w=80u l=4u ng=8
-XRGT gt vdd vss rhigh w=1.92u l=67u
+XMGT gr vpm gt vdd sg13_lv_pmos w=320u l=4u ng=32
+XRGT gt vdd vss rhigh w=3.76u l=150u
 * MGR: one quarter of a P cascode (IU), diode
 XMGR vpc vpc gr vdd sg13_lv_pmos w=64u l=4u ng=4
 * sink of vpc: one tail-master unit, so MGH's current, 2 P units less 1 tail unit, is
