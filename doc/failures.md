@@ -159,6 +159,33 @@ Figures name the run that showed them (all schematic unless said).
     and the ac bench at slow read a gain of -136.8 dB. Fix: both on vnc,
     W/L 40 at IU so their Vgs is 0.07 V below the pair's; the tails' Vds
     is then matched within 0.02 V at slow and fast.
+18. **Noise 81.95 nV/rtHz with ff MOS and wcs passives, 85 C, 1.32 V**
+    (the crossings record on eb17ea7, gm_cell; the cell's budget is 80, and
+    tt / slow / fast read 72.1 / 75.2 / 68.1). Every current follows
+    T/R_rhigh and every degeneration drop T, so a degenerated source's
+    thermal noise current, about 4kT*I/V_R, goes as T/R_rhigh while Gu goes
+    as 1/R_rhigh: the input-referred noise power goes as T*R_rhigh, highest
+    hot with wcs rhigh (1485 Ohm/sq at 85 C against 1360 at 27 C: 1.30x
+    tt's power, 72.1 x 1.14 = 82). ngspice's per-device .noise output
+    there (a summary point per device, each spectrum integrated over
+    1-8 kHz) gave the fold sources 49 % of the noise power (RP thermal
+    26 %, MP 19 %, about half of it 1/f, RP's 1/f 3 %), RD 15 %, the sinks
+    18 %, the tails 15 %, the pair 3 %; the shares at tt and slow were the
+    same. Fix (fourth cut, the fold sources only): MP W/L 440 (1760u/4u;
+    its master MPM and the gate generator's MGT alike), whose Vdsat falls
+    from 0.144 to 0.128 V at fast, 1.14 V and whose 1/f falls to a
+    quarter; that room pays for 0.136 V of fold degeneration at tt (0.12
+    V); RP four times the area (20.32u/150u over a master of 1.92u/150u)
+    for a quarter of its 1/f. At ff MOS with wcs passives (gm_cell,
+    schematic): MP four times wide 79.5, with the larger drop 77.8, with
+    RP's area 76.7 nV/rtHz. gm_noise 67.3 / 70.9 / 62.5 at tt / slow /
+    fast, the new own row skew_gm_noise_ffwcs 76.7 (skew bench); Gu at tt
+    19.81 uS (19.79 before), supply current 37.35 uA (37.32). The fold
+    source's room in gm_cell: 0.042 V at fast, 1.14 V (0.044 before) and
+    0.033 V with ss MOS and bcs passives (0.038); op_margins at fast with
+    `--at vdd=1.14`: gm_v 0.0252 V, XMGT (0.0274 before), and its ten
+    mismatch samples there 0.0019 to 0.0215 V (0.0031 to 0.0234 before;
+    the margins_matched row runs at tt only).
 
 ## nl_ladder
 
