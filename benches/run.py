@@ -74,16 +74,19 @@ KLU = ".option klu rshunt=1e12"
 # for ngspice's own ramped transient, same gain to 1e-6 dB). A 0.3 ms
 # power-up left the ladder's common mode unsettled and Newton needed gmin
 # stepping, about 66 s a trim code there.
-# The power-up's own accuracy: reltol 1e-3 (the header's 1e-4 holds for
-# every other deck) and steps up to 10 us, against 1e-4 and 2 us before.
-# At tt its end moved by at most 7.5 uV on any node and 3 nV on the
-# differential output, and it took 12.7 s against about 50 s; Newton starts
-# from it, so no figure rests on the power-up's precision. A kept window
-# (offset, testpath) is written at 1 us intervals (ngspice's linearize, from
-# the steps it took), the points that its means and drift checks read.
+# The power-up's steps: up to 10 us, against 2 us before, at the header's
+# reltol 1e-4. At tt its end moved by at most 7.4 uV on any node and 14 nV
+# on the differential output, and it took 22 s against about 50 s; Newton
+# starts from it anyway. A kept window (offset, testpath) is written at
+# 1 us intervals (ngspice's linearize, from the steps it took), the points
+# that its means and drift checks read. A looser reltol (3e-4, 1e-3) was
+# quicker at tt but let the step collapse at slow ("Timestep too small"
+# near 0.42 ms, at code 0 and in most mismatch samples), where 1e-4 ran
+# through (failure notes, Benches 21). A power-up whose step collapses all
+# the same runs again with steps up to 2 us and says so.
 POWER_UP_S = 1e-3
-POWER_UP_OPTIONS = ".option method=gear reltol=1e-3"
-POWER_UP_MAX_STEP = 10e-6
+POWER_UP_FAST = (".option method=gear", 10e-6)
+POWER_UP_REFERENCE = (".option method=gear", 2e-6)
 _powerups = {}
 _nodesets = {}
 
@@ -159,16 +162,25 @@ def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
     name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
     even = "\nlinearize" if keep is not None else ""
-    body = f"""{pins}
-{POWER_UP_OPTIONS}
+    for options, max_step in (POWER_UP_FAST, POWER_UP_REFERENCE):
+        body = f"""{pins}
+{options}
 .control
 set num_threads=1
-tran 1u {stop:g} {start:g} {POWER_UP_MAX_STEP:g}{even}
+tran 1u {stop:g} {start:g} {max_step:g}{even}
 set filetype=ascii
 write {name}.raw
 .endc"""
-    ngspice(name, deck(f"{name}: power-up of the whole circuit at trim code {code}, for the operating point's "
-                       ".nodeset", body, code, dict(ramp=1)))
+        try:
+            ngspice(name, deck(f"{name}: power-up of the whole circuit at trim code {code}, for the operating "
+                               "point's .nodeset", body, code, dict(ramp=1)))
+            break
+        except BenchError as err:
+            if max_step == POWER_UP_REFERENCE[1] or "Timestep too small" not in str(err):
+                raise
+            print(f"# {name}: the step collapsed with steps up to {max_step:g} s (see {name}.fast.log); run "
+                  f"again with steps up to {POWER_UP_REFERENCE[1]:g} s")
+            (folder / f"{name}.log").rename(folder / f"{name}.fast.log")
     _, names, values = measure.read_raw(folder / f"{name}.raw")
     if "v(xdut.ibn)" not in names:
         raise BenchError(f"{name}: the raw file holds no v(xdut.ibn)")
