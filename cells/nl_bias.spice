@@ -31,15 +31,54 @@ XMN3  ibn  ibn  sn3  vss sg13_lv_nmos w=4u l=2u
 XRN3  sn3  vss  vss rhigh w=1u l=35u
 
 * START-UP AND BIAS_OK
-* MPU: always-on pull-up, long and narrow so it leaks only tens of nA
+* bias_ok must rise only once ibn carries its current. Neither way named
+* alone does it: a fixed sink cannot sit between 0.9 and 1 of an IREF that
+* spans 1.44 to 4.87 uA over the corners, and sd lifted by a capacitor says
+* only that current flows, while in a slow ramp the loop already runs below
+* 0.6 V, where IREF is 64 % of its settled value (tt). So: sd lifted by CSD
+* and pulled down by an ibn copy (the loop runs), a supply detector (vdd
+* high enough for IREF to be near its settled value), and a delay that
+* restarts while either says no (ibn, on the blocks' gates, catches up with the loop)
+* MPU: always-on pull-up, long and narrow so it leaks only tens of nA; restarts a loop that dies at a steady supply
 XMPU  sd   vss  vdd  vdd sg13_lv_pmos w=0.15u l=40u
-* MND: quarter copy of MN1 (about 0.6 uA), outruns MPU as soon as IREF flows
-XMND  sd   vn   vss  vss sg13_lv_nmos w=10u l=2u
+* CSD: lifts sd with a fast supply ramp, so MST starts the loop at once and sd stays high until ibn flows
+XCSD  vdd  sd   cap_cmim w=35u l=35u
+* MND: quarter copy of the ibn master; reads ibn, not vn, which MST drives before any current reaches ibn
+XMND  sd   ibn  snd  vss sg13_lv_nmos w=1u l=2u
+XRND  snd  vss  vss rhigh w=0.5u l=70u
 * MST: start device, ibp -> vn while sd is high; off (Vgs = -v(vn)) once running
 XMST  ibp  sd   vn   vss sg13_lv_nmos w=1u l=1u
-* bias_ok = not sd: a small inverter, l=0.5u keeps the crossing current low
-XMOP  bias_ok sd vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMON  bias_ok sd vss vss sg13_lv_nmos w=0.3u l=0.5u
+* supply detector: lowv is low once the chain RS, MD2, MD1 carries more than a
+* quarter of IREF, i.e. vdd > 2*Vgs + IREF/4*RS: two Vgs falling with
+* temperature against a PTAT drop: 0.93 / 0.92 / 1.05 V at tt / slow / fast
+* RS: 435 kOhm at tt; sets the PTAT share of the threshold
+XRS   vdd  g    vss rhigh w=0.5u l=160u
+* MD2, MD1: two diodes, W/L = 1/4; with one, the threshold at fast stood 0.25 V above slow
+XMD2  g    g    g1   vss sg13_lv_nmos w=2u l=8u
+XMD1  g1   g1   vss  vss sg13_lv_nmos w=2u l=8u
+* MSW: copy of MD1, pulls lowv down with the chain's current; 16 um2: 0.89 to 0.94 V over 10 mismatch samples at slow
+XMSW  lowv g1   vss  vss sg13_lv_nmos w=2u l=8u
+* MPL: quarter copy of the ibp master, pulls lowv up with IREF/4
+XMPL  lowv ibp  spl  vdd sg13_lv_pmos w=2u l=2u
+XRPL  vdd  spl  vss rhigh w=0.5u l=70u
+* delay: q is pulled down at once while sd or lowv is high, and charged into
+* CQ by IREF/8 only while both are low: bias_ok follows q some microseconds
+* later, a time that scales with 1/IREF like the buses' own
+* MQS: eighth copy of the ibp master, the charging current
+XMQS  sq   ibp  sqs  vdd sg13_lv_pmos w=1u l=2u
+XRQS  vdd  sqs  vss rhigh w=0.5u l=140u
+* MQ1, MQ2, MQN1, MQN2: nor(sd, lowv), its pull-up starved by MQS
+XMQ1  nq   sd   sq   vdd sg13_lv_pmos w=0.5u l=0.5u
+XMQ2  q    lowv nq   vdd sg13_lv_pmos w=0.5u l=0.5u
+XMQN1 q    sd   vss  vss sg13_lv_nmos w=0.3u l=0.5u
+XMQN2 q    lowv vss  vss sg13_lv_nmos w=0.3u l=0.5u
+* CQ: 1.8 pF; bias_ok rose 2.7 us after the supply came back from a dip to 0.8 V (tt)
+XCQ   q    vss  cap_cmim w=35u l=35u
+* bias_ok = q through two small inverters (clean edges); l=0.5u keeps the crossing current low
+XMB1P qb   q    vdd  vdd sg13_lv_pmos w=0.5u l=0.5u
+XMB1N qb   q    vss  vss sg13_lv_nmos w=0.3u l=0.5u
+XMB2P bias_ok qb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMB2N bias_ok qb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * VCM = VDD/2
 * rhigh divider (~1.2 MOhm a side, 0.5 uA at tt, 0.85 uA fast)
