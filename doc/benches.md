@@ -74,7 +74,7 @@ Mismatch).
 
 ### startup.sp
 
-Title: startup: nl_bias from supply ramps of 1 us and 1 ms, 0 -> {vdd}
+Title: startup: nl_bias from supply ramps of 1 us, 1 ms and 10 us, 0 -> {vdd}; IREF and bias_ok against it
 
 IREF is read from a bench-side copy of the ibn master (sg13_lv_nmos w=4u
 l=2u over rhigh w=1u l=35u, the interface's rule) through the 0 V ammeter
@@ -88,7 +88,16 @@ nl_input ~70) and ibp about as much PMOS gate area (units of 16 um2); at
 Figures: iref_ua (after settling, lower of the two ramps), settle_us (from
 the supply at 90 % to IREF inside +-2 % of its final value, worse ramp),
 okv_min (bias_ok after settling, lower of the two, in V), idd_ua (supply
-current settled, higher of the two ramps).
+current settled, higher of the two ramps); these from the 1 us and 1 ms
+ramps only. bias_ok against the bias, in all three ramps (the 10 us one is
+the whole circuit's power-up ramp), bias_ok loaded by 5 fF as in
+testctl_powerup: at each rise through vdd/2, v(ibn) over its settled value
+(as testctl_powerup's ibn_at_ok) and the copy's current over its settled
+value; ok_ibn_frac and ok_iref_frac (the least over rises and ramps),
+ok_rises (the most rises in one ramp), and for each ramp the fractions,
+ok_fast_ramp_us and ok_10us_ramp_us (the first rise) and ok_slow_ramp_vdd
+(the supply at the first rise in the 1 ms ramp). A ramp in which bias_ok
+never rises leaves the flag's figures unprinted.
 
 ### testpath_block.sp
 

@@ -32,6 +32,56 @@ Figures name the run that showed them (all schematic unless said).
    against a copy with its drain at vdd, which reads about 10 % high through
    the DIBL of an l = 2u NMOS. Fix: the core rhigh at 18.9 um; the blocks
    now carry 2.49 uA at tt.
+3. **bias_ok followed the supply, not the bias** (nl_testctl 3 below:
+   testctl_powerup, ibn_at_ok 0.11 / 0.27 / 0.79 at tt / slow / fast). The
+   same flag in a scratch deck of the startup bench's circuit (schematic):
+   in a 1 us ramp bias_ok rose at 0.53 us, before any IREF (tt); in a 1 ms
+   ramp it crossed vdd/2 as soon as the supply did, with IREF at 64 / 63 /
+   61 % of its settled value (tt / slow / fast), for the loop runs from
+   below 0.6 V but reaches 90 % of its settled IREF only at 0.90 V (tt; the
+   same circuit held at each supply). Cause: sd, pulled up by tens of nA,
+   cannot follow a fast ramp, and in a slow one the loop runs long before
+   IREF is near its value. A fixed sink against a copy of IREF cannot tell
+   either: IREF spans 1.44 to 4.87 uA over the corners. Fix (4 to 8 below):
+   sd lifted by a capacitor and pulled down by an ibn copy, a supply
+   detector, and a delay that restarts while either says no. The startup
+   bench now reads v(ibn) at every rise of bias_ok in ramps of 1 us, 1 ms
+   and 10 us (own row startup_ok_ibn, at least 0.9): 0.959 / 0.970 / 0.958,
+   one rise each; testctl_powerup's ibn_at_ok is 1.003 / 1.000 / 1.001.
+4. **sd fell before ibn flowed.** First redesign: sd lifted by 1.8 pF from
+   vdd, MND still a quarter copy of MN1 on vn, and the first supply
+   detector of 5. MST, on at once, drove vn
+   from the ibp bus before any current reached ibn; MND discharged sd and
+   bias_ok rose at 1.3 us of the 1 us ramp with ibn's current at 0 %, and
+   at 7.7 us of a 10 us ramp with v(ibn) at 12 % (scratch deck, tt). Fix:
+   MND is a quarter copy of the ibn master, on ibn.
+5. **The first supply detector's sink left saturation.** rhigh from vdd
+   into a copy of the ibn master, its node on an NMOS gate that pulled
+   lowv down. At fast the gate tripped with its node near 0.2 V, where the
+   degenerated copy no longer sinks its current, and the thresholds came
+   out in no order: vdd at bias_ok's rise in the 1 ms ramp 1.15 / 1.03 /
+   1.06 V (tt / slow / fast), 50 mV under tt's supply (scratch deck). Fix:
+   a current comparison: the chain rhigh, MD2, MD1 mirrored by MSW against
+   a quarter copy of the ibp master.
+6. **One diode in the chain left the threshold too PTAT**: 0.88 / 0.80 /
+   1.05 V (tt / slow / fast), and with a longer rhigh the fast corner never
+   rose (threshold over 1.32 V; scratch deck). Fix: two diodes of W/L = 1/4;
+   the startup bench reads 0.935 / 0.923 / 1.049 V (ok_slow_ramp_vdd).
+7. **The detector trusted a lagging current.** With sd and the detector
+   alone, ramps of 15 and 20 us at fast let bias_ok rise with IREF at 82
+   and 83 % (v(ibn) 0.89 and 0.90; scratch deck): on the 20 pF buses the
+   current lags the supply, and the detector's threshold falls with the
+   present current. Fix: the delay q, charged by IREF/8 into 1.8 pF only
+   while sd and lowv are both low, pulled down at once otherwise. Ramps of
+   5 to 100 us then give v(ibn) at least 0.938 (fast), 0.951 (tt), 0.968
+   (slow) at the rise.
+8. **The delay without the capacitor on sd was too short.** Without it the
+   loop starts from MPU's tens of nA and lagged a 10 us ramp at fast (IREF
+   at 47 % with vdd at 0.93 V), and bias_ok rose with IREF at 78 % (v(ibn)
+   0.86; scratch deck). Fix: the capacitor stays; MST then starts the loop
+   at once and the 10 us ramp at fast reads 0.99. It also starts the loop
+   by itself with MPU's gate on vdd (IREF 1.44 uA at slow in both ramps),
+   so the planted fault fault_circuit_b is now a slip in the detector.
 
 ## nl_input
 
@@ -333,6 +383,10 @@ Figures name the run that showed them (all schematic unless said).
     lowercases the netlist, and the clean clone's folder had capitals.
     Fix: d_cosim gets the file's name in the run's folder, ngspice's
     working folder.
+21. **The startup bench lost a flag figure in one mismatch sample** (slow,
+    sample 5 of 10): it counted bias_ok's rises as mean times length of a
+    0/1 vector, which came out just under 1, so its loop over the rises
+    never ran and a figure named nothing. Fix: the count is rounded.
 
 ## nl_testctl
 
@@ -353,8 +407,8 @@ Figures name the run that showed them (all schematic unless said).
    power-up run starts unpowered (first in the testctl_powerup deck, by
    alter; then in benches/fixture.inc for every bench; power.sp reads the
    supply's settled value instead of its dc).
-3. **bias_ok follows the supply during a 10 us ramp** (open: nl_bias is
-   not this branch's). In the testctl_powerup deck at tt (a probe copy that
+3. **bias_ok follows the supply during a 10 us ramp** (mended in nl_bias,
+   nl_bias 3 above). In the testctl_powerup deck at tt (a probe copy that
    saved nl_bias's sd), sd stayed below 0.23 V all through the ramp, so
    bias_ok, its inverse, followed vdd from about 2.5 us on and crossed
    vdd/2 at 5.0 us, when ibn stood at 0.047 V against 0.433 V at the end of

@@ -51,9 +51,13 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
 
 - vcm: vdd/2 from an rhigh divider in nl_bias (at most 1 uA), filtered;
   gates only (no DC current may be drawn from it by any block).
-- bias_ok: CMOS level, high once the bias loop runs, low while it is dead.
-  Not met during a 10 us supply ramp: bias_ok then follows the supply
-  before the loop runs (testctl_powerup; failure notes, nl_testctl 3).
+- bias_ok: CMOS level, high once ibn carries its current and the supply
+  is high enough for IREF to be near its settled value (0.93 / 0.92 /
+  1.05 V at tt / slow / fast in a 1 ms ramp), low while the loop is dead
+  or the supply below that (a dip to 0.8 V and a loop stopped by hand, at
+  tt in a scratch deck). The startup bench reads v(ibn) at least 0.958 of
+  its settled value at the rise in ramps of 1 us, 1 ms and 10 us, and
+  testctl_powerup 1.00 (failure notes, nl_bias 3).
   nl_testctl resets on it (asynchronously while it or trst_n is low,
   released on tck); the power-up bench reads it at one threshold, vdd/2.
 - tbias: gate voltage for the PMOS current sources of nl_testpath's
