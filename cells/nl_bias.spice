@@ -74,11 +74,12 @@ XMQN1 q    sd   vss  vss sg13_lv_nmos w=0.3u l=0.5u
 XMQN2 q    lowv vss  vss sg13_lv_nmos w=0.3u l=0.5u
 * CQ: 1.8 pF; bias_ok rose 2.7 us after the supply came back from a dip to 0.8 V (tt)
 XCQ   q    vss  cap_cmim w=35u l=35u
-* bias_ok = q through two small inverters (clean edges); l=0.5u keeps the crossing current low
-XMB1P qb   q    vdd  vdd sg13_lv_pmos w=0.5u l=0.5u
-XMB1N qb   q    vss  vss sg13_lv_nmos w=0.3u l=0.5u
-XMB2P bias_ok qb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMB2N bias_ok qb vss vss sg13_lv_nmos w=0.3u l=0.5u
+* bias_ok = q through two small inverters (clean edges): MIP, MIN, then the
+* bias_ok inverter MOP, MON; l=0.5u keeps the crossing current low
+XMIP  qb   q    vdd  vdd sg13_lv_pmos w=0.5u l=0.5u
+XMIN  qb   q    vss  vss sg13_lv_nmos w=0.3u l=0.5u
+XMOP  bias_ok qb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMON  bias_ok qb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * VCM = VDD/2
 * rhigh divider (~1.2 MOhm a side, 0.5 uA at tt, 0.85 uA fast)
