@@ -82,7 +82,7 @@ KLU = ".option klu rshunt=1e12"
 # that its means and drift checks read. A looser reltol (3e-4, 1e-3) was
 # quicker at tt but let the step collapse at slow ("Timestep too small"
 # near 0.42 ms, at code 0 and in most mismatch samples), where 1e-4 ran
-# through (failure notes, Benches 21). A power-up whose step collapses all
+# through (failure notes, Benches 22). A power-up whose step collapses all
 # the same runs again with steps up to 2 us and says so.
 POWER_UP_S = 1e-3
 POWER_UP_FAST = (".option method=gear", 10e-6)
