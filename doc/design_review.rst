@@ -65,9 +65,9 @@ Design review of the architecture
      - total 2.00 / 2.00 / 2.05 uVrms; input stage 1.59, ladder 1.12, source 0.48, bias and test path under 1 nV at tt
    * - DR-9
      - at Gu = 10 uS the cell's current sources give about 140 nV/rtHz; cutting current costs THD and offset
-     - Gu = 20 uS at about 37 uA a cell; fold sources with 0.12 V of rhigh degeneration and tails with twice the first cut's (third cut, failures nl_gm 13)
-     - noise and thd rows; own rows gm_noise and gm_hd3 (gm_cell bench: HD3 at 300 mVpp, the largest internal swing)
-     - cell 72.1 / 75.2 / 68.1 nV/rtHz against 80; cell HD3 -54.5 / -50.8 / -58.4 dBc; whole THD -54.4 / -48.7 / -60.9 dBc
+     - Gu = 20 uS at about 37 uA a cell; tails with twice the first cut's rhigh degeneration (third cut, failures nl_gm 13); fold sources W/L 440 over 0.136 V of rhigh degeneration, four times the third cut's area, for the noise with ff MOS and wcs passives at 85 C (fourth cut, failures nl_gm 18)
+     - noise and thd rows; own rows gm_noise and gm_hd3 (gm_cell bench: HD3 at 300 mVpp, the largest internal swing), skew_gm_noise_ffwcs (the skew bench)
+     - fourth cut (``signoff sim`` of gm_cell and skew on its branch, commit 47ed0d5): cell 67.3 / 70.9 / 62.5 nV/rtHz against 80, and 76.7 with ff MOS and wcs passives (the third cut read 72.1 / 75.2 / 68.1 and 81.95 there); third cut: cell HD3 -54.5 / -50.8 / -58.4 dBc; whole THD -54.4 / -48.7 / -60.9 dBc
    * - DR-10
      - V1 carries four cell outputs: their g_o breaks the rule, and four proportional CMFBs share a node with no CM capacitance
      - each cell ≥ 40 MOhm differential; V1's group is in stab_gm_cm's worst case
@@ -176,4 +176,4 @@ test_procedure_limits).
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
-     - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80 (signoff/pending, crossing_gm_noise_ffwcs)
+     - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80; nl_gm's fourth cut reads 76.7 there (the skew bench, own row skew_gm_noise_ffwcs; failures nl_gm 18)
