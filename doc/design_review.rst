@@ -56,7 +56,7 @@ Design review of the architecture
    * - DR-7
      - nl_testctl reaches normal mode only through trst_n: the receiver can power up deaf
      - weak pull-downs on test_* in nl_testpath (an open pin is normal mode); bias_ok brought out of nl_top for nl_testctl's reset
-     - func bench with test pins open; testctl_powerup (the whole circuit powered up from 0 V with nl_testctl in ngspice through d_cosim, trst_n high, bias_ok from nl_top), rows testctl_en_before_ok, testctl_en_normal, testctl_release, testctl_gain; logic_reset; the logic fault (reset without bias_ok)
+     - func bench with test pins open; testctl_powerup (the whole circuit powered up from 0 V with nl_testctl in ngspice through d_cosim, trst_n high, bias_ok from nl_top), rows testctl_en_before_ok, testctl_en_normal, testctl_release, testctl_gain; logic_reset; the logic fault (reset without bias_ok); startup_ok_ibn and startup_ok_rises (bias_ok against ibn in the startup bench's ramps)
      - func with pins open: 20.04 / 19.90 / 20.08 dB, adjacent -77.9 / -72.8 / -67.1 dBc. testctl_powerup (``signoff sim`` of commit 150c39c at each corner, input stage extracted): most of v(test_en)/vdd before bias_ok rises 2.4e-6 / 2.5e-6 / 2.7e-6, though the tester loads 1, 1, 1 then; 1.00 after one pattern once bias_ok is high; wanted tone 20.09 / 19.98 / 20.11 dB in normal mode. With the logic fault patched in (tt) the early pattern sets test_en (1.00 x vdd before bias_ok) and the wanted tone reads -4.1 dB
    * - DR-8
      - the block noise caps summed to 3.9 uV, over the stretch row with DR-1
@@ -90,7 +90,7 @@ Second review of the plan
      - bias_ok cannot reach nl_testctl: the test register has no power-on reset
      - held for the plan
      - bias_ok is an output port of nl_top (after the architecture's fourteen); nl_testctl (rtl/nl_testctl.sv) resets while trst_n or bias_ok is low and leaves reset through a two-stage synchroniser on tck; the power-up run with trst_n high is the testctl_powerup bench
-     - logic_reset 0 unknown outputs (trst_n high with bias_ok rising; trst_n pulsed); testctl_powerup as DR-7 (``signoff sim`` of commit 150c39c). bias_ok itself follows the supply early in a 10 us ramp: it rises for good at 5.01 / 8.06 / 5.10 us with ibn at 11 / 27 / 79 % of its settled value, and at slow it rose with the supply and fell once before (failure notes, nl_testctl 3)
+     - logic_reset 0 unknown outputs (trst_n high with bias_ok rising; trst_n pulsed); testctl_powerup as DR-7 (``signoff sim`` of commit 150c39c). bias_ok first followed the supply early in a 10 us ramp (ibn at 11 / 27 / 79 % of its settled value when it rose; failure notes, nl_testctl 3); with nl_bias's flag redesigned (failure notes, nl_bias 3) testctl_powerup (``signoff sim`` of the circuit of commit e6003c5, input stage extracted) sees it rise once, at 11.16 / 17.51 / 9.79 us, with ibn at 1.003 / 1.000 / 1.001, and the startup bench's own rows read startup_ok_ibn 0.959 / 0.970 / 0.958 (at least 0.9, ramps of 1 us, 1 ms and 10 us) and startup_ok_rises 1
    * - 2
      - the telescopic nl_gm's NMOS cascode has no headroom at fast
      - held: a one-cell run at fast with the output at vcm - 0.08 V gave the best-biased cascode -0.070 V of Vds - Vdsat and 0.59 MOhm single-ended (-0.023 V at tt)
