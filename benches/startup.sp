@@ -121,6 +121,7 @@ tran 0.1u 200u 0 0.2u
 let ir = i(vmeas)
 meas tran ifc avg ir from=180u to=200u
 meas tran vbc avg v(ibn) from=180u to=200u
+meas tran okc avg v(ok) from=180u to=200u
 let ab = v(ok) gt $vh
 let nm = length(ab) - 1
 let nm2 = length(ab) - 2
@@ -198,7 +199,12 @@ echo "iref_ua = $&iref_ua"
 echo "settle_us = $&settle_us"
 echo "okv_min = $&okv_min"
 echo "idd_ua = $&idd_ua"
-if (risesa gt 0) and (risesb gt 0) and (risesc gt 0)
+* the flag's figures only if bias_ok rose in each ramp and is high at its end
+let okmin = okv_min
+if okc lt okmin
+  let okmin = okc
+end
+if (risesa gt 0) and (risesb gt 0) and (risesc gt 0) and (okmin gt $vh)
   let ok_ibn_frac = fva
   if fvb lt ok_ibn_frac
     let ok_ibn_frac = fvb
@@ -233,7 +239,7 @@ if (risesa gt 0) and (risesb gt 0) and (risesc gt 0)
   echo "ok_iref_frac = $&ok_iref_frac"
   echo "ok_rises = $&ok_rises"
 else
-  echo "error: bias_ok never rose through vdd/2 in at least one ramp ($&risesa, $&risesb, $&risesc rises): no flag figures"
+  echo "error: bias_ok did not rise through vdd/2, or is not high at the end, in at least one ramp ($&risesa, $&risesb, $&risesc rises; least end level $&okmin V): no flag figures"
 end
 .endc
 .end

@@ -97,7 +97,7 @@ value; ok_ibn_frac and ok_iref_frac (the least over rises and ramps),
 ok_rises (the most rises in one ramp), and for each ramp the fractions,
 ok_fast_ramp_us and ok_10us_ramp_us (the first rise) and ok_slow_ramp_vdd
 (the supply at the first rise in the 1 ms ramp). A ramp in which bias_ok
-never rises leaves the flag's figures unprinted.
+never rises, or ends low, leaves the flag's figures unprinted.
 
 ### testpath_block.sp
 
