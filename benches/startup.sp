@@ -239,7 +239,7 @@ if (risesa gt 0) and (risesb gt 0) and (risesc gt 0) and (okmin gt $vh)
   echo "ok_iref_frac = $&ok_iref_frac"
   echo "ok_rises = $&ok_rises"
 else
-  echo "error: bias_ok did not rise through vdd/2, or is not high at the end, in at least one ramp ($&risesa, $&risesb, $&risesc rises; least end level $&okmin V): no flag figures"
+  echo "# bias_ok did not rise through vdd/2, or is not high at the end, in at least one ramp ($&risesa, $&risesb, $&risesc rises; least end level $&okmin V): no flag figures"
 end
 .endc
 .end
