@@ -116,8 +116,7 @@ Benches 12); the rows below that name the extracted whole circuit quote
 run); the clean-clone CI run of 648d8bc ends SIGNOFF PASS on both
 configurations with it, and README's table comes from that run. R2-7 to R2-9 are
 built (the test procedure and the test-control logic); the procedure's
-limits wait for the pad noise's spread (signoff/pending,
-test_procedure_limits).
+limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +159,13 @@ test_procedure_limits).
    * - R2-7
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)
-     - tests/test_procedure.py (case 3 in both orders of the pads); signoff/pending (test_procedure_limits: the table has no spread until the mismatch record is written)
-     - short_offset_gain 9.62 / 9.33 / 9.78 (signoff sim of 3b2cb41, input stage extracted); no limits yet: the mismatch record is not written
+     - tests/test_procedure.py (case 3 in both orders of the pads, on the hand-written table and at every corner of the committed one)
+     - short_offset_gain 9.62 / 9.33 / 9.78 (signoff sim of 99a3960, input stage extracted); guard 7.46 / 2.02 / 2.11 mV from the mismatch record (30 seeds, 99a3960); pad offset limit 31.03 / 35.28 / 37.01 mV; case 3 fails at every corner
    * - R2-8
      - upper-only limits pass dead parts
      - a lower noise limit (half the least simulated pad noise), a window of 0.1 V on each pad's simulated DC, and a failure for any missing or non-finite reading
      - tests/test_procedure.py: (0 mV, 2 uV) and (NaN, NaN) fail, and a missing reading, a pad out of its window
-     - the tests pass on a hand-written table; pad DC 0.943 / 0.976 / 0.934 V and pad noise 19.3 / 18.7 / 20.1 uVrms simulated (3b2cb41)
+     - the tests pass on a hand-written table and the committed one; pad DC 0.944 / 0.977 / 0.935 V and pad noise 19.0 / 18.4 / 19.8 uVrms simulated (99a3960, .noise); lower noise limits 9.17 / 8.19 / 9.50 uV, upper 55.85 / 53.99 / 56.91 uV
    * - R2-9
      - d_cosim drives 0 V for X: a never-reset register reads as reset
      - the reset test's case with trst_n high and only bias_ok rising; the d_cosim wrapper's $isunknown flag of the four outputs; the release shown by one pattern loaded after bias_ok rises; the power-up starts unpowered (the fixture's dc values set to 0 V for the t = 0 operating point)

@@ -35,10 +35,9 @@ specification asks. The input stage's own configuration judges it drawn
 (DRC, LVS, extraction, its loop's phase margin and its gain against the
 schematic's). The Verilog-A model, the test-control logic with its flow
 and power-up, and the test procedure are built; the datasheet is
-[doc/datasheet.md](doc/datasheet.md). What is still open stands in
-[signoff/pending](signoff/pending), which CI prints: the test procedure's
-limits (the mismatch record has no pad-noise spread yet), bias_ok's meaning
-during a fast power-up, and nl_gm's noise at one crossing.
+[doc/datasheet.md](doc/datasheet.md), and the test procedure's limits
+come from the mismatch record (doc/test_procedure.md). Nothing stands open
+in [signoff/pending](signoff/pending), which CI prints.
 
 The table below is written from the clean-clone CI run of commit 648d8bc
 (2244 s on 8 cores, over CI's 30-minute aim): `signoff run` ends SIGNOFF

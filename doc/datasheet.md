@@ -154,8 +154,16 @@ procedure (testproc/nesbit_testproc.py, doc/test_procedure.md) turns them
 into limits at a corner: the offset referred by the shorted state's offset
 transfer (9.62 / 9.33 / 9.78 at tt / slow / fast), the noise by the
 simulated pad noise against the input-referred noise, dead parts rejected
-by a lower noise limit and a window on each pad's level. Its limits wait
-for the pad noise's spread in the mismatch record (signoff/pending).
+by a lower noise limit and a window on each pad's level, guard bands from
+the mismatch record (30 fixed seeds). Its limits, from the table of commit
+99a3960 (doc/test_procedure.md, Where the figures come from; schematic
+blocks with the input stage extracted, noise from .noise):
+
+| limit | tt | slow | fast |
+|---|---|---|---|
+| pad offset, short on, at most (mV) | 31.03 | 35.28 | 37.01 |
+| pad noise 1-8 kHz, short on (uV) | 9.17 to 55.85 | 8.19 to 53.99 | 9.50 to 56.91 |
+| each pad's DC, short on (V) | 0.844 to 1.044 | 0.877 to 1.077 | 0.835 to 1.035 |
 
 ## Design notes
 
@@ -175,10 +183,16 @@ The core's PMOS mirror is two ibp masters (Interfaces between the blocks): MP1 i
 ibp master itself, so ibp carries IREF by construction. MN3 is the ibn
 master, fed by MP3, a third copy of the ibp master.
 
-Start-up: while the loop is dead, MND (a small copy of MN1) sinks nothing,
-the weak MPU pulls sd to vdd, and MST pushes current from ibp into vn.
-Once IREF flows MND pulls sd to vss; MST then has Vgs = -v(vn) and is off.
-bias_ok is sd inverted: high while IREF flows, low while the loop is dead.
+Start-up: while the loop is dead, MND (a small copy of the ibn master)
+sinks nothing; CSD lifts sd with a fast supply ramp and the weak MPU holds
+it up at a steady supply, and MST pushes current from ibp into vn. Once
+ibn carries its current MND pulls sd to vss; MST then has Vgs = -v(vn) and
+is off. bias_ok rises only when sd is low (the loop runs), a supply
+detector says vdd is high enough for IREF to be near its settled value
+(two diodes and rhigh against IREF/4: about 0.92 to 1.05 V over the
+corners), and a delay charged by IREF/8 has run out; the delay restarts
+while either says no (startup bench, own rows startup_ok_ibn and
+startup_ok_rises; failure notes, nl_bias 3 to 9).
 
 ### nl_capbank
 
@@ -194,7 +208,7 @@ cap_cmim: 1.5 fF/um2, square plates, w = l = sqrt(C/1.5e-3) in metres.
 
 ### nl_gm
 
-Unit transconductor of the nesbit-ladder gyrator-C ladder (third cut).
+Unit transconductor of the nesbit-ladder gyrator-C ladder (fourth cut).
 Gu = 20 uS differential (i out of outp = Gu*(v(inp)-v(inn))), rhigh-degenerated
 NMOS pair folded into rhigh-degenerated PMOS sources; the outputs sit between
 P and N cascodes (a telescopic NMOS cascode over a pair whose gates and drains
