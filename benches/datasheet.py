@@ -51,6 +51,7 @@ ROWS = [
     ("stab_gm_cm", "Ladder cells' common-mode phase margin", "worst group"),
     ("startup_iref", "Bias current after start-up", "1 us and 1 ms ramps"),
     ("startup_time", "Bias start-up time", ""),
+    ("startup_ok_ibn", "ibn at bias_ok's rise, over its settled value", "ramps of 1 us, 10 us and 1 ms"),
     ("model_f3db", "Model -3 dB frequency against the transistors'", "same corner and code"),
 ]
 

@@ -126,15 +126,16 @@ _OP_TRANSIENT = re.compile(r"^Note: Transient op started", re.M)
 
 def ngspice(name, text):
     """Run one deck in SIGNOFF_DIR; return its log, or raise on any error.
-    A deck on KLU whose operating point fails (seen at slow on the input
-    stage's block bench) runs again on ngspice's default solver, the
-    reference, and says so on a comment line; a failure there stands."""
+    A deck on KLU whose operating point fails, or falls back to ngspice's
+    transient op (both seen at slow on the input stage's block benches),
+    runs again on ngspice's default solver, the reference, and says so on a
+    comment line; a failure there stands."""
     folder = Path(env("SIGNOFF_DIR"))
     (folder / f"{name}.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if KLU in text.split("\n") and _OP_FAILED.search(log):
+    if KLU in text.split("\n") and (_OP_FAILED.search(log) or _OP_TRANSIENT.search(log)):
         print(f"# {name}: the operating point failed on KLU (see {name}.klu.log); run again on the default solver")
         (folder / f"{name}.klu.log").write_text(log)
         text = "\n".join("* KLU left out: its operating point failed here" if line == KLU else line
@@ -1111,14 +1112,15 @@ def bench_input_loop():
     extra = [f".include {ROOT / 'cells' / (c + '.spice')}" for c in ("nl_bias", "nl_gm", "nl_testpath")
              if c not in listed]
 
-    def make(cells, body, what):
+    def make(cells, body, what, start=(), ramp=False):
+        supply = (["Vdd vdd 0 dc 0 pwl(0 0 10u {vdd})", "Vcm cmsrc 0 dc 0 pwl(0 0 10u {vdd/2})"] if ramp
+                  else ["Vdd vdd 0 dc {vdd}", "Vcm cmsrc 0 dc {vdd/2}"])
         return "\n".join([
             f"input_loop: {what} of nl_input alone, real source and receiver load",
             f".include {env('SIGNOFF_HEADER')}",
             *[f".include {c}" for c in cells],
             *extra,
-            "Vdd vdd 0 dc {vdd}",
-            "Vcm cmsrc 0 dc {vdd/2}",
+            *supply,
             "Vin vin 0 dc 0 ac 0",
             "Esp sp cmsrc vin 0 0.5",
             "Esn sn cmsrc vin 0 -0.5",
@@ -1138,10 +1140,36 @@ def bench_input_loop():
             "* nl_top's estimated wires on these nets",
             "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
             "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
-            KLU, body, ".end", ""])
+            KLU, *start, body, ".end", ""])
 
+    def powered(cells, tag):
+        """The .include of a .nodeset file from a 1 ms power-up of this
+        fixture with these cells (the supply and common mode ramped in
+        10 us): at slow, with nl_bias's start-up and bias_ok logic, Newton,
+        gmin and source stepping on KLU missed this fixture's operating
+        point and ngspice fell back to its transient op (failure notes,
+        Benches 23)."""
+        name = f"input_loop_powerup_{tag}"
+        body = f"""
+.option method=gear
+.control
+set num_threads=1
+tran 1u {POWER_UP_S:g} {0.99 * POWER_UP_S:g} {POWER_UP_FAST[1]:g}
+set filetype=ascii
+write {name}.raw
+.endc"""
+        ngspice(name, make(cells, body, "power-up", ramp=True))
+        _, names, values = measure.read_raw(folder / f"{name}.raw")
+        if "v(ibn)" not in names or values[-1, names.index("v(ibn)")] < 0.25:
+            raise BenchError(f"{name}: the bias is dead at the end of the power-up")
+        path = folder / f"{name}.inc"
+        path.write_text(f"* the end of {name}, as .nodeset (benches/run.py, bench_input_loop)\n"
+                        + "\n".join(measure.nodesets(names, values[-1])) + "\n")
+        return [f".include {path}"]
+
+    drawn = powered([netlist], "drawn")
     f, t = loop_gain("input_loop", [("xin.g1x", +1), ("xin.g1y", -1)],
-                     lambda body: make([cut], body, "differential loop gain"))
+                     lambda body: make([cut], body, "differential loop gain", drawn))
     emit_loop(f, t, 2e3, "t_2k")
 
     def gain(name, cells):
@@ -1155,10 +1183,14 @@ ac lin 1 2k 2k
 let g = vdb(aop,aon)
 echo "{name} = $&g"
 .endc"""
-        log = ngspice(f"input_loop_{name}", make(cells, body, "closed-loop gain from the EMF at 2 kHz"))
+        log = ngspice(f"input_loop_{name}", make(cells, body, "closed-loop gain from the EMF at 2 kHz", start))
         return logged(log, name, "input_loop")
+
+    start = drawn
     g = gain("gain_db", [netlist])
-    g_sch = gain("gain_schematic_db", [others, ROOT / "cells/nl_input.spice"])
+    schematic = [others, ROOT / "cells/nl_input.spice"]
+    start = powered(schematic, "schematic")
+    g_sch = gain("gain_schematic_db", schematic)
     emit("gain_db", g)
     emit("gain_schematic_db", g_sch)
     emit("gain_err_db", g - g_sch)

@@ -176,7 +176,7 @@ model's parameters) and its gain from input_loop on the extracted block:
 
 | block | what it is |
 |---|---|
-| nl_bias | weak-inversion beta multiplier (K = 8, rhigh), start-up, rhigh vcm divider, bias_ok, gated test-buffer bias; IREF 2.5 uA at tt; 8 uA in all |
+| nl_bias | weak-inversion beta multiplier (K = 8, rhigh), start-up, rhigh vcm divider, bias_ok, gated test-buffer bias; IREF 2.5 uA at tt; bias_ok high only once ibn carries its current and the supply is up (a capacitor-lifted start-up node, a supply detector, a delay); 9.6 uA in all |
 | nl_input | fully differential folded cascode, NMOS pair 1000u/2u in weak inversion, rppd Rin 6 kOhm and Rf 80 kOhm with CF 2 x 216 fF across Rf, resistive-sense CMFB; 20.33 dB from the source EMF (input_loop, extracted, tt); 176 uA at tt; drawn (layout/nl_input.py), judged extracted in signoff/nl_input.toml |
 | nl_gm | unit transconductor: rhigh-degenerated NMOS pair folded into rhigh-degenerated PMOS sources, output between P and N cascodes, every signal current from one local master, gate-sensed proportional CMFB (two pairs against vcm) on cmsp/cmsn, cascode gates from vcm; Gu 19.8 uS, r_out 102 MOhm (at 1.14 V), 72.1 nV/rtHz (.noise) and 37.3 uA at tt |
 | nl_capbank | trimmed floating cap_cmim bank, halves of opposite orientation, long-channel transmission-gate switches sized for R_on ≤ 1/(300·ω_p·C_unit) at slow |
@@ -233,9 +233,9 @@ point fails (failure notes, Benches 12). The measurement code is
 | testctl_powerup | the whole circuit powered up from 0 V with nl_testctl in ngspice (d_cosim, Icarus), trst_n high: test_en low until bias_ok rises and after, the release by one pattern, $isunknown of the outputs, the wanted tone's gain (design review DR-7, R2-9) |
 
 The power-up with nl_testctl at tt (testctl_powerup, input stage extracted;
-benches/plot_testctl.py): bias_ok follows the supply early in the ramp (failure
-notes, nl_testctl 3); test_en stays low though the tester loads
-1, 1, 1 at 0.5-3.5 us, and rises only with the pattern at 2.5 ms.
+benches/plot_testctl.py): bias_ok rises once ibn has settled (11.2 us, one
+rise; failure notes, nl_bias 3 to 9); test_en stays low though the tester
+loads 1, 1, 1 at 0.5-3.5 us, and rises only with the pattern at 2.5 ms.
 
 ![the power-up with nl_testctl](doc/img/testctl_powerup_tt.png)
 
@@ -270,8 +270,9 @@ The four planted faults are caught in the CI run of 648d8bc (faults PASS:
 degeneration resistor drawn 35.5 um long instead of 25.5 um: Gu falls from
 19.8 to 15.0 uS at tt, which moves the Verilog-A model's figures, and the
 cell's noise rises over gm_noise's 80 nV/rtHz at every corner),
-fault_circuit_b (nl_bias's start-up pull-up tied off, caught by
-startup_iref at slow),
+fault_circuit_b (in nl_bias's supply detector, MSW's gate on the top of
+the diode chain instead of the bottom, so bias_ok follows the supply once
+the loop runs; caught by startup_ok_ibn at every corner),
 fault_layout (Rf's segments drawn without the bends' length, about 3 %
 short, which DRC and LVS pass; caught by input_gain_match) and
 fault_logic (nl_testctl's reset without bias_ok, caught by logic_reset).

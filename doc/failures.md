@@ -434,6 +434,18 @@ Figures name the run that showed them (all schematic unless said).
     Fix: the power-up keeps reltol 1e-4 and takes steps up to 10 us (22 s
     at tt against about 50 s, its end within 7.4 uV); one whose step
     collapses all the same runs again with 2 us steps and says so.
+23. **input_loop lost its operating point at slow in CI** (the clean-clone
+    CI run of 03c7303: nl_input's configuration FAIL, input_loop and
+    input_gain_match not measured at slow, so fault_layout could catch
+    nothing): with nl_bias's new start-up and flag, Newton, gmin and source
+    stepping on KLU all missed the block fixture's operating point and
+    ngspice fell back to its transient op, which the benches refuse; a
+    .nodeset from a power-up did not help on KLU, and the default solver
+    converged from it. Fix: a KLU deck whose operating point falls back to
+    the transient op runs again on the default solver, as one whose
+    operating point fails already did, and input_loop starts each fixture
+    from its own 1 ms power-up; input_loop reads 83.5 / 90.4 / 75.1 deg at
+    tt / slow / fast, as before.
 
 ## nl_testctl
 
