@@ -113,8 +113,9 @@ then the whole circuit runs with the input stage extracted (its layout key in
 signoff/nesbit.toml; every operating point from a power-up, failure notes,
 Benches 12); the rows below that name the extracted whole circuit quote
 ``signoff sim`` runs or the CI run of ed1352d (stopped after its benches had
-run); the clean-clone CI run of 648d8bc ends SIGNOFF PASS on both
-configurations with it, and README's table comes from that run. R2-7 to R2-9 are
+run); the clean-clone CI runs of 648d8bc and f34b4bf (1687 s) end SIGNOFF
+PASS on both configurations with it, and README's table comes from the
+second. R2-7 to R2-9 are
 built (the test procedure and the test-control logic); the procedure's
 limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
 
