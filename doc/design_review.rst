@@ -176,4 +176,4 @@ limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
      - ``at`` cannot reach a MOS corner against the passives' other corner
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
-     - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80; nl_gm's fourth cut reads 76.7 there (the skew bench, own row skew_gm_noise_ffwcs; failures nl_gm 18)
+     - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80; nl_gm's fourth cut reads 76.7 there (the skew bench, own row skew_gm_noise_ffwcs; failures nl_gm 18), and the record of f34b4bf has every row met at the four crossings
