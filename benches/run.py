@@ -85,8 +85,7 @@ KLU = ".option klu rshunt=1e12"
 # through (failure notes, Benches 22). A power-up whose step collapses all
 # the same runs again with steps up to 2 us and says so.
 POWER_UP_S = 1e-3
-POWER_UP_FAST = (".option method=gear", 10e-6)
-POWER_UP_REFERENCE = (".option method=gear", 2e-6)
+POWER_UP_STEPS = (10e-6, 2e-6)    # the largest step: first try, then the reference
 _powerups = {}
 _nodesets = {}
 
@@ -163,9 +162,9 @@ def power_up(pins="", code=3, stop=POWER_UP_S, keep=None):
     name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
     even = "\nlinearize" if keep is not None else ""
-    for options, max_step in (POWER_UP_FAST, POWER_UP_REFERENCE):
+    for max_step in POWER_UP_STEPS:
         body = f"""{pins}
-{options}
+.option method=gear
 .control
 set num_threads=1
 tran 1u {stop:g} {start:g} {max_step:g}{even}
@@ -177,10 +176,10 @@ write {name}.raw
                                "point's .nodeset", body, code, dict(ramp=1)))
             break
         except BenchError as err:
-            if max_step == POWER_UP_REFERENCE[1] or "Timestep too small" not in str(err):
+            if max_step == POWER_UP_STEPS[-1] or "Timestep too small" not in str(err):
                 raise
             print(f"# {name}: the step collapsed with steps up to {max_step:g} s (see {name}.fast.log); run "
-                  f"again with steps up to {POWER_UP_REFERENCE[1]:g} s")
+                  f"again with steps up to {POWER_UP_STEPS[-1]:g} s")
             (folder / f"{name}.log").rename(folder / f"{name}.fast.log")
     _, names, values = measure.read_raw(folder / f"{name}.raw")
     if "v(xdut.ibn)" not in names:
@@ -1154,7 +1153,7 @@ def bench_input_loop():
 .option method=gear
 .control
 set num_threads=1
-tran 1u {POWER_UP_S:g} {0.99 * POWER_UP_S:g} {POWER_UP_FAST[1]:g}
+tran 1u {POWER_UP_S:g} {0.99 * POWER_UP_S:g} {POWER_UP_STEPS[0]:g}
 set filetype=ascii
 write {name}.raw
 .endc"""
@@ -1172,7 +1171,7 @@ write {name}.raw
                      lambda body: make([cut], body, "differential loop gain", drawn))
     emit_loop(f, t, 2e3, "t_2k")
 
-    def gain(name, cells):
+    def gain(name, cells, start):
         body = f"""
 .option method=gear reltol=1e-4
 .control
@@ -1185,12 +1184,9 @@ echo "{name} = $&g"
 .endc"""
         log = ngspice(f"input_loop_{name}", make(cells, body, "closed-loop gain from the EMF at 2 kHz", start))
         return logged(log, name, "input_loop")
-
-    start = drawn
-    g = gain("gain_db", [netlist])
+    g = gain("gain_db", [netlist], drawn)
     schematic = [others, ROOT / "cells/nl_input.spice"]
-    start = powered(schematic, "schematic")
-    g_sch = gain("gain_schematic_db", schematic)
+    g_sch = gain("gain_schematic_db", schematic, powered(schematic, "schematic"))
     emit("gain_db", g)
     emit("gain_schematic_db", g_sch)
     emit("gain_err_db", g - g_sch)
