@@ -8,8 +8,9 @@
 # of the PMOS sources; PMOS sources (MPSX/MPSY interdigitated) in one n-well
 # with the PMOS cascodes, replicas and CMFB loads; the input pair MN1X/MN1Y
 # as a common centroid in two rows (ABBA over BAAB, dummies at both ends);
-# Rin and Rf of both sides interdigitated (dummy segments at the ends), the
-# gate stoppers and the CMFB sense resistors; NMOS cascodes, replicas and the
+# Rin (ABBA) and Rf (ABBA x 5) of both sides, each group between dummies of
+# its own length, the gate stoppers, and the CMFB sense resistors between
+# rhigh dummies of their own size; NMOS cascodes, replicas and the
 # CMFB pair (a small common centroid); NMOS sinks (interdigitated) and tail;
 # rhigh of the NMOS sinks and tail. MIM capacitors in a column at the right
 # edge. Taps: ptap1 / ntap1 strips along every transistor row.
@@ -108,7 +109,7 @@ FINGERS = {"MN1X": 10, "MN1Y": 10, "MNT": 25, "MPSX": 6, "MPSY": 6,
            "MPD1": 5, "MPD2": 5}
 # single devices cut into equal fingers (MC1/MC2: two of w/2 each, ABBA)
 SPLIT_W = {"MNB1": 2, "MNL": 2, "MC1": 2, "MC2": 2, "MPCFX": 5, "MPCFY": 5, "MPD1": 5, "MPD2": 5}
-SEGMENTS = {"RFP": 10, "RFN": 10, "RPB": 3, "RNB": 3}
+SEGMENTS = {"RINP": 2, "RINN": 2, "RFP": 10, "RFN": 10, "RPB": 3, "RNB": 3}
 
 # ---------------------------------------------------------------------------
 # Layers and rules used by the drawing (um)
@@ -300,8 +301,8 @@ def res_items(name):
     return out
 
 
-def res_dummy(kind, w, l):
-    return (kind, w, l, 0, "vss", "vss", "dummy")
+def res_dummy(kind, w, l, b=0):
+    return (kind, w, l, b, "vss", "vss", "dummy")
 
 
 def res_row(band, items, pitch_gap=1.0, x0=0.0):
@@ -359,7 +360,7 @@ def res_row(band, items, pitch_gap=1.0, x0=0.0):
                 y0 = h.center().y
                 band.box("m1", net, cx - 0.15, min(y0, y), cx + 0.15, max(y0, y))
                 band.via("v1", net, cx, y, "m1", "m2")
-            band.box("m2", net, xs[0] - BUS / 2, y - BUS / 2, xs[-1] + BUS / 2, y + BUS / 2)
+            band.box("m2", net, min(xs) - BUS / 2, y - BUS / 2, max(xs) + BUS / 2, y + BUS / 2)
             band.label(net, xs[0], h.center().y)
             band.stubs.append((net, xs[len(xs) // 2], y, "up" if side == "top" else "down"))
     return x
@@ -405,9 +406,9 @@ bands.append(b1)
 #    copies); ntap strip on top
 b2 = Band("pmos_src", nwell=True)
 sx, sy = mos_items("MPSX"), mos_items("MPSY")
-xe = mos_row(b2, [[dummy("pmos", 8, 2)] + interleave(sx, sy, "ABABABABAB") + [dummy("pmos", 8, 2)],
-                  mos_items("MPB1") + mos_items("MPL")],
-             up=("spx", "spy", "spb1", "spl", "vdd"))
+mos_row(b2, [[dummy("pmos", 8, 2)] + interleave(sx, sy, "ABABABABAB") + [dummy("pmos", 8, 2)],
+             mos_items("MPB1") + mos_items("MPL")],
+        up=("spx", "spy", "spb1", "spl", "vdd"))
 bands.append(b2)
 
 # 3. PMOS cascodes, CMFB share, replica and CMFB loads
@@ -430,16 +431,19 @@ mos_row(b5, [[dummy("nmos", 25, 2, 2)] + [ay[2], ax[2], ax[3], ay[3]] + [dummy("
         up=("tl",))
 bands.append(b5)
 
-# 6. Rin and Rf of both sides interdigitated, dummies at the ends; gate
-#    stoppers; CMFB sense resistors
+# 6. Rin (ABBA) and Rf (ABBA x 5) of both sides, each group between dummies
+#    of its own length; gate stoppers; CMFB sense resistors between dummies
 b6 = Band("rppd")
+ip, in_ = res_items("RINP"), res_items("RINN")
+li = ip[0][2]
+xr = res_row(b6, [res_dummy("rppd", 2, li)] + interleave(ip, in_, "ABBA") + [res_dummy("rppd", 2, li)])
 fp_, fn_ = res_items("RFP"), res_items("RFN")
 lf = fp_[0][2]
-items = [res_dummy("rppd", 2, lf)] + res_items("RINP") + res_items("RINN") + \
-    interleave(fp_, fn_, "ABBA" * 5) + [res_dummy("rppd", 2, lf)]
-xr = res_row(b6, items)
+xr = res_row(b6, [res_dummy("rppd", 2, lf)] + interleave(fp_, fn_, "ABBA" * 5) + [res_dummy("rppd", 2, lf)],
+             x0=xr + 2)
 xr = res_row(b6, res_items("RGX") + res_items("RGY") + res_items("RCG"), x0=xr + 2)
-res_row(b6, res_items("RSX") + res_items("RSY"), x0=xr + 2)
+ds = res_dummy(*RES["RSX"][:4])
+res_row(b6, [ds] + res_items("RSX") + res_items("RSY") + [ds], x0=xr + 2)
 bands.append(b6)
 
 # 7. NMOS cascodes, the vnc replica, the vpc replica's sink and its local
@@ -492,7 +496,6 @@ def gate_stubs(band):
 NTAP_BANDS = {"pmos_src": ("top",), "pmos_casc": ("top", "bot")}
 PTAP_BANDS = {"pair_a": ("top", "bot"), "pair_b": ("bot",), "nmos_casc": ("top", "bot"),
               "nmos_sink": ("bot",)}
-xmax = max(max(s[4] for s in b.shapes) for b in bands)
 for b in bands:
     if hasattr(b, "gate_runs"):
         gate_stubs(b)
@@ -662,7 +665,7 @@ for layer, space in SPACE.items():
     regs = {}
     for (l, n, bx) in allshapes:
         if l == layer and n is not None:
-            regs.setdefault(n, pya.Region()).insert(pya.Box.from_dbox(bx * (1 / ly.dbu)) if False else bx.to_itype(ly.dbu))
+            regs.setdefault(n, pya.Region()).insert(bx.to_itype(ly.dbu))
     nets = sorted(regs)
     grown = {n: regs[n].merged().sized(int(space / 2 / ly.dbu) - 1) for n in nets}
     for i, a in enumerate(nets):

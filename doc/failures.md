@@ -514,6 +514,27 @@ LVS, or by the script's own check of touching nets):
     coupling a side would be needed (schematic with added capacitors), ten
     times what a wire run gives here. The fault planted is a resistor
     length slip that LVS lets through, caught by input_gain_match.
+12. Rin was not drawn as a common centroid, and RSX and RSY had no dummies
+    (design review R3-3). RINP and RINN were one segment each, side by side,
+    with a single dummy of Rf's length beside RINP, while the script's notes
+    called Rin and Rf interdigitated with end dummies. RSX and RSY sat bare
+    at the row's end. No DC flows in Rin today, but the offset DAC will put
+    DC through Rf and Rin, so their matching starts to count. Fix: each Rin
+    is cut into two straight segments of 22.97 um (the resistance of the
+    46.2 um PCell, which LVS merges back) and drawn ABBA between two dummies
+    of that length, Rf's ABBA x 5 group gets a dummy of its own length at
+    each end, and an rhigh serpentine of RSX's size stands on each side of
+    RSX and RSY. The cell grew from 227.9 x 389.7 um (88,824 um²) to
+    259.6 x 385.7 um (100,123 um²). On this layout `signoff run
+    signoff/nl_input.toml` ends SIGNOFF PASS: input_loop 83.52 / 90.45 /
+    75.06 deg and input_gain_match 0.0016 / 0.0014 / 0.0018 dB at tt /
+    slow / fast (extracted), fault_layout caught at -0.300 dB (slow).
+13. The new serpentine dummy came out with one head open (LVS: 13 rhigh
+    against 12, a net with one rhigh end). A resistor row drew each Metal2
+    bus from the first head of its net to the last in the order of the
+    PCell's Metal1, and the two heads of a serpentine, at the same height,
+    could come in either order. Fix: every bus runs from the leftmost head
+    of its net to the rightmost.
 
 ## Model
 
