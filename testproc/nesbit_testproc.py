@@ -14,6 +14,8 @@ READINGS.csv has a header line and one part a line; lines that start with
     padp_dc   DC level of pad p: 0.94 V
     padn_dc   DC level of pad n: 0.94 V
 
+Units are matched as written (mV, not MV or mv).
+
 The state read: test_en and test_short high, test_sel low (the input
 shorted, the mux on the ladder's output), as the testpath bench simulates
 it. The simulated figures come from testproc/data/figures.json (generated
@@ -22,7 +24,8 @@ by testproc/make_figures.py); the rules are doc/test_procedure.md's.
 Exit status: 0 when every part was judged (PASS or FAIL); 1 when one or
 more rows could not be judged (listed as NOT JUDGED with the reason, never
 left out); 2 when nothing can be judged (a missing column, an unknown
-corner, no such file, a table without a figure that the limits need).
+corner, no such file, a file with no parts, a table without a figure that
+the limits need).
 """
 import argparse
 import csv
@@ -49,13 +52,14 @@ MIN_SAMPLES = 20            # a spread from fewer samples is not used
 
 COLUMNS = ("part", "offset", "noise", "padp_dc", "padn_dc")
 READINGS = COLUMNS[1:]
-# units each reading may carry, to volts
+# units each reading may carry, to volts; case-sensitive, so "3 MV" is
+# refused rather than read as 3 mV
 UNITS = {
-    "offset": {"v": 1.0, "mv": 1e-3, "uv": 1e-6},
-    "noise": {"v": 1.0, "mv": 1e-3, "uv": 1e-6, "nv": 1e-9,
-              "vrms": 1.0, "mvrms": 1e-3, "uvrms": 1e-6, "nvrms": 1e-9},
-    "padp_dc": {"v": 1.0, "mv": 1e-3},
-    "padn_dc": {"v": 1.0, "mv": 1e-3},
+    "offset": {"V": 1.0, "mV": 1e-3, "uV": 1e-6},
+    "noise": {"V": 1.0, "mV": 1e-3, "uV": 1e-6, "nV": 1e-9,
+              "Vrms": 1.0, "mVrms": 1e-3, "uVrms": 1e-6, "nVrms": 1e-9},
+    "padp_dc": {"V": 1.0, "mV": 1e-3},
+    "padn_dc": {"V": 1.0, "mV": 1e-3},
 }
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _NONFINITE = r"[+-]?(?:nan|inf|infinity)"
@@ -190,10 +194,10 @@ def parse_reading(text, column):
         if not math.isfinite(value):
             return value
         raise ReadingError(f"{column}: {cell!r} has no unit")
-    key = unit.replace("µ", "u").replace("μ", "u").replace(" ", "").lower()
+    key = unit.replace("µ", "u").replace("μ", "u").replace(" ", "")
     if key not in UNITS[column]:
         raise ReadingError(f"{column}: unit {unit!r} is not one the procedure knows "
-                           f"({', '.join(sorted(UNITS[column]))})")
+                           f"({', '.join(UNITS[column])}, case-sensitive)")
     return value * UNITS[column][key]
 
 
@@ -215,6 +219,8 @@ def read_rows(text):
     twice = sorted({h for h in header if header.count(h) > 1 and h in COLUMNS})
     if twice:
         raise ProcedureError(f"line {head_no}: the column(s) {', '.join(twice)} appear twice in the header")
+    if len(lines) == 1:
+        raise ProcedureError(f"the file holds a header (line {head_no}) and no parts")
     rows = []
     for no, line in lines[1:]:
         cells = next(csv.reader([line]))
@@ -275,12 +281,28 @@ def judge(no, row, lim):
 
 def run(text, lim):
     """Verdicts of every row of the CSV text, in the file's order."""
+    rows = read_rows(text)
+    lines_of = {}
+    for no, row, err in rows:
+        part = row.get("part", "").strip() if row is not None else err[1]
+        if part:
+            lines_of.setdefault(part, []).append(no)
     out = []
-    for no, row, err in read_rows(text):
+    for no, row, err in rows:
         if row is None:
-            out.append(Verdict(no, err[1], "NOT JUDGED", [err[0]], {}))
+            v = Verdict(no, err[1], "NOT JUDGED", [err[0]], {})
         else:
-            out.append(judge(no, row, lim))
+            v = judge(no, row, lim)
+
+        # a repeated id cannot be told apart from a retest or a mislabelled
+        # part, so none of its rows is judged
+        seen = lines_of.get(v.part, [])
+        if len(seen) > 1:
+            others = ", ".join(str(k) for k in seen if k != no)
+            why = f"part id {v.part!r} repeated on line(s) {others}: no row of a repeated id is judged"
+            v = Verdict(no, v.part, "NOT JUDGED", [why] + (v.reasons if v.verdict == "NOT JUDGED" else []),
+                        v.values)
+        out.append(v)
     return out
 
 

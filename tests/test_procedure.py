@@ -13,12 +13,14 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+# tests/test_procedure_slips.py points NESBIT_TESTPROC at a patched copy
+SCRIPT = os.environ.get("NESBIT_TESTPROC") or os.path.join(ROOT, "testproc", "nesbit_testproc.py")
 sys.path.insert(0, os.path.join(ROOT, "testproc"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(SCRIPT)))
 import nesbit_testproc as tp  # noqa: E402
 import make_figures  # noqa: E402
 
 TABLE = os.path.join(CASES, "testproc_table.json")
-SCRIPT = os.path.join(ROOT, "testproc", "nesbit_testproc.py")
 
 
 def case(name):
@@ -112,6 +114,66 @@ def test_readings_with_units():
             tp.parse_reading(bad, col)
 
 
+# ---- a table with a negative residual mean and unequal pads ------------------
+
+UNEVEN = case("testproc_table_uneven.json")
+
+
+def limits_uneven(corner):
+    return tp.limits(tp.load_table(UNEVEN), corner)
+
+
+def test_guard_band_takes_the_magnitude_of_a_negative_mean():
+    # 4 mV x T less (|mean| + 3 sigma) of the residual
+    assert limits_uneven("tt").offset_max_v == pytest.approx(36.1e-3)      # 38 - (0.4 + 1.5)
+    assert limits_uneven("slow").offset_max_v == pytest.approx(34.0e-3)    # 36 - (0.2 + 1.8)
+    assert limits_uneven("fast").offset_max_v == pytest.approx(38.2e-3)    # 40 - (0.6 + 1.2)
+
+
+def test_lower_noise_limit_is_the_least_of_three():
+    # tt: least sample 17.0 (mean - 3 sigma 18.5, nominal 19.0)
+    assert limits_uneven("tt").noise_min_v == pytest.approx(0.5 * 17.0e-6)
+    # slow: mean - 3 sigma 16.4 (least sample 17.5, nominal 18.0)
+    assert limits_uneven("slow").noise_min_v == pytest.approx(0.5 * 16.4e-6)
+    # fast: nominal 16.5 (least sample 17.5, mean - 3 sigma 18.5)
+    assert limits_uneven("fast").noise_min_v == pytest.approx(0.5 * 16.5e-6)
+
+
+def test_upper_noise_limit_on_the_uneven_table():
+    assert limits_uneven("tt").noise_max_v == pytest.approx(6e-6 * 9.5 * 0.925)     # 1 - 3 x 0.5/20
+    assert limits_uneven("slow").noise_max_v == pytest.approx(6e-6 * 9.0 * 0.82)    # 1 - 3 x 1.2/20
+    assert limits_uneven("fast").noise_max_v == pytest.approx(6e-6 * 7.5 * 0.925)   # 16.5 / 2.2
+
+
+def test_each_pad_has_its_own_window():
+    lim = limits_uneven("tt")
+    assert lim.padp_v == pytest.approx((0.85, 1.05))
+    assert lim.padn_v == pytest.approx((0.80, 1.00))
+    lim = limits_uneven("fast")
+    assert lim.padp_v == pytest.approx((0.80, 1.00))
+    assert lim.padn_v == pytest.approx((0.86, 1.06))
+
+
+def test_uneven_parts():
+    with open(case("testproc_uneven.csv")) as fh:
+        got = {v.part: v for v in tp.run(fh.read(), limits_uneven("tt"))}
+    assert {k: v.verdict for k, v in got.items()} == {
+        "u1": "PASS", "u2": "FAIL", "u3": "FAIL", "u4": "PASS", "u5": "FAIL", "u6": "FAIL"}
+    assert got["u2"].reasons == ["offset |-36.500| mV over 36.100 mV (input-referred about 3.84 mV)"]
+    assert [r.split()[0] for r in got["u3"].reasons] == ["padp_dc", "padn_dc"]
+    assert got["u5"].reasons[0].startswith("noise 8.400 uV under 8.500 uV")
+
+
+def test_lower_noise_limit_at_each_corner():
+    # a part 1 % above the lower limit passes and 1 % below fails, at each corner
+    for corner, least_uv in (("tt", 17.0), ("slow", 16.4), ("fast", 16.5)):
+        lim = limits_uneven(corner)
+        pads = dict(padp_dc=f"{sum(lim.padp_v) / 2} V", padn_dc=f"{sum(lim.padn_v) / 2} V")
+        for factor, verdict in ((1.01, "PASS"), (0.99, "FAIL")):
+            row = dict(part="n", offset="1 mV", noise=f"{0.5 * least_uv * factor:.4f} uV", **pads)
+            assert tp.judge(1, row, lim).verdict == verdict, (corner, factor)
+
+
 # ---- input that can't be read -----------------------------------------------
 
 def test_garbled_rows_are_reported_not_dropped():
@@ -130,6 +192,35 @@ def test_garbled_file_fails_on_the_command_line(tmp_path):
     text = out.read_text()
     assert text.count(",NOT JUDGED,") == 4 and "ok1,PASS" in text and "ok2,FAIL" in text
     assert "unit 'mA'" in text and "has no unit" in text
+
+
+def test_header_only_file_is_refused():
+    run = cli("--corner", "tt", case("testproc_header_only.csv"))
+    assert run.returncode == 2 and "no parts" in run.stderr and not run.stdout
+
+
+def test_repeated_part_id_is_not_judged(tmp_path):
+    with open(case("testproc_repeated.csv")) as fh:
+        got = [(v.part, v.verdict) for v in tp.run(fh.read(), limits_tt())]
+    assert got == [("r1", "NOT JUDGED"), ("r2", "PASS"), ("r1", "NOT JUDGED"), ("r3", "PASS")]
+    out = tmp_path / "report.csv"
+    run = cli("--corner", "tt", case("testproc_repeated.csv"), "--out", str(out))
+    assert run.returncode == 1
+    text = out.read_text()
+    assert "part id 'r1' repeated on line(s) 5" in text and "part id 'r1' repeated on line(s) 3" in text
+
+
+def test_units_are_matched_as_written():
+    assert tp.parse_reading("3 mV", "offset") == pytest.approx(3e-3)
+    for bad in ("3 MV", "3 mv", "3 Mv", "3 v"):
+        with pytest.raises(tp.ReadingError, match="case-sensitive"):
+            tp.parse_reading(bad, "offset")
+    with pytest.raises(tp.ReadingError):
+        tp.parse_reading("19 UV", "noise")
+    got = verdicts("testproc_units.csv")
+    assert {k: v.verdict for k, v in got.items()} == {
+        "k1": "NOT JUDGED", "k2": "NOT JUDGED", "k3": "NOT JUDGED", "k4": "NOT JUDGED", "k5": "PASS"}
+    assert got["k1"].reasons == ["offset: unit 'MV' is not one the procedure knows (V, mV, uV, case-sensitive)"]
 
 
 def test_missing_column():

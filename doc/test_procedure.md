@@ -30,6 +30,10 @@ tester gives one line of a CSV file:
 
 Every reading carries its unit: V, mV, uV (or µV) for the offset; V, mV,
 uV, nV, optionally with "rms", for the noise; V or mV for the pad levels.
+Units are matched as written, case included, so "3 MV" and "3 mv" are not
+3 mV. We chose to refuse such a reading rather than the whole file: its
+row is reported as NOT JUDGED and the other rows are still judged, so one
+mistyped cell does not hold up a lot, and the part is not passed.
 Columns may come in any order, further columns are ignored, lines that
 begin with # are comments. The report is a CSV of the same rows in the
 same order, each with its verdict (PASS, FAIL, NOT JUDGED), its readings,
@@ -92,13 +96,17 @@ missing or comes from fewer than 20 seeds, or when they leave no room.
 ## Input that cannot be judged
 
 - a missing column, a column twice, an unknown corner, a file that cannot
-  be read, a table without a needed figure: a clear error, nothing judged,
-  exit 2;
+  be read, a file with a header and no parts, a table without a needed
+  figure: a clear error, nothing judged, exit 2;
 - a row with a garbled number (`3..1 mV`), a unit the procedure does not
-  know (`3.1 mA`), a number without a unit, a wrong number of fields, or no
-  part id: reported as NOT JUDGED with the reason, in its place among the
-  others; the other rows are judged; exit 1. A part not judged has not
-  passed.
+  know (`3.1 mA`, `3 MV`), a number without a unit, a wrong number of
+  fields, or no part id: reported as NOT JUDGED with the reason, in its
+  place among the others; the other rows are judged; exit 1. A part not
+  judged has not passed;
+- a part id on more than one row: none of those rows is judged, and each
+  names the other lines that carry the id (exit 1). A retest and a
+  mislabelled part look the same in the file, so the tester must settle
+  which reading belongs to the part.
 
 ## Where the figures come from
 
@@ -179,7 +187,24 @@ hand), good parts, the case-3 parts with pad p above and below pad n, the
 dead part (0 mV, 2 uV), (NaN, NaN), a missing reading, a pad out of its
 window, noise over the limit, a file with garbled rows, a file without the
 noise column, an unknown corner, a corner without a spread or with a
-failed simulation, a byte-order mark and a typographic minus; the
-generator's reading of a mismatch record written by hand in the record's
-format; and the committed table: its form, and at each corner either the
-refusal (no spread) or case 3 failing and a one-sigma part passing.
+failed simulation, a byte-order mark and a typographic minus, a file with
+no parts, a repeated part id, units in the wrong case; the generator's
+reading of a mismatch record written by hand in the record's format; and
+the committed table: its form, and at each corner either the refusal (no
+spread) or case 3 failing and a one-sigma part passing.
+
+A second hand-written table (testproc_table_uneven.json) has a negative
+residual mean at every corner, unequal pad levels, and a pad noise spread
+in which a different one of the lower limit's three candidates is the
+least at each corner (the least seed at tt, the mean less 3 sigma at slow,
+the nominal figure at fast). Its limits are checked against figures worked
+by hand, and parts at tt (testproc_uneven.csv) include each pad inside its
+own window but outside the other's.
+
+tests/test_procedure_slips.py applies each of three planted slips
+(tests/cases/testproc_slip_*.patch) to a copy of the procedure and runs
+tests/test_procedure.py on that copy: the guard band taking the residual's
+mean with its sign, the lower noise limit taking the mean in place of the
+least seed, and the two pads' windows swapped. Each slip makes at least
+one test fail, and the unpatched copy passes. All three slips passed the
+19 tests that stood before these cases.
