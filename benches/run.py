@@ -753,9 +753,10 @@ def mos_paths(subckts, top, prefix):
 EXEMPT = [
     (r"\.xlad\.xc\w+\.", "nl_capbank: trim switches and their inverters, in triode or off by design"),
     (r"\.xlad\.xg\w+\.xtr[a-d]\.", "nl_gm: the CMFB's sense and replica devices, in triode by design"),
-    (r"\.xbias\.xm(pu|nd|st|op|on|nts|pto|sw|qs|q[12]|qn[12]|ip|in)\.", "nl_bias: start-up pull-up, "
-     "detector and start device, bias_ok's supply comparator (MSW), delay (MQS and the NOR MQ1, MQ2, MQN1, "
-     "MQN2) and inverters (MIP, MIN, MOP, MON), the tbias switches: triode, off or logic by design"),
+    (r"\.xbias\.xm(pu|nd|st|op|on|nts|pto|sw|hy|qs|q[12]|qn[12]|ip|in)\.", "nl_bias: start-up pull-up, "
+     "detector and start device, bias_ok's supply comparator (MSW) and its hysteresis switch (MHY), delay "
+     "(MQS and the NOR MQ1, MQ2, MQN1, MQN2) and inverters (MIP, MIN, MOP, MON), the tbias switches: triode, "
+     "off or logic by design"),
     (r"\.xtp\.xm(pd_\w+|i\d[pn]|n\d[pn][ab]|sh[np]|m[01][pn][pn]|pk\w*)\.|\.xtp\.xslp\.",
      "nl_testpath: pull-downs, gating logic, input short, mux and park switches, pad-load switch: "
      "triode, off or logic by design"),

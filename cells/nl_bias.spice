@@ -48,11 +48,19 @@ XMND  sd   ibn  snd  vss sg13_lv_nmos w=1u l=2u
 XRND  snd  vss  vss rhigh w=0.5u l=70u
 * MST: start device, ibp -> vn while sd is high; off (Vgs = -v(vn)) once running
 XMST  ibp  sd   vn   vss sg13_lv_nmos w=1u l=1u
-* supply detector: lowv is low once the chain RS, MD2, MD1 carries more than a
-* quarter of IREF, i.e. vdd > 2*Vgs + IREF/4*RS: two Vgs falling with
-* temperature against a PTAT drop: 0.93 / 0.92 / 1.05 V at tt / slow / fast
-* RS: 435 kOhm at tt; sets the PTAT share of the threshold
-XRS   vdd  g    vss rhigh w=0.5u l=160u
+* supply detector: lowv is low once the chain RS, RH, MD2, MD1 carries more
+* than a quarter of IREF, i.e. vdd > 2*Vgs + IREF/4*(RS + RH): two Vgs falling
+* with temperature against a PTAT drop: 0.93 / 0.92 / 1.05 V at tt / slow / fast.
+* While bias_ok is high, MHY shorts RH, so the supply must fall further
+* before lowv rises again (hysteresis, PTAT like the drop): bias_ok falls at
+* 0.86 / 0.86 / 0.94 V at tt / slow / fast, 77 / 63 / 102 mV under its rise
+* RS, RH: 435 kOhm at tt together, as the single rhigh of l=160u was, so the rise stays put
+XRH   vdd  h    vss rhigh w=0.5u l=35u
+XRS   h    g    vss rhigh w=0.5u l=125u
+* MHY: 2.7 kOhm on at slow near the fall, 2 % of RH. Its gate is on qb, which
+* swings to vdd: on lowv, whose high level is only 0.2 V under vdd, it leaked
+* and lowered the rising threshold by 58 mV as well
+XMHY  h    qb   vdd  vdd sg13_lv_pmos w=4u l=0.5u
 * MD2, MD1: two diodes, W/L = 1/4; with one, the threshold at fast stood 0.25 V above slow
 XMD2  g    g    g1   vss sg13_lv_nmos w=2u l=8u
 XMD1  g1   g1   vss  vss sg13_lv_nmos w=2u l=8u

@@ -2,6 +2,23 @@
 
 What each plain deck does and why, moved from the heads of the decks (benches/*.sp) and of the receiver fixture (benches/fixture.inc); the command benches say it in their own docstrings (benches/*.py).
 
+### bias_ok_threshold.sp
+
+Title: bias_ok_threshold: nl_bias's supply thresholds, bias_ok against a slow supply ramp from 0.7 V up to {vdd} and back
+
+nl_bias alone with the startup bench's loads (20 pF on each bus, 5 fF on
+bias_ok, the ammeter copy of the ibn master). The supply rises to 0.7 V in
+10 us, where the loop runs and bias_ok is low, then ramps to vdd in 1 ms,
+back to 0.7 V in 1 ms, and returns to vdd in 10 us. At 0.4 to 0.6 mV/us the
+thresholds read within 3 mV of those of a ramp four times slower (2.5 to
+2.7 s of CPU a run). Figures: vdd_rise and vdd_fall (the supply where
+bias_ok crosses vdd/2 on the way up and on the way down), hysteresis_mv,
+iref_frac_rise and iref_frac_fall (the copy's current there over its value
+at the top), back_us (bias_ok's rise after the return, from its start) and
+extra_edges (edges beyond those three, 0 for a clean flag). Unless bias_ok
+is low at 0.7 V, rises on the way up, falls on the way down and rises again
+after the return, the bench prints no figure.
+
 ### capbank.sp
 
 Title: nl_capbank: C0, code 7 / code 0 ratio, R_on of the largest unit, Q at 9 kHz, C at each code

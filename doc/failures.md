@@ -92,6 +92,16 @@ Figures name the run that showed them (all schematic unless said).
    MQS, MQ1, MQ2, MQN1, MQN2, MIP, MIN: op_margins at tt (`signoff sim`,
    1.14 / 1.32 V) then read bias_v 0.361 / 0.528 V (least in the MN2 bank)
    and least_v 0.040 / 0.055 V; margins_matched 0.039 to 0.050 V.
+10. **The first hysteresis moved the rising threshold too** (design review
+    R3-2). The detector's rhigh was split into RH and RS with a PMOS MHY
+    across RH, its gate on lowv. lowv's high level is only about 0.2 V under
+    vdd, as MPL's drain cannot rise much above its gate, so MHY conducted in
+    weak inversion before the trip and the positive feedback set in early:
+    the new bias_ok_threshold bench at tt read 0.874 V rising and 0.858 V
+    falling, against 0.932 / 0.927 V with the single rhigh (schematic,
+    bca66a0 with the cell edited). Fix: MHY's gate on qb, which sits at vdd
+    while bias_ok is low, so the rise stays at 0.933 V and the fall moves to
+    0.856 V.
 
 ## nl_input
 
@@ -446,6 +456,11 @@ Figures name the run that showed them (all schematic unless said).
     operating point fails already did, and input_loop starts each fixture
     from its own 1 ms power-up; input_loop reads 83.5 / 90.4 / 75.1 deg at
     tt / slow / fast, as before.
+24. **The threshold bench printed its figures twice.** Its measures were
+    named vdd_rise and vdd_fall, like the figures it echoes, and ngspice
+    prints every measure as `name = value`. `signoff sim` with 10 samples at
+    fast then judged neither row ("printed 2 times, and a statistic needs
+    one value a sample"). Fix: the measures are named vrise and vfall.
 
 ## nl_testctl
 
