@@ -17,7 +17,7 @@ vmeas dd d 0
 .save i(vmeas) v(vdd) v(ok)
 .control
 set num_threads=1
-tran 2u 2.32m 0 2u
+tran 2u 2.32m 0 1u
 
 * EDGES THROUGH VDD/2 IN EACH PART
 let ab = v(ok) gt 0.5*v(vdd)

@@ -10,8 +10,10 @@ nl_bias alone with the startup bench's loads (20 pF on each bus, 5 fF on
 bias_ok, the ammeter copy of the ibn master). The supply rises to 0.7 V in
 10 us, where the loop runs and bias_ok is low, then ramps to vdd in 1 ms,
 back to 0.7 V in 1 ms, and returns to vdd in 10 us. At 0.4 to 0.6 mV/us the
-thresholds read within 3 mV of those of a ramp four times slower (2.5 to
-2.7 s of CPU a run). Figures: vdd_rise and vdd_fall (the supply where
+thresholds read within 3 mV of those of a ramp four times slower. Steps
+are at most 1 us (failure notes, Benches 25); a run takes 2.9 to 3.5 s of
+ngspice CPU time at tt, slow and fast, so the rows' 30 runs cost about
+100 s. Figures: vdd_rise and vdd_fall (the supply where
 bias_ok crosses vdd/2 on the way up and on the way down), hysteresis_mv,
 iref_frac_rise and iref_frac_fall (the copy's current there over its value
 at the top), back_us (bias_ok's rise after the return, from its start) and

@@ -461,6 +461,12 @@ Figures name the run that showed them (all schematic unless said).
     prints every measure as `name = value`. `signoff sim` with 10 samples at
     fast then judged neither row ("printed 2 times, and a statistic needs
     one value a sample"). Fix: the measures are named vrise and vfall.
+25. **The threshold bench lost a sample at bias_ok's fall.** With steps of
+    up to 2 us (2.5 s a run against 3.3 s), tt sample 7 stopped with
+    "Timestep too small" at 1.859 ms, as qb rose and MHY let go of RH
+    (`signoff sim` with 10 samples at tt, commit 5d0bfe6). Fix: steps of at
+    most 1 us; the 30 samples of that draw and 20 of another (`--seed 2`,
+    tt and fast) then ran through, with the same thresholds within 1 mV.
 
 ## nl_testctl
 
