@@ -459,7 +459,7 @@ Figures name the run that showed them (all schematic unless said).
 24. **The threshold bench printed its figures twice.** Its measures were
     named vdd_rise and vdd_fall, like the figures it echoes, and ngspice
     prints every measure as `name = value`. `signoff sim` with 10 samples at
-    fast then judged neither row ("printed 2 times, and a statistic needs
+    fast (bca66a0 with the new bench) then judged neither row ("printed 2 times, and a statistic needs
     one value a sample"). Fix: the measures are named vrise and vfall.
 25. **The threshold bench lost a sample at bias_ok's fall.** With steps of
     up to 2 us (2.5 s a run against 3.3 s), tt sample 7 stopped with

@@ -57,8 +57,9 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
   or the supply below that (a dip to 0.8 V and a loop stopped by hand, at
   tt in a scratch deck). Once it is high, the supply detector's threshold
   drops: bias_ok falls only below 0.86 / 0.86 / 0.94 V, with IREF still at
-  0.89 / 0.89 / 0.90 of its settled value (bias_ok_threshold bench, design
-  review R3-2), so a droop inside the supply range never resets
+  0.89 / 0.89 / 0.90 of its settled value (`signoff sim` of the
+  bias_ok_threshold bench at tt / slow / fast, schematic, commit 53ec2b8;
+  design review R3-2), so a droop inside the supply range never resets
   nl_testctl. The startup bench reads v(ibn) at least 0.958 of
   its settled value at the rise in ramps of 1 us, 1 ms and 10 us, and
   testctl_powerup 1.00 (failure notes, nl_bias 3).
