@@ -54,7 +54,7 @@ XMST  ibp  sd   vn   vss sg13_lv_nmos w=1u l=1u
 * While bias_ok is high, MHY shorts RH, so the supply must fall further
 * before lowv rises again (hysteresis, PTAT like the drop): bias_ok falls at
 * 0.86 / 0.86 / 0.94 V at tt / slow / fast, 77 / 63 / 102 mV under its rise
-* RS, RH: 435 kOhm at tt together, as the single rhigh of l=160u was, so the rise stays put
+* RS, RH: 435 kOhm at tt together, as the single rhigh of l=160u was, so the rise stays put; RH's 35 um set the hysteresis
 XRH   vdd  h    vss rhigh w=0.5u l=35u
 XRS   h    g    vss rhigh w=0.5u l=125u
 * MHY: 2.7 kOhm on at slow near the fall, 2 % of RH. Its gate is on qb, which
