@@ -24,7 +24,7 @@ SIGNOFF_DIR set. The bench
                     does)
      and reads from cells/nl_ladder.spice the banks' c0 and what the ladder
      puts from each node to vss (wires, common-mode capacitors), and from
-     cells/nl_top.spice the output wires;
+     cells/nl_chan.spice the output wires;
   2. writes the parameters as model_params_CODE.inc (a .model line) in
      SIGNOFF_DIR and compiles model/nesbit.va there with OpenVAF;
   3. runs .ac of the whole circuit on transistors at codes 0..7 (run.py's
@@ -144,13 +144,13 @@ def ladder_parts():
     return c0, wire, mim
 
 
-def top_output_wire():
-    """nl_top's estimated wire on each output side (F)."""
-    for raw in (ROOT / "cells/nl_top.spice").read_text().split("\n"):
+def channel_output_wire():
+    """nl_chan's estimated wire on each output side (F)."""
+    for raw in (ROOT / "cells/nl_chan.spice").read_text().split("\n"):
         w = raw.split()
         if len(w) >= 4 and w[0].lower().startswith("c") and {x.lower() for x in w[1:3]} == {"outp", "vss"}:
             return spice_value(w[3])
-    raise BenchError("nl_top: no capacitor from outp to vss")
+    raise BenchError("nl_chan: no capacitor from outp to vss")
 
 
 def fit_vlin(a0):
@@ -209,7 +209,7 @@ def parameters():
     c0, wire, mim = ladder_parts()
     p.update(c0)
     mim_scale = kc[0]             # the bank at code 0 against its drawn 200 pF: the corner's MIM
-    out_wire = top_output_wire()
+    out_wire = channel_output_wire()
     for i, n in enumerate(NODES, 1):
         cs = (N_OUT[n] * c_out_ff + N_IN[n] * c_in_ff) * 1e-15 + wire[n] + mim_scale * mim[n]
         if n == "v5":

@@ -106,6 +106,7 @@ def deck(title, body, code=3, params=None, ladder=None, netlist=None, klu=True, 
         f".include {env('SIGNOFF_HEADER')}",
         f".include {netlist or env('SIGNOFF_NETLIST')}",
         f".include {ladder or ROOT / 'cells/nl_ladder.spice'}",
+        f".include {ROOT}/cells/nl_chan.spice",
         f".include {ROOT}/cells/nl_top.spice",
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
         f".include {ROOT}/benches/fixture.inc",
@@ -327,7 +328,7 @@ print all
         if any(name[:i] in found for i in cuts):
             continue                    # one noise source of a device listed whole
         v = float(value)
-        m = re.search(r"xdut\.(x\w+)", name)
+        m = re.search(r"xdut\.(?:xch\.)?(x\w+)", name)
         block = BLOCKS.get(m.group(1), m.group(1)) if m else "source"
         share[block] = share.get(block, 0.0) + v * v
     if not total:
@@ -557,7 +558,7 @@ echo "gopen = $&gopen"
 .control
 set num_threads=1
 ac lin 1 4k 4k
-let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon))
+let rel1 = abs(v(tpadp,tpadn)) / abs(v(xdut.xch.aop,xdut.xch.aon))
 let rel1_db = 20*log10(rel1)
 echo "rel_gain_sel1_db = $&rel1_db"
 .endc"""
@@ -602,7 +603,7 @@ echo "short_onoise_uvrms = $&onz"
     cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x")]))
     step = 2e-3
     source = """* the offset source: in series with the gate g1x of the input pair
-Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0"""
+Vos xdut.xch.xin.g1x xdut.xch.xin.brk_g1x dc 0"""
     # short on, from the shorted power-up's .nodeset
     body = short + f"""
 {source}
@@ -762,14 +763,15 @@ EXEMPT = [
      "triode, off or logic by design"),
 ]
 # Devices that carry current only in test mode; judged in the test-mode operating point.
-TEST_MODE = r"^n\.xdut\.xtp\.|^n\.xdut\.xbias\.xm(pt|nt)\."
+TEST_MODE = r"^n\.xdut\.xch\.xtp\.|^n\.xdut\.xbias\.xm(pt|nt)\."
 
-BLOCK_OF = [(r"^n\.xdut\.xbias\.xm(pt|nt)\.", "testpath"), (r"^n\.xdut\.xbias\.", "bias"), (r"^n\.xdut\.xin\.", "input"),
-            (r"^n\.xdut\.xlad\.xg", "gm"), (r"^n\.xdut\.xtp\.", "testpath")]
+BLOCK_OF = [(r"^n\.xdut\.xbias\.xm(pt|nt)\.", "testpath"), (r"^n\.xdut\.xbias\.", "bias"), (r"^n\.xdut\.xch\.xin\.", "input"),
+            (r"^n\.xdut\.xch\.xlad\.xg", "gm"), (r"^n\.xdut\.xch\.xtp\.", "testpath")]
 
 
 def bench_op_margins():
-    subckts = read_subckts(env("SIGNOFF_NETLIST"), ROOT / "cells/nl_ladder.spice", ROOT / "cells/nl_top.spice")
+    subckts = read_subckts(env("SIGNOFF_NETLIST"), ROOT / "cells/nl_ladder.spice", ROOT / "cells/nl_chan.spice",
+                           ROOT / "cells/nl_top.spice")
     # a diode-connected device is saturated by construction (Vds = Vgs >
     # Vgs - Vth); PSP's vdss, about 4 kT/q and more in weak inversion, would
     # read a false miss there
@@ -884,7 +886,7 @@ def bench_stab_gm_cm():
         path = folder / f"ladder_cmbreak_{group}.spice"
         text, count = ladder_with_break(nodes)
         path.write_text(text)
-        ends = {n: (f"xdut.xlad.{n}p", f"xdut.xlad.{n}n") if n != "v5" else ("outp", "outn") for n in nodes}
+        ends = {n: (f"xdut.xch.xlad.{n}p", f"xdut.xch.xlad.{n}n") if n != "v5" else ("outp", "outn") for n in nodes}
         ret = " + ".join(f"{count[n]}*(v({p})+v({q}))/2" for n, (p, q) in ends.items())
         group_pm = None
         for code in (0, 7):
@@ -1058,14 +1060,14 @@ def bench_stab_input():
     """The input stage's differential loop, broken at both gate stoppers
     (gx-g1x, gy-g1y), driven antisymmetrically; T at 2 kHz is DR-1's figure."""
     f, t = whole_circuit_loop("stab_input", [("gx", "g1x"), ("gy", "g1y")],
-                              [("xdut.xin.g1x", +1), ("xdut.xin.g1y", -1)])
+                              [("xdut.xch.xin.g1x", +1), ("xdut.xch.xin.g1y", -1)])
     emit_loop(f, t, 2e3, "t_2k")
 
 
 def bench_stab_input_cm():
     """The input stage's common-mode loop, broken at the CMFB pair's gate
     stopper (cms-cmg)."""
-    f, t = whole_circuit_loop("stab_input_cm", [("cms", "cmg")], [("xdut.xin.cmg", +1)])
+    f, t = whole_circuit_loop("stab_input_cm", [("cms", "cmg")], [("xdut.xch.xin.cmg", +1)])
     emit_loop(f, t, 1e3, "t_1k")
 
 
@@ -1090,7 +1092,7 @@ def bench_input_loop():
     vdd/2, and loaded as in the receiver: the ladder's two input cells
     (nl_gm, their outputs held at the common mode, as the ladder's V1 node
     does for the input), the test path with test_en low (its mux and short
-    on aop/aon and inp/inn), and nl_top's estimated wires. Blocks that the
+    on aop/aon and inp/inn), and nl_chan's and nl_top's estimated wires. Blocks that the
     configuration does not list come from their schematics in cells/.
 
     Figures: the differential loop's gain and phase margin (the loop broken
@@ -1137,7 +1139,7 @@ def bench_input_loop():
             "XTP vdd 0 inp inn aop aon cmsrc cmsrc tpadp tpadn 0 0 0 tbias nl_testpath",
             "CPP tpadp 0 10p",
             "CPN tpadn 0 10p",
-            "* nl_top's estimated wires on these nets",
+            "* nl_chan's and nl_top's estimated wires on these nets",
             "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
             "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
             KLU, *start, body, ".end", ""])

@@ -1,6 +1,7 @@
 short_dc: DC between the test pads in the shorted-input state, one mismatch sample a run
 .param ramp=1 tramp=10u f1=2k a1=0 f2=25k a2=0 tdel=0 b2=0 b1=1 b0=1
 .include $ROOT/cells/nl_ladder.spice
+.include $ROOT/cells/nl_chan.spice
 .include $ROOT/cells/nl_top.spice
 .include $ROOT/benches/fixture.inc
 * test pins through 1 kOhm, rising with the supply

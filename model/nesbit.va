@@ -11,7 +11,7 @@
 // corner: Gu, go, vl, en_cell, kc0..kc7, a0, fpole, vlin, nw, kf and vos
 // from the block benches there (gm_cell, capbank, input_block); the banks'
 // c0 from nl_ladder; cs1..cs5 from the cells' capacitances (gm_cell) and
-// the wires and common-mode capacitors that nl_ladder and nl_top carry.
+// the wires and common-mode capacitors that nl_ladder and nl_chan carry.
 // The defaults below are only placeholders that keep the model defined.
 //
 // Ladder state equations, differential, with f(v) = Gu*vl*tanh(v/vl) the
