@@ -758,8 +758,8 @@ EXEMPT = [
      "detector and start device, bias_ok's supply comparator (MSW) and its hysteresis switch (MHY), delay "
      "(MQS and the NOR MQ1, MQ2, MQN1, MQN2) and inverters (MIP, MIN, MOP, MON), the tbias switches: triode, "
      "off or logic by design"),
-    (r"\.xtp\.xm(pd_\w+|i\d[pn]|n\d[pn][ab]|sh[np]|m[01][pn][pn]|pk\w*)\.|\.xtp\.xslp\.",
-     "nl_testpath: pull-downs, gating logic, input short, mux and park switches, pad-load switch: "
+    (r"\.xtp\.xm(pd_\w+|i\d[pn]|n\d[pn][ab]|sh[np]|m[01][pn][pn]|pk\w*|c0s)\.|\.xtp\.xslp\.",
+     "nl_testpath: pull-downs, gating logic, input short, mux and park switches, the copy's switch, pad-load switch: "
      "triode, off or logic by design"),
 ]
 # Devices that carry current only in test mode; judged in the test-mode operating point.

@@ -78,8 +78,12 @@ xmfn vss gn tpadn tpadn sg13_lv_pmos w=80u l=0.5u ng=16 ; follower n, own well
 * turned by a local NMOS mirror into a plain, undegenerated PMOS master
 * (Interfaces between the blocks: a block mirrors the bus into a master of its own)
 * whose copies (4 x IREF = 10 uA a side at tt) bias the followers
-xmc0 nd tbias s0 vdd sg13_lv_pmos w=8u l=2u              ; ibp master copy, k = 1: IREF
+xmc0 copy tbias s0 vdd sg13_lv_pmos w=8u l=2u            ; ibp master copy, k = 1: IREF
 xrc0 s0 vdd vss rhigh w=1u l=35u                         ; master's degeneration, k = 1
+* In the I/Q pair tbias is shared and biased while either path is on, so the
+* copy of a parked path would still pull IREF through the local mirror and
+* xmpkb (5.7 uA at tt). Its switch cuts it while test_en is low
+xmc0s copy en nd vss sg13_lv_nmos w=4u l=0.5u            ; copy switch, drops a few mV at IREF
 xmnd nd nd vss vss sg13_lv_nmos w=4u l=4u                ; local NMOS master; long: mirror error from Vds
 xmnm pb nd vss vss sg13_lv_nmos w=4u l=4u                ; 1:1, pulls IREF from the local P master
 xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2          ; plain P master, weak inversion: Vdsat ~ 0.1 V
