@@ -30,8 +30,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import run  # noqa: E402
-from run import BenchError, emit  # noqa: E402
+import circuit as run  # noqa: E402
+from circuit import BenchError, emit  # noqa: E402
 import measure  # noqa: E402
 
 WANTED_V = 1e-3

@@ -1,47 +1,3 @@
-"""model: the Verilog-A model (model/nesbit.va) against the transistors, at
-one corner (specification, requirement 4; architecture, Model, logic and
-test procedure).
-
-    signoff sim signoff/nesbit.toml model --corner tt -j 1
-
-signoff runs this once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. The bench
-  1. runs the block benches that give the model's parameters, each deck as
-     it stands in benches/ with the corner's header and the netlist that
-     signoff simulates (the input stage extracted):
-       gm_cell      Gu, g_o = 1/r_out, the cell's output and input
-                    capacitance, its input-referred noise, and its linear
-                    range vl from HD3 at 150 mV peak (for f(v) = Gu vl
-                    tanh(v/vl), HD3 = (A/vl)^2/12)
-       capbank      the bank's capacitance at each code, as a share of its
-                    c0 (kc0..kc7); the code-0 share scales the ladder's
-                    common-mode cap_cmim too (the same MIM)
-       input_block  the stage's gain from the EMF at 2 kHz (a0), its pole
-                    from the phase at 2 kHz, its input-referred noise
-                    density at 1 and 8 kHz (split into white and 1/f), its
-                    offset, and its output limit (vlin: a tanh that
-                    compresses 1 dB where its .dc transfer, input_dc.txt,
-                    does)
-     and reads from cells/nl_ladder.spice the banks' c0 and what the ladder
-     puts from each node to vss (wires, common-mode capacitors), and from
-     cells/nl_top.spice the output wires;
-  2. writes the parameters as model_params_CODE.inc (a .model line) in
-     SIGNOFF_DIR and compiles model/nesbit.va there with OpenVAF;
-  3. runs .ac of the whole circuit on transistors at codes 0..7 (run.py's
-     sweep_codes) and picks the code with the shared rule (run.py's pick),
-     then an operating point and .noise of the transistors at that code;
-  4. runs the model at that code: .op, .ac and .noise, driven from the
-     mixer's 2 kOhm differential source and loaded with 2 pF a side as the
-     fixture does;
-  5. prints f3db_err_pct = 100 |f3dB(model) / f3dB(transistors) - 1| and
-     beside each other the gain at 2 kHz, the input-referred noise 1-8 kHz
-     (from .noise, source resistors included) and the input-referred offset
-     (the output's DC over the gain at 100 Hz) of the model and of the
-     transistors.
-A failed simulation, fit or measure exits non-zero with no figure for it.
-Every figure names where it comes from: _model (the Verilog-A model) or _tr
-(the transistors, with the netlist signoff simulates).
-"""
 import math
 import re
 import subprocess
@@ -51,9 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import run  # noqa: E402
-from run import BenchError, ROOT, env, emit, ngspice, deck, sweep_codes, pick, db  # noqa: E402
+from circuit import (BenchError, ROOT, db, emit, env, logged, main, mismatch_header, ngspice, pick, simulate,
+                     sweep_codes, using_header)
 sys.path.insert(0, str(ROOT / "model"))
 from synth import spice_value  # noqa: E402
 import measure  # noqa: E402
@@ -70,6 +25,7 @@ N_IN = {"v1": 2, "l2": 2, "v3": 2, "l4": 2, "v5": 2}
 # nl_ladder's banks and the model's parameter for each (bridges: a side)
 BANKS = {"xc1": "c1", "xc2p": "c2", "xc2n": "c2", "xcl2": "cl2", "xc3": "c3",
          "xc4p": "c4", "xc4n": "c4", "xcl4": "cl4", "xc5": "c5"}
+SEED = 1                     # the mismatch sample of the offset: the offset bench's first
 NOISE_POINTS = 71            # .noise, 1 to 8 kHz, linear: 100 Hz a step
 _PAIR = re.compile(r"^([A-Za-z_]\w*) = (\S+)", re.M)
 
@@ -77,7 +33,7 @@ _PAIR = re.compile(r"^([A-Za-z_]\w*) = (\S+)", re.M)
 # ---------------------------------------------------------------------------
 # 1. the block benches
 
-def block_bench(name):
+def block_bench(name, tag=""):
     """Run benches/NAME.sp as signoff runs a plain deck: its title, the
     corner's header and the netlist, then the deck's own lines. Returns
     {figure: value} of every `name = number` line; any ngspice error, or
@@ -85,7 +41,7 @@ def block_bench(name):
     lines = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
     text = "\n".join([lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
                       *lines[1:]])
-    log = ngspice(f"block_{name}", text)
+    log = ngspice(f"block_{name}{tag}", text)
     found = {}
     for key, value in _PAIR.findall(log):
         try:
@@ -192,8 +148,12 @@ def parameters():
     cb = block_bench("capbank")
     ccode = need(cb, "capbank", *[f"c_code{k}_pf" for k in range(8)])
     ib = block_bench("input_block")
-    gain_db, phase_deg, en1, en8, vos_mv, in_uv = need(
-        ib, "input_block", "gain_db", "phase_2k_deg", "en_1k_nv", "en_8k_nv", "vos_mv", "in_uvrms")
+    gain_db, phase_deg, en1, en8, in_uv = need(
+        ib, "input_block", "gain_db", "phase_2k_deg", "en_1k_nv", "en_8k_nv", "in_uvrms")
+    vlin = fit_vlin(10 ** (gain_db / 20))
+    # the offset of the transistors' mismatch sample, as the block bench reads it
+    with using_header(mismatch_header(SEED)):
+        vos_mv, = need(block_bench("input_block", f"seed{SEED}"), "input_block", "vos_mv")
 
     p = {}
     p["gu"] = gu_us * 1e-6
@@ -229,7 +189,7 @@ def parameters():
     if p["nw"] < 0:
         raise BenchError("input_block: the 1/f fit leaves negative white noise")
     p["vos"] = vos_mv * 1e-3
-    p["vlin"] = fit_vlin(p["a0"])
+    p["vlin"] = vlin
     print(f"# block benches: gm_cell gu_us {gu_us:g}, rout_mohm {rout_mohm:g}, c_out_ff {c_out_ff:g}, "
           f"c_in_ff {c_in_ff:g}, noise_nv {noise_nv:g}, hd3_dbc {hd3_dbc:g}; capbank c_code0..7_pf "
           + " ".join(f"{c:g}" for c in ccode)
@@ -302,15 +262,17 @@ wrdata {name}_noise.txt noise1.inoise_spectrum"""
     log = ngspice(name, model_deck(f"{name}: the Verilog-A model at trim code {code}", params, osdi, analyses))
     f, (h,) = measure.read_wrdata(folder / f"{name}_ac.txt", complex_data=True)
     fn, (dens,) = measure.read_wrdata(folder / f"{name}_noise.txt")
-    return f, h, measure.integrated_noise_uvrms(fn, dens), run.logged(log, "vout_op", name)
+    return f, h, measure.integrated_noise_uvrms(fn, dens), logged(log, "vout_op", name)
 
 
 # ---------------------------------------------------------------------------
 # 3. the transistors
 
 def transistors():
-    """The whole circuit: the picked code, its (f, H), its input-referred
-    noise (uVrms, 1-8 kHz, from .noise) and its output's DC (V)."""
+    """The whole circuit as the corner's mismatch sample of seed 1 (the
+    offset bench's first sample at tt): the picked code, its (f, H), its
+    input-referred noise (uVrms, 1-8 kHz, from .noise) and its output's DC
+    (V)."""
     resp = sweep_codes("model_tr")
     code = pick(resp)
     body = f"""
@@ -324,22 +286,23 @@ echo "vout_op = $&vout_op"
 noise v(outp,outn) vin1 lin {NOISE_POINTS} 1k 8k
 wrdata model_tr_noise.txt noise1.inoise_spectrum
 .endc"""
-    log = ngspice("model_tr_noise", deck("model_tr_noise: the transistors' operating point and .noise at the "
-                                         "picked code", body, code, klu=False))
-    vbn = run.logged(log, "vbn_op", "model_tr_noise")
+    log = simulate("model_tr_noise", "model_tr_noise: the transistors' operating point and .noise at the picked code",
+                   body, code, klu=False)
+    vbn = logged(log, "vbn_op", "model_tr_noise")
     if vbn < 0.25:
         raise BenchError(f"model_tr_noise: the bias is dead at the operating point (ibn {vbn:.4g} V)")
     fn, (dens,) = measure.read_wrdata(Path(env("SIGNOFF_DIR")) / "model_tr_noise.txt")
     f, h = resp[code]
-    return code, f, h, measure.integrated_noise_uvrms(fn, dens), run.logged(log, "vout_op", "model_tr_noise")
+    return code, f, h, measure.integrated_noise_uvrms(fn, dens), logged(log, "vout_op", "model_tr_noise")
 
 
 # ---------------------------------------------------------------------------
 
-def main():
+def bench():
     p = parameters()
     osdi = compile_model()
-    code, f_tr, h_tr, noise_tr, vdc_tr = transistors()
+    with using_header(mismatch_header(SEED)):
+        code, f_tr, h_tr, noise_tr, vdc_tr = transistors()
     f_m, h_m, noise_m, vdc_m = run_model(p, code, osdi)
     print("# model parameters: " + ", ".join(f"{k} {v:.5g}" for k, v in sorted(p.items())))
     f3_tr = measure.f3db_hz(f_tr, db(h_tr))
@@ -358,8 +321,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as err:
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(1)
+    main(bench)

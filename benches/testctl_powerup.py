@@ -41,8 +41,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import run  # noqa: E402
-from run import BenchError, emit, env  # noqa: E402
+import circuit as run  # noqa: E402
+from circuit import BenchError, emit, env  # noqa: E402
 
 import measure  # noqa: E402  (run put the project's root on the path)
 
