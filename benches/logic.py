@@ -1,19 +1,3 @@
-"""Command bench `logic`: nl_testctl in Icarus (iverilog -g2012).
-
-    python3 benches/logic.py
-
-Compiles rtl/nl_testctl.sv with the self-checking bench
-(tests/logic/tb_nl_testctl.sv) and with the reset test
-(tests/logic/tb_reset.sv), runs both in SIGNOFF_DIR (or build/logic outside
-signoff) and prints
-
-    failures = N        mismatches against the reference model
-    reset_unknown = N   outputs left x or z after reset
-
-Each figure is the count that its bench printed on its last lines. A
-compile error, a run that does not reach its summary, or a bench that made
-fewer looks than it should prints no figure and exits non-zero.
-"""
 import os
 import re
 import subprocess
@@ -25,7 +9,6 @@ RTL = ROOT / "rtl/nl_testctl.sv"
 
 
 def run(folder, name, bench):
-    """Compile and run one bench; return its log."""
     exe = folder / name
     comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(exe), str(RTL), str(bench)],
                           capture_output=True, text=True)
@@ -58,14 +41,14 @@ def main():
         unknown = count(reset, "reset_unknown", "tb_reset")
         looks = count(reset, "looks", "tb_reset")
         not_low = count(reset, "not_low", "tb_reset")
-        # the directed part alone makes about a hundred checks, three random
-        # seeds of 3000 cycles each about 9000 more; the reset test 64 looks
-        if checks < 9000 or looks != 64:
+        # about 9000 checks come from the random seeds alone; the reset test
+        # looks at six outputs of two instances eight times
+        if checks < 9000 or looks != 96:
             raise RuntimeError(f"too few checks ({checks}) or looks ({looks}): the benches ended early")
     except (OSError, RuntimeError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    # each failure is in the benches' logs; the first 40 here
+    # first 40 failures
     bad = [line for line in bench.splitlines() + reset.splitlines()
            if line.startswith(("FAIL", "UNKNOWN", "NOT LOW"))]
     for line in bad[:40]:

@@ -1,19 +1,19 @@
-// nl_testctl_cosim: nl_testctl for ngspice's d_cosim (Icarus), one input
-// vector and one output vector.
-//
-// d_cosim hands the instance's digital nodes to the vectors first node
-// first, as the most significant bit (seen in a probe run, ngspice 45):
-//   in  [tck trst_n tdi tld bias_ok]
-//   out [test_en test_short test_sel tdo unknown]
-// unknown is $isunknown of the register's four outputs: d_cosim drives 0 V
-// for an x (design review R2-9), so the bench reads this flag instead.
+// nl_testctl with one input and one output vector, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 module nl_testctl_cosim (
-    input  wire [4:0] pins,
-    output wire [4:0] outs
+    input  wire [4:0] pins,  // [tck trst_n tdi tld bias_ok]
+    output wire [6:0] outs   // [test_en test_en_i test_en_q test_short test_sel tdo unknown]
 );
-  wire tck, trst_n, tdi, tld, bias_ok, test_en, test_short, test_sel, tdo;
+  wire tck, trst_n, tdi, tld, bias_ok;
+  wire test_en, test_en_i, test_en_q, test_short, test_sel, tdo;
+
+  // d_cosim hands the instance's first node over as the most significant bit.
   assign {tck, trst_n, tdi, tld, bias_ok} = pins;
+
   nl_testctl u_testctl (.*);
-  assign outs = {test_en, test_short, test_sel, tdo, $isunknown({test_en, test_short, test_sel, tdo})};
+
+  // d_cosim drives 0 V for an x, so an unknown output is flagged on a bit
+  // of its own.
+  assign outs = {test_en, test_en_i, test_en_q, test_short, test_sel, tdo,
+                 $isunknown({test_en, test_en_i, test_en_q, test_short, test_sel, tdo})};
 endmodule

@@ -9,15 +9,17 @@ fixture, and nl_testctl in Icarus through d_cosim (benches/nl_testctl_cosim.sv,
 one input and one output vector). The register's bias_ok comes from nl_top's
 own bias_ok pin; the tester holds trst_n high throughout and drives tck, tdi
 and tld with 5 ns edges; the register's test_en, test_short and test_sel
-reach nl_top's pins through 1 kOhm, like the trim drivers.
+reach nl_top's pins through 1 kOhm, like the trim drivers (test_en_i and
+test_en_q are left open: nl_top has one channel).
 
   - While the supply ramps and bias_ok is still low, the tester clocks a
-    whole pattern (test_en, test_short, test_sel = 1, 1, 1) and loads it:
+    whole pattern (test_en, test_short, test_sel, test_q = 1, 1, 1, 1) and
+    loads it:
     a register that bias_ok does not reset would take it.
   - The wanted tone (2 kHz, 10 mV of source EMF, the func bench's) runs from
     the start; the filter's gain is read in normal mode over the last whole
     periods before the pattern below.
-  - At 2.5 ms the tester clocks 1, 0, 0 in and loads it: test_en goes high
+  - At 2.5 ms the tester clocks 1, 0, 0, 0 in and loads it: test_en goes high
     (the release), and stays high to the end.
 
 The fixture's power-up sources are 0 V at t = 0, operating point included
@@ -95,8 +97,8 @@ def main():
 
     code = run.pick(run.sweep_codes("testctl_pick", lo=1e3, hi=1e5, per_decade=50))
 
-    ck1, di1, ld1, t_early = pattern(EARLY, [1, 1, 1], TCK_EARLY)
-    ck2, di2, ld2, t_load = pattern(LOAD, [1, 0, 0], TCK)
+    ck1, di1, ld1, t_early = pattern(EARLY, [1, 1, 1, 1], TCK_EARLY)
+    ck2, di2, ld2, t_load = pattern(LOAD, [1, 0, 0, 0], TCK)
     body = f"""* ---- nl_testctl in Icarus, through d_cosim ----
 * the tester: trst_n high throughout; tck, tdi, tld with {EDGE * 1e9:g} ns edges
 Vtrst trst_n 0 dc {vdd}
@@ -110,13 +112,14 @@ Vtld tld 0 pwl({pwl(ld1 + ld2, vdd)})
 CBOK bias_ok 0 5f
 AIN [tck trst_n tdi tld bias_ok] [d_tck d_trst_n d_tdi d_tld d_bias_ok] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.2n fall_delay=0.2n
-ATC [d_tck d_trst_n d_tdi d_tld d_bias_ok] [d_en d_short d_sel d_tdo d_unknown] testctl
+ATC [d_tck d_trst_n d_tdi d_tld d_bias_ok] [d_en d_en_i d_en_q d_short d_sel d_tdo d_unknown] testctl
 * the compiled register by its name in the run's folder (ngspice's working
 * folder): ngspice lowercases the netlist, so a path with capitals fails
 .model testctl d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
 * the register's outputs: CMOS levels with 1 ns edges, into nl_top's test
-* pins through 1 kOhm (as the trim drivers); unknown and tdo unloaded
-AOUT [d_en d_short d_sel d_tdo d_unknown] [en_drv short_drv sel_drv tdo unknown] bridge_out
+* pins through 1 kOhm (as the trim drivers); the channel enables, tdo and
+* unknown unloaded
+AOUT [d_en d_en_i d_en_q d_short d_sel d_tdo d_unknown] [en_drv en_i en_q short_drv sel_drv tdo unknown] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n
 RTEN en_drv test_en 1k
 RTSH short_drv test_short 1k

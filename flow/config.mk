@@ -1,6 +1,3 @@
-# nl_testctl through the kit's stock OpenROAD flow (ORFS, platform
-# ihp-sg13g2), run by flow/run.sh. Settings from `signoff help closing`
-# (every kit; ihp-sg13g2) and the tool notes (The flow).
 export DESIGN_NAME     = nl_testctl
 export DESIGN_NICKNAME = nl_testctl
 export PLATFORM        = ihp-sg13g2
@@ -14,7 +11,7 @@ export SDC_FILE      = $(NL_ROOT)/flow/constraint.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# about twenty cells: a small core, and the platform's margin for the rings
+# about forty cells: a small core, and the platform's margin for the rings
 export CORE_UTILIZATION = 10
 export PLACE_DENSITY    = 0.6
 

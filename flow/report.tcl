@@ -1,7 +1,3 @@
-# The routed nl_testctl's figures, for flow/run.sh: violations left by
-# detailed routing (the flow's own count), and worst setup and hold slack at
-# the slow and fast Liberty corners with the parasitics the flow extracted
-# (6_final.spef) and the SDC that the flow carried through (5 % derate).
 set results $::env(RESULTS)
 set lib $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 define_corners slow fast
@@ -13,6 +9,10 @@ foreach corner {slow fast} {
   read_spef -corner $corner $results/6_final.spef
 }
 set_propagated_clock [all_clocks]
+
+# cell count, fillers left out
+set cells [get_cells -filter "ref_name !~ sg13g2_fill*" *]
+puts [format "# %d cells placed, %d of them flip-flops" [llength $cells] [llength [all_registers -cells]]]
 
 # registers with no clock, unconstrained endpoints, loops: listed in the log
 check_setup -verbose

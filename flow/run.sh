@@ -1,19 +1,16 @@
 #!/bin/sh
-# nl_testctl through the kit's stock OpenROAD flow, then its figures:
-#   route_violations   detailed routing's violations left
-#   setup_slack_ns     worst setup slack over the slow and fast corners
-#   hold_slack_ns      worst hold slack over the slow and fast corners
-# (5 % derate in flow/constraint.sdc; extracted parasitics of the routed
-# design). Works in $SIGNOFF_DIR/flow under signoff, else build/flow. A
-# failed step or an unread report prints no figure and exits non-zero.
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build}/flow
 rm -rf "$work"
 mkdir -p "$work"
+
+# FLOW
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" NL_ROOT="$root" \
      WORK_HOME="$work" FLOW_VARIANT=base > "$work/flow.log" 2>&1 \
   || { tail -30 "$work/flow.log" >&2; echo "error: the flow failed; see $work/flow.log" >&2; exit 1; }
+
+# FIGURES
 RESULTS="$work/results/ihp-sg13g2/nl_testctl/base" LOGS="$work/logs/ihp-sg13g2/nl_testctl/base" \
   openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 \
   || { tail -30 "$work/report.log" >&2; echo "error: the report failed; see $work/report.log" >&2; exit 1; }
