@@ -35,7 +35,7 @@ def main(folder, out):
     b.plot(t[late] * 1e3, vout[late], label="outp - outn")
     b.plot(t[late] * 1e3, en[late], label="test_en")
     b.set_xlabel("time (ms)")
-    b.set_title("one pattern (1, 0, 0) loaded at 2.5 ms", fontsize=9)
+    b.set_title("one pattern (1, 0, 0, 0) loaded at 2.5 ms", fontsize=9)
     b.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -68,3 +68,60 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
 
 t2 t1 t0 (trim2..0 at the top): CMOS levels, binary code 0..7, bit high =
 that unit switched in. Each nl_capbank is C0 + code*Cu, Cu = 0.25*C0.
+
+## Test register (nl_testctl)
+
+rtl/nl_testctl.sv is the serial register that the tester uses to set the
+test pins. On each rising tck with tld low, tdi shifts in and the register
+moves one stage towards tdo. On a rising tck with tld high the shift
+register holds and the outputs take its contents. The tester changes tdi and
+tld on the falling edge of tck, at up to 10 MHz (the flow times tck at
+20 ns).
+
+| port | direction | function |
+|---|---|---|
+| tck | in | shift and load clock |
+| trst_n | in | reset, active low |
+| tdi | in | serial data |
+| tld | in | high: load the outputs on the next rising tck instead of shifting |
+| bias_ok | in | from nl_bias; low resets the register |
+| test_en | out | a test path is on: nl_bias's follower bias, and nl_top's one test path |
+| test_en_i | out | channel I's test path on |
+| test_en_q | out | channel Q's test path on |
+| test_short | out | inputs shorted (while that channel's path is on) |
+| test_sel | out | mux: 0 ladder output, 1 input-stage output |
+| tdo | out | the last stage of the shift register |
+
+A pattern is four bits, shifted test_en first. After four rising tck the
+bits sit as below, and one more rising tck with tld high loads them. tdo
+shows the first bit of the pattern once the pattern is in, so the tester
+can read a pattern back by shifting four more bits.
+
+| order shifted | bit | stage after four shifts |
+|---|---|---|
+| 1 | test_en | 3 (tdo) |
+| 2 | test_short | 2 |
+| 3 | test_sel | 1 |
+| 4 | test_q | 0 (next to tdi) |
+
+test_q has no pin of its own. It selects which channel's path the pads
+follow:
+
+| test_en | test_q | test_en_i | test_en_q |
+|---|---|---|---|
+| 0 | x | 0 | 0 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+
+The two enables are decoded before their own flip-flops, so they never go
+high together, not even for a glitch, and test_en is high exactly when one
+of them is. A three-bit pattern of the single-channel register followed by
+a 0 sets channel I. nl_top has one channel, so only test_en, test_short and
+test_sel reach its pins there, and test_en_i and test_en_q wait for nl_iq.
+
+Reset is asynchronous. While trst_n or bias_ok is low every flip-flop is
+cleared at once, with no clock, so every output is low and the receiver is
+in normal mode. The release passes through a two-stage synchroniser on tck.
+The first two rising tck after both pins are high are swallowed, and the
+third shifts or loads. A receiver that never clocks tck therefore stays in
+reset, which is normal mode.
