@@ -43,8 +43,11 @@ _CODE_NODES = re.compile(r"(^|\.)(t[012]b|trim[012]|tr[012]s)$")
 _PIN_NODES = re.compile(r"(^|\.)xtp\.|(^|\.)(tbias|tpadp|tpadn|test_en\w*|test_short|test_sel|ten|tsh|tsl)$|"
                         r"\.xbias\.(spt|tsw|snt)$")
 
-_powerups = {}
+_powerups = {}          # (header, pins, code): the run whose end starts that state
+_powerups_names = {}
 _nodesets = {}
+# a test pin's driver in a bench's pins: its source line
+_SOURCE = re.compile(r"^(V\w+) (\w+) 0 dc (\S+)$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -179,41 +182,73 @@ write {name}.raw
     if vbn < 0.25:
         raise BenchError(f"{name}: the bias is dead at the end of the power-up (ibn {vbn:.4g} V)")
     _powerups[key] = (names, values)
+    _powerups_names[key] = f"{name} (power-up at code {code})"
     return names, values
 
 
 def nodeset(pins="", code=0, any_code=False, any_pins=False):
-    """The .nodeset file of a deck in this state. A state that the bench has
-    powered up takes that power-up's end whole. Any other state takes the
-    end of the bench's first power-up at this header, less the nodes that
-    the trim code or the test pins set where they differ from it: Newton
-    finds those from the rest (the banks' switch nodes sit within a few mV of
-    their node in either state). any_code, any_pins: for a deck that alters
-    the trim drivers or the test pins."""
+    """The .nodeset file of a deck in this state. The bench's first power-up
+    at this header is its base. A state with other test pins is first
+    reached from the base's operating point by a short transient that steps
+    the pins (switch_pins); a state with another trim code takes the base's
+    end less the nodes that the code sets, which Newton finds from the rest
+    (the banks' switch nodes sit within a few mV of their node in either
+    state). any_code, any_pins: for a deck that alters the trim drivers or
+    the test pins itself."""
     header = env("SIGNOFF_HEADER")
     key = (header, pins, code, any_code, any_pins)
     if key in _nodesets:
         return _nodesets[key]
-    own = (header, pins, code)
     base = next((k for k in _powerups if k[0] == header), None)
-    if own in _powerups and not (any_code or any_pins):
-        names, values = _powerups[own]
-        drop = []
-    else:
-        if base is None:
-            power_up(pins, code)
-            base = own
-        names, values = _powerups[base]
-        drop = [rx for rx, differs in ((_CODE_NODES, any_code or base[2] != code),
-                                       (_PIN_NODES, any_pins or base[1] != pins)) if differs]
+    if base is None:
+        power_up(pins, code)
+        base = (header, pins, code)
+    source = (header, pins, code)
+    if source not in _powerups:
+        source = (header, pins, base[2])
+        if source not in _powerups and not any_pins:
+            switch_pins(base, pins)
+        if source not in _powerups:
+            source = base
+    names, values = _powerups[source]
+    drop = [rx for rx, differs in ((_CODE_NODES, any_code or source[2] != code),
+                                   (_PIN_NODES, any_pins and source[1] != pins)) if differs]
     keep = [k for k, n in enumerate(names)
             if not any(rx.search(n[2:-1] if n.startswith("v(") else n) for rx in drop)]
     lines = measure.nodesets([names[k] for k in keep], values[-1, keep])
     path = folder() / f"nodeset{len(_nodesets)}.inc"
-    what = f"power-up at code {base[2] if drop else code}" + (", less the nodes of the code and pins" if drop else "")
-    path.write_text(f"* the end of the {what}, as .nodeset\n" + "\n".join(lines) + "\n")
+    path.write_text(f"* the end of the run in state {_powerups_names[source]}" +
+                    (", less the nodes that the code or pins set" if drop else "") + ", as .nodeset\n"
+                    + "\n".join(lines) + "\n")
     _nodesets[key] = path
     return path
+
+
+def switch_pins(base, pins, hold=30e-6):
+    """The state with these test pins, reached from the base's operating
+    point: the pins' sources step from the base's levels at 1 us, and the
+    circuit settles for `hold`."""
+    header, base_pins, code = base
+    before = {m.group(1).lower(): m.group(3) for m in _SOURCE.finditer(base_pins)}
+    stepped = _SOURCE.sub(lambda m: f"{m.group(1)} {m.group(2)} 0 dc {before.get(m.group(1).lower(), '0')} "
+                                    f"pwl(0 {before.get(m.group(1).lower(), '0')} 1u "
+                                    f"{before.get(m.group(1).lower(), '0')} 1.01u {m.group(3)})", pins)
+    name = f"switch{len(_powerups)}"
+    body = f"""{stepped}
+.option method=gear
+.control
+set num_threads=1
+tran 0.1u {hold:g} {0.99 * hold:g} 1u
+set filetype=ascii
+write {name}.raw
+.endc"""
+    ngspice(name, deck(f"{name}: from the power-up's state, the test pins stepped and held {hold * 1e6:g} us",
+                       body, code, pins=base_pins))
+    _, names, values = measure.read_raw(folder() / f"{name}.raw")
+    if values[-1, names.index("v(xdut.ibn)")] < 0.25:
+        raise BenchError(f"{name}: the bias is dead after the pins stepped")
+    _powerups[(header, pins, code)] = (names, values)
+    _powerups_names[(header, pins, code)] = f"{name} (test pins stepped at code {code})"
 
 
 def simulate(name, title, body, code=0, pins="", **kw):
@@ -278,11 +313,11 @@ def emit_response(f, h):
     emit("gain_100hz_db", measure.gain_at_db(f, mag, 100.0))
 
 
-def tran(name, title, code, params, stop, save, pins="", ramp=True, step="0.5u"):
+def tran(name, title, code, params, stop, save, pins="", ramp=True, step="0.5u", method="gear"):
     """A transient with the bench's tones, from 0 V (ramp) or from the
     operating point; steps up to `step`. Returns (t, differential output)."""
     body = f"""{pins}
-.option method=gear reltol=1e-4
+.option method={method} reltol=1e-4
 .save {save}
 .control
 set num_threads=1

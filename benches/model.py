@@ -33,7 +33,7 @@ _PAIR = re.compile(r"^([A-Za-z_]\w*) = (\S+)", re.M)
 # ---------------------------------------------------------------------------
 # 1. the block benches
 
-def block_bench(name, tag=""):
+def block_bench(name):
     """Run benches/NAME.sp as signoff runs a plain deck: its title, the
     corner's header and the netlist, then the deck's own lines. Returns
     {figure: value} of every `name = number` line; any ngspice error, or
@@ -41,7 +41,7 @@ def block_bench(name, tag=""):
     lines = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
     text = "\n".join([lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
                       *lines[1:]])
-    log = ngspice(f"block_{name}{tag}", text)
+    log = ngspice(f"block_{name}", text)
     found = {}
     for key, value in _PAIR.findall(log):
         try:
@@ -52,6 +52,28 @@ def block_bench(name, tag=""):
             raise BenchError(f"{name}: {key} = {value}")
         found[key] = v
     return found
+
+
+def input_offset():
+    """The input stage's offset as input_block reads it (its circuit, the
+    settled transient over the gain at 2 kHz), in mV, without its noise
+    and transfer runs."""
+    lines = (ROOT / "benches/input_block.sp").read_text().split("\n")
+    circuit = lines[1:lines.index(".control")]
+    control = """.control
+set num_threads=1
+tran 0.2u 400u 0 0.5u
+let vod = v(outp)-v(outn)
+meas tran vo avg vod from=350u to=400u
+set vo = $&vo
+ac lin 1 2k 2k
+let vos_mv = 1e3*$vo/abs(v(outp,outn))
+echo "vos_mv = $&vos_mv"
+.endc
+.end"""
+    text = "\n".join(["input_offset: the input stage's offset, input_block's circuit", f".include {env('SIGNOFF_HEADER')}",
+                      f".include {env('SIGNOFF_NETLIST')}", *circuit, control, ""])
+    return logged(ngspice("input_offset", text), "vos_mv", "input_offset")
 
 
 def need(figures, bench, *names):
@@ -151,9 +173,8 @@ def parameters():
     gain_db, phase_deg, en1, en8, in_uv = need(
         ib, "input_block", "gain_db", "phase_2k_deg", "en_1k_nv", "en_8k_nv", "in_uvrms")
     vlin = fit_vlin(10 ** (gain_db / 20))
-    # the offset of the transistors' mismatch sample, as the block bench reads it
     with using_header(mismatch_header(SEED)):
-        vos_mv, = need(block_bench("input_block", f"seed{SEED}"), "input_block", "vos_mv")
+        vos_mv = input_offset()
 
     p = {}
     p["gu"] = gu_us * 1e-6

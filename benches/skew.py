@@ -1,24 +1,3 @@
-"""skew: op_margins and the unit transconductor at the passive-against-
-transistor skews (design review R2-10; architecture, Closing the corners).
-
-    signoff sim signoff/nesbit.toml skew --corner tt
-
-signoff's corners and `at` vary temperature, supply and parameters only, not
-the MOS corner against the passives' corner, so this bench writes its own
-model header for each skew (benches/skews.py):
-
-    ssbcs  ss MOS with bcs passives, -20 C, 1.14 V: IREF rises about 1.7x
-           over slow and each weak-inversion Vgs with it
-    ffwcs  ff MOS with wcs passives, 85 C, 1.32 V
-
-and in each runs the op_margins bench (`python3 benches/run.py op_margins`
-with SIGNOFF_HEADER set to the skew's header and SIGNOFF_DIR to a
-subfolder) and the gm_cell deck (benches/gm_cell.sp after the header and
-$SIGNOFF_NETLIST; {vdd} from the header). It prints their figures renamed:
-SKEW_margin_v (op_margins.least_v), SKEW_margin_BLOCK_v, SKEW_gm_NAME
-(gm_cell.NAME: rout_mohm, margin_v, ...). Any simulation that fails ends
-the bench with a non-zero exit, and nothing of that skew is printed.
-"""
 import os
 import sys
 from pathlib import Path

@@ -1,30 +1,3 @@
-"""Model headers for the passive-against-transistor skews that signoff's
-corners and `at` cannot reach, and a runner that simulates one of the
-project's benches under such a header (design review R2-10; architecture,
-Closing the corners). Used by the skew bench (benches/skew.py) and by
-`make crossings` (benches/crossings.py).
-
-A header is modelled on the one signoff writes for a corner: the kit's
-corner libraries (.lib cornerMOSlv.lib mos_ss, cornerRES.lib res_bcs, ...),
-the option line with the configuration's [spice] options and seed 1, .temp
-and .param vdd. Here the MOS section comes from one process and the
-resistor and capacitor sections from the other side:
-
-    ssbcs  ss MOS, rhigh, rppd and MIM bcs (low R, low C), -20 C, 1.14 V
-    ffwcs  ff MOS, passives wcs (high R, high C),           85 C, 1.32 V
-
-The IP uses no HBT or diode of the kit; their sections follow the MOS
-process, as in signoff's slow (hbt wcs) and fast (hbt bcs) corners.
-
-run_bench(NAME, ...) looks the bench up in signoff/nesbit.toml and runs it
-as signoff would, but under the skew's header: a command bench as its
-command, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's
-SIGNOFF_* settings set; a deck as the deck's text (its $ROOT filled in,
-title dropped) after the header and the netlist. Either way every ngspice
-log it leaves must show the skew's temperature, and every simulation that
-fails, or measure that finds nothing, fails the run: no figure is returned
-from it.
-"""
 import math
 import os
 import re

@@ -1,12 +1,14 @@
 from circuit import main
 from loops import emit_loop, whole_circuit_loop
 
+# the differential loop, broken at both gate stoppers and driven
+# antisymmetrically; T at 2 kHz is DR-1's figure
+PAIRS = [("gx", "g1x"), ("gy", "g1y")]
+PROBES = [("xdut.xin.g1x", +1), ("xdut.xin.g1y", -1)]
+
 
 def bench():
-    # the differential loop, broken at both gate stoppers and driven
-    # antisymmetrically; T at 2 kHz is DR-1's figure
-    f, t = whole_circuit_loop("stab_input", [("gx", "g1x"), ("gy", "g1y")],
-                              [("xdut.xin.g1x", +1), ("xdut.xin.g1y", -1)])
+    f, t = whole_circuit_loop("stab_input", PAIRS, PROBES)
     emit_loop(f, t, 2e3, "t_2k")
 
 

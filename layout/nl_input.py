@@ -220,7 +220,7 @@ def mos_row(band, clusters, up=(), x0=0.0):
     gates always leave upwards."""
     x = x0
     for items in clusters:
-        strips, gates, polys = [], [], []
+        strips, gates = [], []
         for (kind, wf, l, ng, d, g, s, tag) in items:
             c = pcell(kind, w=um(wf * ng), l=um(l), ng=ng)
             bb = place(band, c, x - c.dbbox().left, 0)

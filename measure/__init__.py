@@ -1,10 +1,3 @@
-"""Measurement code of the nesbit-ladder benches.
-
-Every function takes plain numpy arrays, checks them, and raises ValueError
-with the reason rather than return a number from malformed data: no data in
-the band, a NaN, an unsorted or repeated axis, too few points, no -3 dB
-point. The command line (python3 -m measure ...) prints `name = number`.
-"""
 from .checks import check_axis
 from .wrdata import read_wrdata
 from .rawfile import read_raw, nodesets

@@ -1,15 +1,3 @@
-"""Command line for bench post-scripts; prints `name = number`.
-
-    python3 -m measure noise FILE [--f-lo 1e3] [--f-hi 8e3]
-    python3 -m measure ac FILE [--db] [--prefix ac_]
-    python3 -m measure thd FILE --f0 2e3 [--harmonics 5] [--settle 0] [--diff]
-    python3 -m measure trim FILE0 ... FILE7 [--db]
-
-FILE is ngspice wrdata output (add --single-scale for wr_singlescale).
-noise: a real density vector (inoise_spectrum). ac and trim: a complex
-vector (x re im), or with --db a real vector already in dB. thd: a real
-vector, or with --diff the first minus the second.
-"""
 import argparse
 import sys
 

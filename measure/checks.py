@@ -1,4 +1,3 @@
-"""Input checks shared by every measurement."""
 import numpy as np
 
 

@@ -1,4 +1,3 @@
-"""Phase margin of a loop gain."""
 import numpy as np
 
 from .checks import check_axis

@@ -1,4 +1,3 @@
-"""Integrated input-referred noise over a band."""
 import numpy as np
 
 from .checks import check_axis

@@ -1,25 +1,3 @@
-"""Read an ngspice raw file written as text (`set filetype=ascii`, `write`):
-one real plot, its variables and its points.
-
-    Title: ...
-    Plotname: Transient Analysis
-    Flags: real
-    No. Variables: 3
-    No. Points: 2
-    Variables:
-    	0	time	time
-    	1	v(a)	voltage
-    	2	i(v1)	current
-    Values:
-     0	0.000000e+00
-    	1.000000e+00
-    	-1.000000e-03
-     1	1.000000e-06
-    ...
-
-Each point is its index and the first variable's value on one line, then
-one value a line for the others.
-"""
 import math
 import re
 

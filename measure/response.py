@@ -1,7 +1,3 @@
-"""Figures of a filter's magnitude response (f in Hz, magnitude in dB).
-
-Between samples the response is interpolated linearly in dB against log f.
-"""
 import numpy as np
 
 from .checks import check_axis

@@ -1,4 +1,3 @@
-"""Total harmonic distortion of a transient record."""
 import numpy as np
 from scipy.interpolate import CubicSpline
 

@@ -1,4 +1,3 @@
-"""Amplitudes of known tones in a transient record."""
 import numpy as np
 from scipy.interpolate import CubicSpline
 

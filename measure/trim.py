@@ -1,4 +1,3 @@
-"""The shared trim pick rule of every bench that needs a code."""
 import numpy as np
 
 from .response import f3db_hz

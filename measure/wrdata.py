@@ -1,12 +1,3 @@
-"""Read ngspice `wrdata` files.
-
-Default layout: for each vector its scale column and its value, so real data
-is x y pairs and complex (.ac) data x re im triples. With `set
-wr_singlescale` the scale is written once; with `set wr_vecnames` a header
-line names the columns (the scale name once, or once a vector, and a complex
-vector's name twice). Lines starting with # are comments (never written by
-ngspice; the made-up cases of the tests carry one).
-"""
 import numpy as np
 
 from .checks import check_axis

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Write model/cell_params.json from the unit-cell and trim-bank benches.
-
-Runs `signoff sim CONFIG gm_cell` and `signoff sim CONFIG capbank` at one corner,
-reads the `name = value` figures they print, and writes the JSON that
-model/synth.py reads. Usage: python3 model/cell_params.py signoff/CONFIG.toml [--corner tt]
-"""
 import argparse
 import datetime
 import json

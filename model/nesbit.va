@@ -1,43 +1,3 @@
-// nesbit: behavioural model of nesbit-ladder, one channel (nl_top from its
-// input pins to its output pins), continuous time, differential throughout.
-//
-//   inp/inn -> input stage (gain a0, one pole fpole, input-referred offset vos
-//              and noise, output limit vlin) -> aop/aon
-//           -> gyrator-C ladder of twelve unit cells (each Gu*vl*tanh(v/vl),
-//              output conductance go) and nine trimmed capacitor banks
-//           -> outp/outn (the ladder's V5 pair)
-//
-// The command bench `model` (benches/model.py) writes the parameters at a
-// corner: Gu, go, vl, en_cell, kc0..kc7, a0, fpole, vlin, nw, kf and vos
-// from the block benches there (gm_cell, capbank, input_block); the banks'
-// c0 from nl_ladder; cs1..cs5 from the cells' capacitances (gm_cell) and
-// the wires and common-mode capacitors that nl_ladder and nl_top carry.
-// The defaults below are only placeholders that keep the model defined.
-//
-// Ladder state equations, differential, with f(v) = Gu*vl*tanh(v/vl) the
-// unit cell's large-signal transfer (f(v) = Gu*v for small v) and the
-// node capacitances at the trim code (bank value c0 times kc(code)):
-//   V1:  C1 V1' + C2 (V1-V3)'              = 2 f(A) - f(V1) - f(VL2) - 4 go V1
-//   VL2: CL2 VL2'                          = f(V1) - f(V3)           - 2 go VL2
-//   V3:  C3 V3' + C2 (V3-V1)' + C4 (V3-V5)' = f(VL2) - f(VL4)         - 2 go V3
-//   VL4: CL4 VL4'                          = f(V3) - f(V5)           - 2 go VL4
-//   V5:  C5 V5' + C4 (V5-V3)'              = f(VL4) - f(V5)          - 2 go V5
-// (A = V(aop,aon), the input stage's output; V1 carries four cell outputs,
-// the other nodes two; each node also carries its share of the cells' own
-// capacitance, the wires and the common-mode capacitors to ground, cs1..cs5
-// a side). Each state is a p/n pair of nodes: the banks C1, CL2, C3, CL4,
-// C5 sit between p and n, the bridges C2 and C4 p to p and n to n, as in
-// nl_ladder; the output conductance is a resistor from each side to ground,
-// 1/(2 n go), which also holds the common mode at 0 V.
-// Input stage, differential, vx = V(inp,inn) + vos + en (en: white and 1/f):
-//   A' = 2 pi fpole (vlin tanh(a0 vx / vlin) - A)
-// with no input current: a0 is the gain from the source EMF behind the
-// mixer's 2 kOhm, as the input-stage bench measures it.
-// Noise: the input stage's white (nw, V^2/Hz) and 1/f (kf, V^2 at 1 Hz)
-// densities at its input, and each unit cell's input-referred density
-// en_cell (V/rtHz, white) as a current Gu*en_cell into the node it drives.
-// No cross, timer, transition, idtmod or absdelay (OpenVAF gets them wrong).
-
 `include "disciplines.vams"
 `include "constants.vams"
 

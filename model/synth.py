@@ -1,27 +1,4 @@
 #!/usr/bin/env python3
-"""Conductance-aware synthesis of the nesbit-ladder gyrator-C ladder.
-
-Fits the nine capacitor banks so that, at trim code 3, the ladder's state
-equations with the unit cell's simulated Gu, output conductance g_o, node
-parasitic capacitance and the trim switches' R_on match the elliptic prototype
-(order 5, Ap 0.25 dB, As 60 dB, fp 8.5 kHz).
-
-Normalised state equations (time in 1/w_p, conductance in Gu; V differential,
-L2/L4 the gyrator "inductor currents" in volts):
-    V1: (c1+c2)V1' - c2 V3'        = 2 Vin - V1 - L2
-    L2:  cl2 L2'                   = V1 - V3
-    V3: (c2+c3+c4)V3' - c2 V1' - c4 V5' = L2 - L4
-    L4:  cl4 L4'                   = V3 - V5
-    V5: (c4+c5)V5' - c4 V3'        = L4 - V5
-Each node also carries n_out*g_o (cell outputs), the cells' output and input
-capacitance, what nl_ladder itself puts from the node to vss (estimated wire
-loads and the common-mode capacitors, read from the file) and, at V5, the
-2 pF a side load. A bank at code 3 is
-C0 + 3 Cu with Cu = C0/4; its switched units, each R_on in series, give
-Y = s C0 + 3 Cu s / (1 + s tau) with tau = R_on C_unit (switches scale with
-their unit). First guess: the Gyt5 values of "A Direct-Conversion CMOS Radio
-Receiver for High Speed Paging" (Appendix A.2, Table A.1), normalised.
-"""
 import argparse
 import json
 import math
@@ -283,7 +260,7 @@ def write_banks(lines, ladder, fallback, source):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser()
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     ap.add_argument("--params", default=os.path.join(root, "model", "cell_params.json"))
     ap.add_argument("--ladder", default=os.path.join(root, "cells", "nl_ladder.spice"))

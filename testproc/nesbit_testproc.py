@@ -1,32 +1,3 @@
-"""nesbit-ladder test procedure (specification, requirement 5): from the
-test-pad readings of parts in the shorted-input state to tester limits and
-a pass or fail for each part, at a stated corner.
-
-    python3 testproc/nesbit_testproc.py --corner tt READINGS.csv [--out REPORT.csv]
-    python3 testproc/nesbit_testproc.py --corner tt --limits
-
-READINGS.csv has a header line and one part a line; lines that start with
-'#' are comments. Columns (any order, more are ignored):
-
-    part      the part's id
-    offset    DC between the pads, V(tpadp) - V(tpadn), with its unit: 38.1 mV
-    noise     rms noise between the pads, 1 to 8 kHz: 18.2 uV (or uVrms)
-    padp_dc   DC level of pad p: 0.94 V
-    padn_dc   DC level of pad n: 0.94 V
-
-Units are matched as written (mV, not MV or mv).
-
-The state read: test_en and test_short high, test_sel low (the input
-shorted, the mux on the ladder's output), as the testpath bench simulates
-it. The simulated figures come from testproc/data/figures.json (generated
-by testproc/make_figures.py); the rules are doc/test_procedure.md's.
-
-Exit status: 0 when every part was judged (PASS or FAIL); 1 when one or
-more rows could not be judged (listed as NOT JUDGED with the reason, never
-left out); 2 when nothing can be judged (a missing column, an unknown
-corner, no such file, a file with no parts, a table without a figure that
-the limits need).
-"""
 import argparse
 import csv
 import io
@@ -101,7 +72,7 @@ def load_table(path=TABLE):
     try:
         table = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise ProcedureError(f"no table of simulated figures at {path} (testproc/make_figures.py writes it)") from None
+        raise ProcedureError(f"no table of simulated figures at {path} (records/testproc_figures.py writes it)") from None
     except json.JSONDecodeError as err:
         raise ProcedureError(f"{path} is not a readable table: {err}") from None
     if not isinstance(table, dict) or not isinstance(table.get("corners"), dict):
@@ -329,7 +300,7 @@ def report(verdicts, lim, source):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser()
     ap.add_argument("readings", nargs="?", help="CSV of pad readings, one part a line")
     ap.add_argument("--corner", required=True, help="the corner the parts are judged at: " + ", ".join(CORNERS))
     ap.add_argument("--table", default=str(TABLE), help="the table of simulated figures")

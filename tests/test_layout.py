@@ -1,6 +1,3 @@
-"""The layout builds: `make layout` in a clean copy of the tracked tree writes
-build/gds/nl_input.gds, and its top cell carries every port label and the
-inner nets that benches probe (architecture, Drawing the input stage)."""
 import os
 import shutil
 import subprocess

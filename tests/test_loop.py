@@ -1,8 +1,3 @@
-"""The loop-gain arithmetic of the input stage's stability benches
-(design review R2-1): Middlebrook's double injection, tested on a loop of
-known gain, both in closed form and through the benches' own probe code run
-in ngspice on the ideal loop of tests/cases/known_loop.cir; and the loop
-break by connections (R2-6) on a made-up netlist."""
 import os
 import shutil
 import sys
@@ -14,7 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import measure as m  # noqa: E402
-import run  # noqa: E402
+import circuit  # noqa: E402
+import loops  # noqa: E402
+import netlist  # noqa: E402
+import stab_input  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -55,33 +53,54 @@ def test_refuses_malformed():
         m.injection_ratios([0.0], [1.0], [0.5])
 
 
-def known_loops(tmp_path, monkeypatch, name, probes):
-    """run.loop_gain on copies x1, x2, ... of the ideal loop, one per probe."""
+def known_loops(tmp_path, monkeypatch, name, probes, cell="known_loop", copies=None):
+    """loops.loop_gain on the ideal loop `cell`: one copy a probe (x1, x2,
+    ...) or `copies` of it."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is missing: the loop-gain test cannot run")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sub = open(os.path.join(CASES, "known_loop.cir")).read()
-    inst = "\n".join(f"x{k + 1} known_loop" for k in range(len(probes)))
-    return run.loop_gain(name, probes, lambda body: f"{name}\n{sub}\n{inst}\n{body}\n.end\n")
+    inst = "\n".join(f"x{k + 1} {cell}" for k in range(copies or len(probes)))
+    return loops.loop_gain(name, probes, lambda body: f"{name}\n{sub}\n{inst}\n{body}\n.end\n")
+
+
+def ideal_loop(f, gain, pole_hz):
+    s = 2j * np.pi * f
+    zin = 1 / (1 / 2e3 + s * 10e-12)
+    return gain / (1 + s / (2 * np.pi * pole_hz)) * zin / (zin + 400)
 
 
 def test_bench_probe_on_ideal_loop(tmp_path, monkeypatch):
     # the whole path of the benches: probe sources, the two .ac runs,
     # wrdata, reading, combination; against the closed form
     f, t = known_loops(tmp_path, monkeypatch, "known", [("x1.g", +1)])
-    s = 2j * np.pi * f
-    zin = 1 / (1 / 2e3 + s * 10e-12)
-    expect = 6 / (1 + s / (2 * np.pi * 1e6)) * zin / (zin + 400)
+    expect = ideal_loop(f, 6, 1e6)
     assert np.allclose(t, expect, rtol=1e-3)
     assert abs(t[0]) == pytest.approx(5.0, rel=1e-3)
     assert m.phase_margin_deg(f, t) == pytest.approx(m.phase_margin_deg(f, expect), abs=0.1)
 
 
-def test_differential_probe_on_two_ideal_loops(tmp_path, monkeypatch):
-    # two equal loops driven antisymmetrically, as stab_input drives the
-    # input stage: the differential loop gain is each one's
-    f, t = known_loops(tmp_path, monkeypatch, "known2", [("x1.g", +1), ("x2.g", -1)])
-    assert abs(t[0]) == pytest.approx(5.0, rel=1e-3)
+def test_differential_probe_reads_the_differential_loop(tmp_path, monkeypatch):
+    # stab_input's probe signs on a cross-coupled pair of loops whose
+    # differential (5 at DC, pole 1 MHz) and common-mode (2 at DC, pole
+    # 3 MHz) gains differ: the reading must be the differential loop's, in
+    # magnitude and in phase
+    signs = [sign for _, sign in stab_input.PROBES]
+    f, t = known_loops(tmp_path, monkeypatch, "known_diff", [("x1.gp", signs[0]), ("x1.gn", signs[1])],
+                       cell="known_loop_diff", copies=1)
+    expect = ideal_loop(f, 6, 1e6)
+    assert np.allclose(np.abs(t), np.abs(expect), rtol=1e-3)
+    assert np.allclose(np.angle(t), np.angle(expect), atol=1e-3)
+    assert m.phase_margin_deg(f, t) == pytest.approx(m.phase_margin_deg(f, expect), abs=0.1)
+
+
+def test_same_sign_probes_read_the_common_mode_loop(tmp_path, monkeypatch):
+    # the slip that the test above must catch: probes of one sign inject a
+    # common mode and read the other loop
+    f, t = known_loops(tmp_path, monkeypatch, "known_cm", [("x1.gp", +1), ("x1.gn", +1)],
+                       cell="known_loop_diff", copies=1)
+    assert np.allclose(t, ideal_loop(f, 2.4, 3e6), rtol=1e-3)
+    assert not np.allclose(np.abs(t), np.abs(ideal_loop(f, 6, 1e6)), rtol=0.1)
 
 
 def test_break_stoppers_by_connections(tmp_path):
@@ -91,13 +110,13 @@ def test_break_stoppers_by_connections(tmp_path):
                    "X8 gy g1y vss rppd w=4u l=1u\n"
                    "X9 gx g1x vss sg13_lv_nmos w=1u l=1u\n"
                    ".ends nl_input\n.subckt other a\nX1 gx g1x vss rppd w=4u l=1u\n.ends other\n")
-    out = run.break_stoppers(net, "nl_input", [("gx", "g1x"), ("gy", "g1y")])
+    out = netlist.break_stoppers(net, "nl_input", [("gx", "g1x"), ("gy", "g1y")])
     assert "X7 brk_g1x gx vss rppd w=4u l=1u" in out
     assert "X8 gy brk_g1y vss rppd w=4u l=1u" in out
     assert "X9 gx g1x vss sg13_lv_nmos" in out          # not a resistor: untouched
     assert "X1 gx g1x vss rppd" in out                  # another subcircuit: untouched
-    with pytest.raises(run.BenchError):
-        run.break_stoppers(net, "nl_input", [("cms", "cmg")])
+    with pytest.raises(circuit.BenchError):
+        netlist.break_stoppers(net, "nl_input", [("cms", "cmg")])
 
 
 def test_unity_gain_frequency_of_one_pole_loop():

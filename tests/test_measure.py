@@ -1,5 +1,3 @@
-"""Tests of measure/ on the made-up cases in tests/cases/ (known answers
-from closed forms), and one refusal test for each malformed input."""
 import os
 import subprocess
 import sys

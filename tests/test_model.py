@@ -1,10 +1,4 @@
-"""Tests of the Verilog-A model (model/nesbit.va): it compiles with OpenVAF,
-and its ladder, in ngspice, has the response of model/synth.py's state
-equations (written independently, in Python) with the same Gu, g_o, banks
-and node capacitances; its input stage's gain and pole, its noise and its
-offset do what their parameters say."""
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path

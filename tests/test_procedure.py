@@ -1,8 +1,3 @@
-"""Tests of the test procedure (testproc/nesbit_testproc.py) and of its
-table's generator, on the cases in tests/cases/ (testproc_*): a hand-written
-table with round numbers, good parts, parts that must fail (second review
-of the plan, case 3; design review R2-8), rows and files that cannot be
-read. The committed table itself is checked for its form."""
 import json
 import math
 import os
@@ -15,10 +10,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 # tests/test_procedure_slips.py points NESBIT_TESTPROC at a patched copy
 SCRIPT = os.environ.get("NESBIT_TESTPROC") or os.path.join(ROOT, "testproc", "nesbit_testproc.py")
-sys.path.insert(0, os.path.join(ROOT, "testproc"))
+sys.path.insert(0, os.path.join(ROOT, "records"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(SCRIPT)))
 import nesbit_testproc as tp  # noqa: E402
-import make_figures  # noqa: E402
+import testproc_figures  # noqa: E402
 
 TABLE = os.path.join(CASES, "testproc_table.json")
 
@@ -249,24 +244,24 @@ def test_command_line_passes_and_fails():
 # ---- the generator and the committed table ------------------------------------
 
 def test_record_spreads():
-    samples, head = make_figures.read_record(case("testproc_mismatch_record.md"))
+    samples, head = testproc_figures.read_record(case("testproc_mismatch_record.md"))
     assert head[0] == "commit 0000000, clean tree"
-    slow = make_figures.mismatch_at(samples, "slow", 10.0)
+    slow = testproc_figures.mismatch_at(samples, "slow", 10.0)
     res = slow["pad_residual_mv"]
     # seeds 1-3 hold both figures: 1.5 - 1, -1.5 + 2, 4 - 3
     assert res["n"] == 3 and res["mean"] == pytest.approx(2 / 3)
     assert res["sigma"] == pytest.approx(math.sqrt(1 / 12))
     assert "seed by seed" in res["how"]
-    tt = make_figures.mismatch_at(samples, "tt", 10.0)
+    tt = testproc_figures.mismatch_at(samples, "tt", 10.0)
     assert tt["pad_residual_mv"]["n"] == 4 and "bounds" in tt["pad_residual_mv"]["how"]
     assert tt["short_onoise_uvrms"]["least"] == 18
-    assert make_figures.mismatch_at(samples, "fast", 10.0) is None
+    assert testproc_figures.mismatch_at(samples, "fast", 10.0) is None
 
 
 def test_committed_table():
     with open(os.path.join(ROOT, "testproc", "data", "figures.json")) as fh:
         text = fh.read()
-    assert text.startswith('{\n  "generated": "by testproc/make_figures.py')
+    assert text.startswith('{\n  "generated": "by records/testproc_figures.py')
     table = json.loads(text)
     assert "commit" in table["simulated"] and table["simulated"]["commands"]
     for corner in tp.CORNERS:

@@ -1,5 +1,3 @@
-"""Each planted slip of the test procedure (tests/cases/testproc_slip_*.patch)
-makes tests/test_procedure.py fail when it is run on a patched copy."""
 import glob
 import os
 import shutil

@@ -1,10 +1,8 @@
-"""Tests of model/synth.py: the ideal ladder reproduces the prototype; bad parameters are refused."""
 import json
 import math
 import os
 import sys
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))

@@ -1,9 +1,3 @@
-"""Write the made-up spectra and records of tests/test_measure.py.
-
-Each file's first line says it is generated, and by this script. Run from
-anywhere: python3 tests/cases/make_cases.py. The known answers are in the
-tests, computed from the same closed forms (not from measure/).
-"""
 import os
 
 import numpy as np

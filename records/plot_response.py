@@ -1,14 +1,3 @@
-"""Plot the whole circuit's response from one run of the ac bench.
-
-    python3 benches/plot_response.py RUN_FOLDER OUT.png
-
-RUN_FOLDER is the ac bench's run folder (build/signoff/nesbit.sim.ac/spec/ac/tt
-after `make main`): it holds ac_0.txt .. ac_7.txt (.ac at each trim code) and
-command.log, whose `code = N` line is the code the bench picked. The plot
-shows every code in grey, the picked one in colour, and the specification's
-limits (gain 19-21 dB at 2 kHz, ripple band 0.5-7 kHz, 40 dB down from
-20 kHz).
-"""
 import re
 import sys
 from pathlib import Path
@@ -54,5 +43,5 @@ def main(folder, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: python3 records/plot_response.py RUN_FOLDER OUT.png")
     main(sys.argv[1], sys.argv[2])

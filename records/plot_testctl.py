@@ -1,13 +1,3 @@
-"""Plot the power-up with nl_testctl from one run of the testctl_powerup bench.
-
-    python3 benches/plot_testctl.py RUN_FOLDER OUT.png
-
-RUN_FOLDER holds testctl_powerup.txt (build/signoff/nesbit.sim.testctl_powerup/
-spec/testctl_powerup/tt after `signoff sim signoff/nesbit.toml testctl_powerup
---corner tt`). Left: the first 20 us (the supply ramp, bias_ok, ibn, test_en,
-while the tester clocks and loads 1, 1, 1); right: the tester's pattern at
-2.5 ms (test_en rises) with the filter's output.
-"""
 import sys
 from pathlib import Path
 
@@ -43,5 +33,5 @@ def main(folder, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: python3 records/plot_testctl.py RUN_FOLDER OUT.png")
     main(sys.argv[1], sys.argv[2])
