@@ -6,7 +6,7 @@ va a 0 dc {vdd/2} ac 1
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-XDUT a b t2 t1 t0 vdd 0 nl_capbank c0=200p cu=50p
+XDUT a b t2 t1 t0 vdd 0 nl_capbank c0=200p cu=80p
 .control
 set num_threads=1
 ac lin 1 9k 9k
@@ -32,8 +32,8 @@ op
 let gon = @n.xdut.xn4a.nsg13_lv_nmos[gds] + @n.xdut.xp4a.nsg13_lv_pmos[gds]
 let ron = 1/gon
 echo "ron_ohm = $&ron"
-* the limit: 1/(300*w_p*C_half), C_half = 2*cu = 100 pF
-let ronmax = 1/(300*2*pi*8.5e3*100e-12)
+* the limit: 1/(300*w_p*C_half), C_half = 2*cu = 160 pF
+let ronmax = 1/(300*2*pi*8.5e3*160e-12)
 echo "ron_max_ohm = $&ronmax"
 * THE BANK'S CAPACITANCE AT EACH CODE
 * 9 kHz (the Verilog-A model's node

@@ -1,30 +1,13 @@
 """fixed_trim: the whole circuit at the corner's own temperature with the trim
-code picked at the tester's 27 C (design review R2-4; architecture, Closing
-the corners).
+code picked at the tester's 27 C (design review R2-4 and R3-1).
 
-    signoff sim signoff/nesbit.toml fixed_trim --corner fast
-
-The part is trimmed once, at 27 C, and keeps that code at every temperature.
-The bench
-  1. runs .ac at trim codes 0..7 at 27 C, in the corner's own process,
-     passives, supply and mismatch seed, and picks the code with the shared
-     rule (measure.pick_trim_code through benches/run.py's pick): code_27c;
-  2. runs .ac at codes 0..7 at the corner's own temperature, and judges the
-     response at code_27c: gain_db, ripple_db, atten_db, f3db_khz,
-     notch2_khz; it prints, for reference, the code the corner would pick at
-     its own temperature (code_own), as the ac bench does.
-How it runs at 27 C: the header signoff writes ($SIGNOFF_HEADER: models,
-options and seed, .temp, .param vdd) is copied to header_27c.spice in
-$SIGNOFF_DIR with its one .temp line changed to `.temp 27` and nothing else;
-SIGNOFF_HEADER points at that copy while benches/run.py's deck and
-sweep_codes write and run the 27 C sweep, and is restored after. Where the
-corner is itself at 27 C the two sweeps would be the same deck, so the first
-serves for both. ngspice's own "Doing analysis at TEMP" lines are checked
-against 27 C and the corner's temperature.
-Both sweeps use the ac bench's grid (100 Hz to 1 MHz, 100 points a decade).
+The 27 C sweep runs from a copy of signoff's header ($SIGNOFF_HEADER) whose
+one .temp line reads 27 and nothing else differs; SIGNOFF_HEADER points at
+the copy while benches/run.py writes and runs that sweep. ngspice's "Doing
+analysis at TEMP" lines are checked against both temperatures.
 """
 import contextlib
-import io
+import math
 import os
 import re
 import sys
@@ -32,10 +15,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
-from run import BenchError, sweep_codes, pick, emit, env  # noqa: E402
-
+from run import BenchError, sweep_codes, emit, env, db  # noqa: E402
+import measure  # noqa: E402
+from measure.trim import TARGET_HZ  # noqa: E402
 
 TESTER_C = 27.0
+NEAR_BOUNDARY = 0.03  # log distance within which a tester's error can give the other code
 
 
 def header_at(temp):
@@ -64,7 +49,7 @@ def header(path):
 
 
 def ran_at(name, temp):
-    """Every deck of the sweep (one a code, benches/run.py) ran at temp."""
+    """Every deck of the sweep (one a code) ran at temp."""
     logs = [Path(env("SIGNOFF_DIR")) / f"{name}_{code}.log" for code in range(8)]
     missing = [p.name for p in logs if not p.exists()]
     if missing:
@@ -75,15 +60,38 @@ def ran_at(name, temp):
         raise BenchError(f"fixed_trim: {name} ran at {sorted(temps)} C, not {temp:g} C")
 
 
-def quiet_pick(responses, label):
-    """run.pick, with its lines printed as comments (they would otherwise
-    print `code = N` twice under one name)."""
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf):
-        code = pick(responses)
-    for line in buf.getvalue().strip().split("\n"):
-        print(f"# {label}: {line.lstrip('# ')}")
-    return code
+def pick_commented(responses, label):
+    """The shared pick rule, with its code table on comment lines (the two
+    sweeps would otherwise print `code = N` twice under one name)."""
+    code, f3 = measure.pick_trim_code({c: (f, db(h)) for c, (f, h) in responses.items()})
+    print(f"# {label}: -3 dB frequency by code: " + ", ".join(f"{c}: {f3[c] / 1e3:.3f} kHz" for c in sorted(f3)))
+    print(f"# {label}: code {code}")
+    return code, f3
+
+
+def nearest_boundary(f3, code):
+    """(the neighbouring code across the boundary nearest the target, the
+    target's log distance from that boundary); a boundary is the geometric
+    mean of two neighbouring codes' f-3dB."""
+    return min(((abs(math.log(TARGET_HZ / math.sqrt(f3[code] * f3[n]))), n)
+                for n in (code - 1, code + 1) if n in f3))[::-1]
+
+
+def rejection_25k_db(f, h):
+    mag = db(h)
+    return measure.gain_at_db(f, mag, 2e3) - measure.gain_at_db(f, mag, 25e3)
+
+
+def alt_summary(f, h):
+    """The other code's response in words, for a comment line."""
+    mag = db(h)
+    words = (f"gain {measure.gain_at_db(f, mag, 2e3):.3f} dB, ripple {measure.ripple_db(f, mag):.3f} dB, "
+             f"attenuation {measure.attenuation_db(f, mag):.2f} dB, f-3dB {measure.f3db_hz(f, mag) / 1e3:.3f} kHz")
+    try:
+        notches = measure.notch_frequencies_hz(f, mag)
+    except ValueError as err:
+        return f"{words}, notches not found ({err})"
+    return f"{words}, notches " + " and ".join(f"{n / 1e3:.2f}" for n in notches) + " kHz"
 
 
 def main():
@@ -91,17 +99,31 @@ def main():
     with header(path):
         resp27 = sweep_codes("fixed_trim_27c")
     ran_at("fixed_trim_27c", TESTER_C)
-    code27 = quiet_pick(resp27, "at 27 C")
+    code27, f3_27 = pick_commented(resp27, "at 27 C")
     if abs(own_temp - TESTER_C) < 1e-9:
         print("# the corner is at 27 C: its own sweep is the 27 C sweep")
         resp_own = resp27
     else:
         resp_own = sweep_codes("fixed_trim_own")
         ran_at("fixed_trim_own", own_temp)
-    code_own = quiet_pick(resp_own, f"at {own_temp:g} C")
+    code_own, _ = pick_commented(resp_own, f"at {own_temp:g} C")
+
+    alt, distance = nearest_boundary(f3_27, code27)
+    if distance < NEAR_BOUNDARY:
+        print(f"# at 27 C the target lies {100 * distance:.2f} % from the boundary of codes {code27} and {alt}: "
+              f"a tester that far off trims code {alt}, so both are judged")
+    else:
+        print(f"# at 27 C the target lies {100 * distance:.2f} % from the nearest boundary (codes {code27} and "
+              f"{alt}), beyond {100 * NEAR_BOUNDARY:g} %: code {alt} is judged all the same")
+
     print(f"# judged at {own_temp:g} C with the 27 C code {code27}")
     run.emit_response(*resp_own[code27])
+    print(f"# at code {alt}, {own_temp:g} C: {alt_summary(*resp_own[alt])}")
+    emit("rej25_pick_db", rejection_25k_db(*resp_own[code27]))
+    emit("rej25_alt_db", rejection_25k_db(*resp_own[alt]))
+    emit("boundary_pct", 100 * distance)
     emit("code_27c", code27)
+    emit("code_alt", alt)
     emit("code_own", code_own)
 
 

@@ -1,4 +1,4 @@
-.subckt nl_capbank a b t2 t1 t0 vdd vss c0=200p cu=50p
+.subckt nl_capbank a b t2 t1 t0 vdd vss c0=200p cu=80p
 
 * FIXED PART C0
 XC0A a b cap_cmim w={sqrt(c0/2/1.5e-3)} l={sqrt(c0/2/1.5e-3)}

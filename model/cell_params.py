@@ -16,7 +16,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-CU_BENCH_PF = 50.0  # the capbank bench's cu; its largest half is 2*cu
+CU_BENCH_PF = 80.0  # the capbank bench's cu; its largest half is 2*cu
 
 
 def run_bench(config, bench, corner):

@@ -70,13 +70,13 @@ module nesbit(inp, inn, outp, outn);
     parameter real cl4 = 100e-12 from [0:inf);    // VL4 p-n bank
     parameter real c5 = 100e-12 from [0:inf);     // V5 p-n bank
     parameter real kc0 = 1.0 from (0:inf);        // bank capacitance / c0 at code 0
-    parameter real kc1 = 1.25 from (0:inf);
-    parameter real kc2 = 1.5 from (0:inf);
-    parameter real kc3 = 1.75 from (0:inf);
-    parameter real kc4 = 2.0 from (0:inf);
-    parameter real kc5 = 2.25 from (0:inf);
-    parameter real kc6 = 2.5 from (0:inf);
-    parameter real kc7 = 2.75 from (0:inf);
+    parameter real kc1 = 1.4 from (0:inf);
+    parameter real kc2 = 1.8 from (0:inf);
+    parameter real kc3 = 2.2 from (0:inf);
+    parameter real kc4 = 2.6 from (0:inf);
+    parameter real kc5 = 3.0 from (0:inf);
+    parameter real kc6 = 3.4 from (0:inf);
+    parameter real kc7 = 3.8 from (0:inf);
     // ---- each node's capacitance to ground, a side, F ----
     parameter real cs1 = 0.0 from [0:inf);
     parameter real cs2 = 0.0 from [0:inf);

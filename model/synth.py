@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Conductance-aware synthesis of the nesbit-ladder gyrator-C ladder.
 
-Fits the nine capacitor banks so that, at trim code 3, the ladder's state
+Fits the nine capacitor banks so that, at the design code, the ladder's state
 equations with the unit cell's simulated Gu, output conductance g_o, node
 parasitic capacitance and the trim switches' R_on match the elliptic prototype
 (order 5, Ap 0.25 dB, As 60 dB, fp 8.5 kHz).
@@ -16,11 +16,11 @@ L2/L4 the gyrator "inductor currents" in volts):
 Each node also carries n_out*g_o (cell outputs), the cells' output and input
 capacitance, what nl_ladder itself puts from the node to vss (estimated wire
 loads and the common-mode capacitors, read from the file) and, at V5, the
-2 pF a side load. A bank at code 3 is
-C0 + 3 Cu with Cu = C0/4; its switched units, each R_on in series, give
-Y = s C0 + 3 Cu s / (1 + s tau) with tau = R_on C_unit (switches scale with
-their unit). First guess: the Gyt5 values of "A Direct-Conversion CMOS Radio
-Receiver for High Speed Paging" (Appendix A.2, Table A.1), normalised.
+2 pF a side load. A bank at code k is C0 + k Cu with Cu = 0.4 C0; its
+switched units, each R_on in series, give Y = s C0 + k Cu s / (1 + s tau)
+with tau = R_on C_unit (switches scale with their unit). First guess: the
+Gyt5 values of "A Direct-Conversion CMOS Radio Receiver for High Speed
+Paging" (Appendix A.2, Table A.1), normalised.
 """
 import argparse
 import json
@@ -33,8 +33,13 @@ from scipy import optimize, signal
 
 FP = 8.5e3
 WP = 2 * math.pi * FP
-CODE = 3
-CU_RATIO = 0.25
+CU_RATIO = 0.40
+# Typical matches the prototype with 2.55 units of Cu switched in, between
+# codes 2 and 3, and picks code 3 about 7.5 % low. Fast-hot is 1.68x typical
+# and slow-cold 0.66x, so the code range is centred on the corners rather
+# than on typical, which leaves code 7 spare at fast-hot and code 0 at
+# slow-cold (failure notes, nl_ladder 3).
+DESIGN_CODE = 2.55
 NAMES = ["c1", "c2", "cl2", "c3", "c4", "cl4", "c5"]
 # Table A.1 (Gyt5) at a 2.5 uS differential gm, normalised to Gu/w_p
 GYT5_PF = [54.66, 7.06, 55.96, 85.0, 19.25, 49.41, 49.38]
@@ -104,8 +109,9 @@ def proto_response(f):
     return h
 
 
-def ladder_response(c, p, f):
-    """Differential V5/Vin of the ladder with normalised bank values c (code 3)."""
+def ladder_response(c, p, f, code=None):
+    """Differential V5/Vin of the ladder with normalised bank values c at the
+    design code, the banks set to `code` (the design code if None)."""
     gu = p["gu_us"] * 1e-6
     cn = gu / WP  # farads per normalised unit
     g = 0.0 if math.isinf(p["rout_mohm"]) else 1.0 / (p["rout_mohm"] * 1e6) / gu
@@ -120,11 +126,12 @@ def ladder_response(c, p, f):
     cpar[4] += p.get("c_load", C_LOAD_SIDE) / 2 / cn
     cpar = cpar + np.array([p.get("node_loads", {}).get(n, 0.0) for n in NODES]) / 2 / cn
     s = 1j * np.asarray(f, dtype=float) / FP
-    k = 1.0 + CODE * CU_RATIO  # code-3 total in units of C0
+    k = 1.0 + DESIGN_CODE * CU_RATIO  # the design code's total in units of C0
+    units = DESIGN_CODE if code is None else code
 
-    def y(cv):  # bank admittance at code 3, value cv at code 3, all frequencies
+    def y(cv):  # bank admittance at `units`, value cv at the design code
         c0 = cv / k
-        return s * c0 + CODE * CU_RATIO * c0 * s / (1 + s * tau)
+        return s * c0 + units * CU_RATIO * c0 * s / (1 + s * tau)
     y1, y2, yl2, y3, y4, yl4, y5 = (y(v) for v in c)
     yp = s[:, None] * cpar[None, :] + (N_OUT * g)[None, :]
     m = np.zeros((len(s), 5, 5), dtype=complex)
@@ -248,7 +255,7 @@ def figures(h_fn):
 def bank_lines(c, p):
     gu = p["gu_us"] * 1e-6
     cn = gu / WP
-    k = 1.0 + CODE * CU_RATIO
+    k = 1.0 + DESIGN_CODE * CU_RATIO
     tail = "t2 t1 t0 vdd vss nl_capbank"
     c1, c2, cl2, c3, c4, cl4, c5 = c
 
@@ -267,7 +274,7 @@ def bank_lines(c, p):
 
 
 def write_banks(lines, ladder, fallback, source):
-    block = [BEGIN, f"* from {source}, trim code {CODE} nominal"] + lines + [END]
+    block = [BEGIN, f"* from {source}, typical matched at {DESIGN_CODE:g} units of Cu = {CU_RATIO:g} C0"] + lines + [END]
     if os.path.exists(ladder):
         txt = open(ladder).read().split("\n")
         try:
@@ -311,6 +318,8 @@ def main(argv=None):
         print("notch%d_hz = %.0f" % (i + 1, n))
     print("dc_gain = %.4f" % fig["dc_gain"])
     print("dc_gain_db = %.3f" % fig["dc_gain_db"])
+    f3 = [figures(lambda f, k=k: ladder_response(c, p, f, k))["f3db_hz"] for k in range(8)]
+    print("# f-3dB by code at tt, model: " + ", ".join(f"{k}: {v / 1e3:.2f} kHz" for k, v in enumerate(f3)))
     lines = bank_lines(c, p)
     if not a.no_write:
         where = write_banks(lines, a.ladder, a.fallback, os.path.relpath(a.params, root))

@@ -80,16 +80,17 @@ def test_ladder_matches_synth_state_equations(tmp_path, osdi):
 
 def test_code_scales_the_cutoff(tmp_path, osdi):
     """Every capacitance of the banks scales with kc(code): codes 0 and 7
-    move the cutoff about as 1.75/1 and 1.75/2.75 (less, for the fixed
-    node capacitance)."""
+    move the cutoff about as k3/k0 and k3/k7 (less, for the fixed node
+    capacitance)."""
+    k0, k3, k7 = (1 + synth.CU_RATIO * k for k in (0, 3, 7))
     f3 = {}
     for code in (0, 3, 7):
         p, _ = params(code)
         run_deck(tmp_path, osdi, p, "ac dec 100 1e3 1e5\nwrdata ac.txt v(outp,outn)")
         f, (h,) = measure.read_wrdata(tmp_path / "ac.txt", complex_data=True)
         f3[code] = measure.f3db_hz(f, 20 * np.log10(np.abs(h)))
-    assert 1.3 < f3[0] / f3[3] < 1.75
-    assert 1.75 / 2.75 < f3[7] / f3[3] < 0.75
+    assert 0.8 * k3 / k0 < f3[0] / f3[3] < k3 / k0
+    assert k3 / k7 < f3[7] / f3[3] < 1.1 * k3 / k7
 
 
 def test_input_stage_gain_pole_offset_noise(tmp_path, osdi):

@@ -7,8 +7,11 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, ROOT)
 import synth  # noqa: E402
+from measure.trim import TARGET_HZ  # noqa: E402
 
 GOOD = {"gu_us": 20.0, "rout_mohm": 40.0, "c_out_ff": 100.0, "c_in_ff": 300.0,
         "ron_ohm": 300.0, "cunit_pf": 100.0, "bp_frac": 0.004}
@@ -26,6 +29,21 @@ def test_ideal_ladder_matches_prototype():
         assert abs(g / r - 1) < 0.01
         assert abs(r / nominal - 1) < 0.01
     assert abs(got["dc_gain"] - 1) < 1e-3
+
+
+# cutoff at one code against typical's, from the ac bench's trim tables
+FAST_HOT, SLOW_COLD = 1.68, 0.66
+
+
+def test_trim_range_spares_a_code_at_each_end():
+    """Fast-hot picks code 6 or below and slow-cold code 1 or above, the
+    target at least 3 % (log) inside the boundary with the end code."""
+    p = synth.ideal_params()
+    c = synth.fit(p)
+    f3 = np.array([synth.figures(lambda f, k=k: synth.ladder_response(c, p, f, k))["f3db_hz"] for k in range(8)])
+    fast, slow = FAST_HOT * f3, SLOW_COLD * f3
+    assert math.log(TARGET_HZ / math.sqrt(fast[6] * fast[7])) > 0.03
+    assert math.log(math.sqrt(slow[0] * slow[1]) / TARGET_HZ) > 0.03
 
 
 def test_lossy_fit_keeps_cutoff():

@@ -6,7 +6,7 @@ What each plain deck does and why, moved from the heads of the decks (benches/*.
 
 Title: nl_capbank: C0, code 7 / code 0 ratio, R_on of the largest unit, Q at 9 kHz, C at each code
 
-Bank of c0 = 200 pF, cu = 50 pF between a (driven, ac 1 V) and b (held) at vcm;
+Bank of c0 = 200 pF, cu = 80 pF (the ladder's ratio, Cu = 0.4 C0) between a (driven, ac 1 V) and b (held) at vcm;
 trim pins from ideal sources (the bench's CMOS levels).
 
 ### gm_cell.sp

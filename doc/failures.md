@@ -260,6 +260,34 @@ Figures name the run that showed them (all schematic unless said).
    weighed only the complex error, which is tiny in the stopband. Fix: a
    log-magnitude stopband term (13-40 kHz) in the fit: notches 16.65 and
    25.91 kHz at tt against the prototype's 16.74 and 25.90.
+3. **Fast-hot sat on the last trim code** (design review R3-1; ac at fast
+   in the CI run of f34b4bf, input stage extracted). With Cu = 0.25 C0 and
+   typical matched to the prototype at code 3, fast (ff, 85 C) picked code
+   7 at 9.88 kHz (+8 %) with no code beyond it. At 27 C the same silicon
+   lay 0.4 % (log) from the boundary of codes 6 and 7, so a tester 1 % off
+   trims code 6, which gives 10.86 kHz and an upper zero at 30.7 kHz at
+   85 C. The cause is the span. At one code the cutoff spreads 2.56:1 from
+   slow-cold to fast-hot, and both end codes stay spare only if
+   sqrt(C7 C6 / (C1 C0)) exceeds that. With Cu = 0.25 C0 it is 2.35. The
+   spread is also lopsided about typical (fast-hot 1.68x, slow-cold
+   0.66x), so a range centred on typical runs out at fast first.
+   Fix: Cu = 0.4 C0 (the ratio above becomes 3.04) and typical matched at
+   2.55 units of Cu, between codes 2 and 3, which centres the range on the
+   corners (model/synth.py, `make synth`). Typical now picks code 3 at
+   -7.5 %. The banks' C0 fell 13 % and the drawn bank capacitance rose
+   from 4.71 to 5.64 nF. On the transistors (ac, this change's schematic
+   with the input stage extracted) fast picks code 6 at 9.22 kHz, 4.8 %
+   inside the boundary with code 7 (5.9 % at 1.14 V). Slow picks code 1 at
+   8.67 kHz, 11.1 % inside the boundary with code 0 (12.3 % at 1.32 V).
+   Trimmed at 27 C, fast takes code 5, 5.0 % from the boundary with code
+   6, and runs 10.44 kHz at 85 C with 63.1 dB at 25 kHz. Code 6 gives
+   76.0 dB there (fixed_trim at fast).
+   What it costs: the step between codes 1 and 2 at slow grows from 1.20
+   to 1.28 (fixed_trim's 27 C tables), so a slow part trimmed at 27 C half
+   a step low reaches -19.8 % at -20 C, against -17.0 % before. synth.py's
+   model, scaled to that cutoff, gives 0.86 dB of ripple there (0.26 dB at
+   -17 %), inside the 1 dB row but with little room. Typical's upper zero
+   sits at 23.9 kHz against the 23 kHz limit of notch_adjacent.
 
 ## Benches
 

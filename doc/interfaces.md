@@ -67,4 +67,4 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
 ## Trim
 
 t2 t1 t0 (trim2..0 at the top): CMOS levels, binary code 0..7, bit high =
-that unit switched in. Each nl_capbank is C0 + code*Cu, Cu = 0.25*C0.
+that unit switched in. Each nl_capbank is C0 + code*Cu, Cu = 0.4*C0.
