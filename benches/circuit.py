@@ -25,7 +25,8 @@ PARAMS = dict(ramp=0, tramp="10u", f1="2k", a1=0, f2="25k", a2=0, tdel=0)
 KLU = ".option klu rshunt=1e12"
 
 POWER_UP_S = 1e-3
-POWER_UP_STEPS = (10e-6, 2e-6)    # the largest step: first try, then the reference
+# the power-up's tries: (reltol, largest step); the header's 1e-4 is the reference
+POWER_UP_TRIES = ((3e-4, 10e-6), (1e-4, 10e-6), (1e-4, 2e-6))
 
 # ngspice lines that make a run's results worthless
 _ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -154,11 +155,12 @@ def power_up(pins="", code=0, stop=POWER_UP_S, keep=None):
     name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
     even = "\nlinearize" if keep is not None else ""
-    # A looser reltol collapsed the step at slow (failure notes, Benches 22);
-    # a power-up whose step collapses all the same runs again with 2 us steps.
-    for max_step in POWER_UP_STEPS:
+    # The power-up only starts Newton, so it runs looser than the header; a
+    # try whose step collapses (seen at slow with reltol 1e-3, failure notes,
+    # Benches 22) runs again with the next.
+    for k, (reltol, max_step) in enumerate(POWER_UP_TRIES):
         body = f"""{pins}
-.option method=gear
+.option method=gear reltol={reltol:g}
 .control
 set num_threads=1
 tran 1u {stop:g} {start:g} {max_step:g}{even}
@@ -170,11 +172,12 @@ write {name}.raw
                                dict(ramp=1)))
             break
         except BenchError as err:
-            if max_step == POWER_UP_STEPS[-1] or "Timestep too small" not in str(err):
+            if k == len(POWER_UP_TRIES) - 1 or "Timestep too small" not in str(err):
                 raise
-            print(f"# {name}: the step collapsed with steps up to {max_step:g} s (see {name}.fast.log); run "
-                  f"again with steps up to {POWER_UP_STEPS[-1]:g} s")
-            (folder() / f"{name}.log").rename(folder() / f"{name}.fast.log")
+            print(f"# {name}: the step collapsed at reltol {reltol:g} with steps up to {max_step:g} s (see "
+                  f"{name}.try{k}.log); run again at reltol {POWER_UP_TRIES[k + 1][0]:g} with steps up to "
+                  f"{POWER_UP_TRIES[k + 1][1]:g} s")
+            (folder() / f"{name}.log").rename(folder() / f"{name}.try{k}.log")
     _, names, values = measure.read_raw(folder() / f"{name}.raw")
     if "v(xdut.ibn)" not in names:
         raise BenchError(f"{name}: the raw file holds no v(xdut.ibn)")

@@ -21,11 +21,11 @@ cln outn 0 6.4p
 set num_threads=1
 * SETTLED TRANSIENT FROM A SUPPLY RAMP
 * current, offset
-tran 0.2u 400u 0 0.5u
-meas tran iin avg i(vmi) from=350u to=400u
-meas tran ibt avg i(vdd) from=350u to=400u
+tran 0.2u 200u 0 1u
+meas tran iin avg i(vmi) from=150u to=200u
+meas tran ibt avg i(vdd) from=150u to=200u
 let vod = v(outp)-v(outn)
-meas tran vo avg vod from=350u to=400u
+meas tran vo avg vod from=150u to=200u
 set iin = $&iin
 set ibt = $&ibt
 set vo = $&vo
@@ -45,17 +45,17 @@ set g2k = $&g2k
 set ph2k = $&ph2k
 * .NOISE
 * EMF-referred, 1-8 kHz
-noise v(outp,outn) vsig lin 351 1k 8k
+noise v(outp,outn) vsig lin 71 1k 8k
 setplot noise2
 let nx = inoise_total
 setplot noise1
-let nd2k = inoise_spectrum[50]
+let nd2k = inoise_spectrum[10]
 let nd1k = inoise_spectrum[0]
-let nd8k = inoise_spectrum[350]
+let nd8k = inoise_spectrum[70]
 * the same with noisy source resistors (second source path, same circuit)
 alter rsp noisy=1
 alter rsn noisy=1
-noise v(outp,outn) vsig lin 351 1k 8k
+noise v(outp,outn) vsig lin 71 1k 8k
 setplot noise4
 let ns = inoise_total
 setplot ac1

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from circuit import KLU, POWER_UP_S, POWER_UP_STEPS, ROOT, BenchError, emit, env, folder, logged, main, ngspice
+from circuit import KLU, POWER_UP_S, ROOT, BenchError, emit, env, folder, logged, main, ngspice
 from loops import emit_loop, loop_gain
 from netlist import break_stoppers, read_subckts, without_subckt
 import measure  # noqa: E402
@@ -65,7 +65,7 @@ def bench():
 .option method=gear
 .control
 set num_threads=1
-tran 1u {POWER_UP_S:g} {0.99 * POWER_UP_S:g} {POWER_UP_STEPS[0]:g}
+tran 1u {POWER_UP_S:g} {0.99 * POWER_UP_S:g} 10u
 set filetype=ascii
 write {name}.raw
 .endc"""

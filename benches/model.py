@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from circuit import (BenchError, ROOT, db, emit, env, logged, main, mismatch_header, ngspice, pick, simulate,
+from circuit import (KLU, BenchError, ROOT, db, emit, env, logged, main, mismatch_header, ngspice, pick, simulate,
                      sweep_codes, using_header)
 sys.path.insert(0, str(ROOT / "model"))
 from synth import spice_value  # noqa: E402
@@ -62,9 +62,9 @@ def input_offset():
     circuit = lines[1:lines.index(".control")]
     control = """.control
 set num_threads=1
-tran 0.2u 400u 0 0.5u
+tran 0.2u 200u 0 1u
 let vod = v(outp)-v(outn)
-meas tran vo avg vod from=350u to=400u
+meas tran vo avg vod from=150u to=200u
 set vo = $&vo
 ac lin 1 2k 2k
 let vos_mv = 1e3*$vo/abs(v(outp,outn))
@@ -72,7 +72,7 @@ echo "vos_mv = $&vos_mv"
 .endc
 .end"""
     text = "\n".join(["input_offset: the input stage's offset, input_block's circuit", f".include {env('SIGNOFF_HEADER')}",
-                      f".include {env('SIGNOFF_NETLIST')}", *circuit, control, ""])
+                      f".include {env('SIGNOFF_NETLIST')}", *circuit, KLU, control, ""])
     return logged(ngspice("input_offset", text), "vos_mv", "input_offset")
 
 
