@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup main check test signoff pending synth layout gds logic flow crossings mismatch blocker testproc model-records clean
+.PHONY: setup main check test signoff pending synth layout gds logic flow crossings mismatch blocker testproc power model-records clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -68,6 +68,9 @@ blocker: setup gds
 
 testproc: setup gds
 	$(PY) records/testproc_figures.py
+
+power: setup gds
+	$(PY) records/power.py
 
 model-records: setup gds
 	$(PY) records/model_records.py

@@ -10,7 +10,7 @@ LEVELS_MV = [10, 14, 20, 28, 40, 57, 80, 113, 160]
 
 def wanted_out(code, a2, name):
     """The wanted tone's output amplitude: a 3 ms transient from the
-    operating point (Newton from the power-up's .nodeset, benches/run.py),
+    operating point (Newton from the power-up's .nodeset),
     the tones starting at 0; whole 1 ms periods after 1 ms (the ladder's
     slowest mode, about 0.3 ms, has settled)."""
     body = """.option method=gear reltol=1e-4

@@ -5,7 +5,7 @@ power: supply power of the whole circuit, test path off, from a settled transien
 .include $ROOT/benches/fixture.inc
 * KLU: the extracted input stage's coupling capacitors make the default
 * solver's factorisation about 30 times slower; rshunt (1 TOhm a node)
-* gives its capacitor-only nets a DC path (benches/run.py, KLU)
+* gives its capacitor-only nets a DC path (benches/circuit.py, KLU)
 .option klu rshunt=1e12
 .option method=gear reltol=1e-4
 .save i(vdd) v(vdd) v(xdut.ibn) v(outp) v(outn)

@@ -10,7 +10,7 @@ Vtsh tsh 0 dc 0 pwl(0 0 {tramp} {vdd})
 Rtsh tsh test_short 1k
 Vtsl tsl 0 dc 0
 Rtsl tsl test_sel 1k
-* KLU with rshunt, as every deck without .noise (benches/run.py, KLU)
+* KLU with rshunt, as every deck without .noise (benches/circuit.py, KLU)
 .option klu rshunt=1e12
 .option method=gear reltol=1e-4
 .save v(tpadp) v(tpadn) v(xdut.ibn)

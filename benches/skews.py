@@ -17,7 +17,7 @@ SKEWS = {
                   words="ff MOS with wcs passives, 85 C, 1.32 V"),
 }
 
-# ngspice lines that make a run's results worthless (as benches/run.py reads them)
+# ngspice lines that make a run's results worthless (as benches/circuit.py reads them)
 _ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"interrupted due to error|Timestep too small|no such command|"
                      r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
