@@ -1,6 +1,8 @@
 # Bench notes
 
-What each plain deck does and why, moved from the heads of the decks (benches/*.sp) and of the receiver fixture (benches/fixture.inc); the command benches say it in their own docstrings (benches/*.py).
+What each bench does and why. The plain decks (benches/*.sp) and the
+receiver fixture (benches/fixture.inc) come first, then the command benches
+(benches/*.py), one a file over the shared module benches/circuit.py.
 
 ### bias_ok_threshold.sp
 
@@ -135,7 +137,7 @@ followers' headroom at slow and fast is that of the real circuit.
 ### fixture.inc
 
 fixture.inc: nl_top as the receiver sees it, shared by the whole-circuit
-benches. Included by plain decks and by benches/run.py.
+benches. Included by plain decks and by benches/circuit.py's decks.
 
 Supply: with ramp=1, a power-up: the supply, the mixer's common mode and
 the trim drivers rise from 0 V (the supply in {tramp}), for a transient
@@ -143,7 +145,7 @@ from power-up; their dc values are 0 V too, since ngspice takes the dc
 value for the operating point at t = 0 (with the final values there, a
 run started powered and stepped to 0 V at its first point). With ramp=0, DC sources only, for decks that find an
 operating point (.op, .ac, .noise) by Newton from the end of a power-up
-run with ramp=1 (benches/run.py, power_up).
+run with ramp=1 (benches/circuit.py, power_up).
 The mixer model: a differential EMF v(vin) split about a common mode of
 vdd/2 (which follows the supply ramp, as the mixer's own does), 1 kOhm a
 side (2 kOhm differential source). Loads: 2 pF a side on
@@ -153,3 +155,54 @@ Test pins are the
 bench's own business (left open unless a bench drives them).
 The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
 
+
+## Command benches
+
+### The shared module
+
+benches/circuit.py writes every whole-circuit deck: signoff's header and
+netlist, the levels above the leaf cells (nl_ladder, nl_top), the fixture,
+KLU with the 1 TOhm shunt unless the deck runs .noise, then the bench's
+lines. A deck that falls back to ngspice's transient operating point
+fails.
+
+Operating points start from a power-up, once a bench run. The first state
+a bench needs is powered up from 0 V (1 ms, the fixture's ramps), first at
+reltol 3e-4 and again at the header's 1e-4 where the step collapses
+(failure notes, Benches 29); its end is the .nodeset of every later deck:
+
+- another trim code takes that end less the banks' bit inverters and the
+  trim pins, which Newton finds at once (Benches 27);
+- other test pins are reached by a 30 us transient from the power-up's
+  operating point that steps the pins at 1 us; its end is that state's
+  .nodeset (Benches 26);
+- where an operating point fails from such a nodeset, the state gets a
+  power-up of its own and the deck runs again.
+
+The code sweep is one deck that steps the trim drivers through codes 0 to
+7, an .ac at each; the shared pick rule (measure.pick_trim_code) takes the
+code whose -3 dB frequency is nearest 9.15 kHz on a log scale. Netlist
+rewriting (the loop breaks, the ladder's probe variants, the device list of
+op_margins) is benches/netlist.py, Middlebrook's double injection
+benches/loops.py.
+
+### The benches
+
+| bench | what it runs |
+|---|---|
+| ac | the sweep, 100 Hz to 1 MHz; the response at the picked code |
+| noise | the sweep from 1 kHz, then .noise at the picked code on the default solver; each block's share from ngspice's per-device integrals |
+| thd | the sweep, then 3.5 ms of transient from the operating point at the picked code, the tone set for 200 mVpp at the output; FFT of whole periods after 1.5 ms |
+| func | the sweep, then a power-up at the picked code with both tones from t = 0, trapezoidal steps up to 1 us (Benches 28), test pins open; the tones over 1.5 to 3.5 ms |
+| offset | a power-up whose last 100 us must have settled; the figure is the operating point's, which must agree with that window; referred by the sample's gain at 200 Hz |
+| testpath | the sweep with test_en high; pad gain at 4 kHz over each mux input; the shorted state's leak and pad noise; a DC source in series with one input gate, stepped by 2 mV with the short on and off; the shorted operating point held 100 us for the pads' levels |
+| short_noise | the shorted state's pad noise alone, for `make mismatch` (no row) |
+| op_margins | Vds - Vdsat of every MOS of the netlist simulated but dummies, diodes and the exempt groups (benches/op_margins.py, EXEMPT, each with its reason; an exemption that names no device fails), normal mode and test mode |
+| stab_gm_cm | for each node group, one probe on all its sense pins, codes 0 and 7 in one deck; a common-mode current step from the operating point |
+| stab_input, stab_input_cm | double injection at the rppd gate stoppers found by their connections, in the whole circuit, code 3 |
+| input_loop | the same on nl_input alone in its receiver fixture, and the extracted stage's gain against its schematic's |
+| fixed_trim | the sweep at 27 C and at the corner's temperature; the 27 C pick judged at the corner, and its neighbour across the nearer code boundary |
+| model | gm_cell, capbank and input_block at the corner give the Verilog-A model's parameters, the offset from input_block's circuit with the corner's mismatch sample of seed 1; the transistors as that sample |
+| skew | op_margins and gm_cell under headers of its own (benches/skews.py) |
+| testctl_powerup | the sweep, then a power-up with nl_testctl in Icarus through d_cosim |
+| blocker | no row: the sweep, then 3 ms transients with the adjacent tone raised by steps of sqrt(2) |

@@ -495,6 +495,44 @@ Figures name the run that showed them (all schematic unless said).
     (`signoff sim` with 10 samples at tt, commit 5d0bfe6). Fix: steps of at
     most 1 us; the 30 samples of that draw and 20 of another (`--seed 2`,
     tt and fast) then ran through, with the same thresholds within 1 mV.
+26. **Another state of the test pins from the power-up's nodeset.** With
+    the benches split into files and one power-up a bench, a deck with
+    other test pins first took the power-up's end less the test path's
+    nodes. op_margins' test-mode operating point at tt, 1.14 V then failed
+    on KLU and on the default solver (dynamic and true gmin stepping and
+    source stepping failed, about 5 minutes), as note 12 found with the
+    whole normal-mode nodeset, and testpath's sel1 state needed dynamic
+    gmin stepping (46 s); the shorted state's .noise deck, on the default
+    solver, took 173 s (`signoff sim` at tt of the first cut). Fix
+    (benches/circuit.py, switch_pins): such a state is reached from the
+    power-up's operating point by a 30 us transient that steps the pins
+    at 1 us, and its end is that state's nodeset. op_margins' test-mode
+    operating point and testpath's states then converge at once; the
+    switch takes 12 s at tt, and testpath runs in 134 s against 173 s for
+    its one noise deck before (figures as in the CI run of f34b4bf).
+27. **The trim codes from one power-up.** The sweep had powered up at
+    codes 0 and 7 and run a deck a code (note 12). One deck now steps the
+    trim drivers by `alter` through codes 0 to 7, each .ac from the code-0
+    power-up's end less the banks' bit inverters and the trim pins (their
+    switch nodes sit within 2.2 mV of the node in either state at tt). At
+    tt each code's operating point took 29 Newton iterations, the eight
+    responses agreed with the per-code decks within 6e-5 dB, and ac took
+    80 s against 149 s. Where an operating point fails in that deck, the
+    sweep runs each code on its own from a power-up of its own.
+28. **func with longer steps damped the adjacent tone.** With gear and
+    steps up to 1 us the 25 kHz tone read -79.28 dBc at tt against
+    -77.5 dBc with 0.5 us steps (the CI run of f34b4bf): gear's numerical
+    damping at 40 points a period. Fix: trapezoidal steps up to 1 us read
+    -77.50 / -72.62 dBc at tt / slow (gain 20.046 / 19.902 dB), as gear at
+    0.5 us did, in 146 s of transient against about 360 s.
+29. **A looser power-up with a slower ramp collapsed at slow.** At reltol
+    3e-4 with a 100 us supply ramp the step collapsed at slow at 23 us
+    ("trouble with node inp"); with the fixture's 10 us ramp reltol 3e-4
+    ran through at tt, slow and fast in 1623 / 1973 / 1266 iterations
+    against 2190 / 2736 at 1e-4 (tt / slow; scratch decks of the whole
+    circuit at code 0). The power-up tries reltol 3e-4 first, since it
+    only starts Newton, and the header's 1e-4 where the step collapses
+    (note 22 saw 3e-4 collapse in two of four samples at slow).
 
 ## nl_testctl
 
