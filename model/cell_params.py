@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Write model/cell_params.json from the unit-cell and trim-bank benches.
-
-Runs `signoff sim CONFIG gm_cell` and `signoff sim CONFIG capbank` at one corner,
-reads the `name = value` figures they print, and writes the JSON that
-model/synth.py reads. Usage: python3 model/cell_params.py signoff/CONFIG.toml [--corner tt]
-"""
 import argparse
 import datetime
 import json
@@ -16,7 +10,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-CU_BENCH_PF = 50.0  # the capbank bench's cu; its largest half is 2*cu
+CU_BENCH_PF = 80.0  # the capbank bench's cu; its largest half is 2*cu
 
 
 def run_bench(config, bench, corner):
