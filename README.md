@@ -185,7 +185,9 @@ model's parameters) and its gain from input_loop on the extracted block:
 | nl_capbank | trimmed floating cap_cmim bank, halves of opposite orientation, long-channel transmission-gate switches sized for R_on ≤ 1/(300·ω_p·C_unit) at slow |
 | nl_ladder | 12 nl_gm and 9 nl_capbank (bridges C2, C4 as matched p–p and n–n pairs), 10 pF common-mode cap_cmim a node side for the cells' CM loops |
 | nl_testpath | transmission-gate input short, 2:1 mux, PMOS followers in their own n-wells, weak pull-downs on test_* |
-| nl_top | the composition; ports of the architecture, plus bias_ok for the test-control logic |
+| nl_chan | one channel: nl_input, nl_ladder and nl_testpath with the estimated wires between them |
+| nl_top | nl_bias and one nl_chan; ports of the architecture, plus bias_ok for the test-control logic |
+| nl_iq | the I/Q pair: nl_bias and two nl_chan on one trim code and one shared pad pair, the parked channel's test path off |
 | nl_testctl | rtl/nl_testctl.sv: the 3-bit serial test register (tdi shifted on tck, copied to test_en/test_short/test_sel on tld, tdo the last stage), reset at once while trst_n or bias_ok is low, released on tck through a two-stage synchroniser; 8 flip-flops, 17 cells after synthesis (the stock flow) |
 
 ## Benches

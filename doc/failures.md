@@ -623,6 +623,23 @@ LVS, or by the script's own check of touching nets):
     could come in either order. Fix: every bus runs from the leftmost head
     of its net to the rightmost.
 
+## nl_chan / nl_iq
+
+1. **A parked test path drew 5.7 uA from the shared tbias.** In the pair,
+   nl_bias biases tbias while either channel's path is on, and both
+   nl_testpath copies of the tbias master hang on it. With channel I on and
+   Q parked, Q's copy xmc0 carried 2.56 uA and its local mirror xmnm pulled
+   3.14 uA through the park device xmpkb, which also lifted pb 40 mV off
+   vdd. The supply read 1320.5 uA (scratch deck of nl_iq at tt in the
+   fixture's style, schematic with the extracted input stage, cells of
+   3e1cc0f). Fix: a switch xmc0s (NMOS 4u/0.5u, gate en) in the copy's
+   drain. Q's copy then carries 0.7 nA and its mirror 2.2 nA, and the
+   supply reads 1314.8 uA. The switch drops 1.6 mV at IREF in the active
+   path, and nl_top's testpath bench reads rel_gain_db -1.6780 / -1.7257 /
+   -1.6787 dB at tt / slow / fast against -1.6781 / -1.7257 / -1.6791 dB
+   without it, with short_rel_db unchanged (`signoff sim`, schematic, on
+   71f7c92 and on this branch after merging it).
+
 ## Model
 
 1. **The input stage's tanh compressed 20 % early.** A least-squares tanh

@@ -122,7 +122,7 @@ The two enables are decoded before their own flip-flops, so they never go
 high together, not even for a glitch, and test_en is high exactly when one
 of them is. A three-bit pattern of the single-channel register followed by
 a 0 sets channel I. nl_top has one channel, so only test_en, test_short and
-test_sel reach its pins there, and test_en_i and test_en_q wait for nl_iq.
+test_sel reach its pins there. nl_iq takes test_en_i and test_en_q as well.
 
 Reset is asynchronous. While trst_n or bias_ok is low every flip-flop is
 cleared at once, with no clock, so every output is low and the receiver is
@@ -130,3 +130,55 @@ in normal mode. The release passes through a two-stage synchroniser on tck.
 The first two rising tck after both pins are high are swallowed, and the
 third shifts or loads. A receiver that never clocks tck therefore stays in
 reset, which is normal mode.
+
+## The I/Q pair (nl_chan, nl_iq)
+
+nl_chan is one channel: nl_input, nl_ladder and nl_testpath with the
+estimated wires between them. nl_top is nl_bias with one nl_chan (XCH) and
+keeps its ports, so every locked row still runs on it. nl_iq is nl_bias
+with two, XI and XQ, which share vcm, ibn, ibp and tbias, the trim code and
+one pad pair.
+
+| nl_chan port, in order | meaning |
+|---|---|
+| vdd vss | supply |
+| inp inn | input from the mixer |
+| outp outn | the ladder's V5 pair |
+| trim2 trim1 trim0 | trim code |
+| test_en test_short test_sel | the channel's own test path |
+| tpadp tpadn | test pads |
+| vcm ibn ibp tbias | from nl_bias |
+
+| nl_iq port, in order | direction | meaning |
+|---|---|---|
+| vdd vss | supply | |
+| inip inin | in | channel I's input |
+| outip outin | out | channel I's output |
+| inqp inqn | in | channel Q's input |
+| outqp outqn | out | channel Q's output |
+| trim2 trim1 trim0 | in | one code for both ladders |
+| test_en | in | nl_bias's follower bias (tbias), high while either path is on |
+| test_en_i | in | channel I's test path |
+| test_en_q | in | channel Q's test path |
+| test_short | in | input short of the enabled path |
+| test_sel | in | mux of the enabled path |
+| tpadp tpadn | out | the shared test pads |
+| bias_ok | out | as on nl_top |
+
+The three enables come from nl_testctl's decode, so test_en is high
+exactly when one channel's enable is. A channel whose enable is low is
+parked as in nl_top's normal mode. Its follower gates sit at vdd, its
+current sources and pad-load switch are off, and its short and mux are
+open, so the pads are driven and loaded by the selected channel alone.
+The parked followers keep their sources and n-wells on the pads, where
+they are reverse biased. Each nl_testpath switches its own copy of the
+tbias master with its enable, because tbias is shared and biased while
+either path is on (failure notes, nl_chan / nl_iq 1). test_short and
+test_sel reach both test paths, so a high pin sinks about 2 uA into the
+two pull-downs. test_en reaches nl_bias only and gets its own weak
+pull-down in nl_iq, so an open pin still means normal mode.
+
+nl_bias drives both channels' gates on ibn, ibp and vcm. It sits between
+the channels, and the estimated bus wires grow from 40 fF to 96 fF
+(about 1.2 mm). tbias gets 80 fF and each pad 120 fF for the far
+channel's run.
