@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 
-# levels above the leaf cells, children first
+# levels above the leaf cells, children first, and the fixture around the top
 LEVELS = ("nl_ladder", "nl_chan", "nl_top")
+FIXTURE = ROOT / "benches/fixture.inc"
 
 PARAMS = dict(ramp=0, tramp="10u", f1="2k", a1=0, f2="25k", a2=0, tdel=0)
 
@@ -41,7 +42,7 @@ _OP_TRANSIENT = re.compile(r"^Note: Transient op started", re.M)
 _CODE_NODES = re.compile(r"(^|\.)(t[012]b|trim[012]|tr[012]s)$")
 # nodes that take the test pins' state: the test path, the follower bias,
 # the pads and the pins with their drivers
-_PIN_NODES = re.compile(r"(^|\.)xtp\.|(^|\.)(tbias|tpadp|tpadn|test_en\w*|test_short|test_sel|ten|tsh|tsl)$|"
+_PIN_NODES = re.compile(r"(^|\.)xtp\.|(^|\.)(tbias|tpadp|tpadn|test_en\w*|test_short|test_sel|ten|tei|teq|tsh|tsl)$|"
                         r"\.xbias\.(spt|tsw|snt)$")
 
 _powerups = {}          # (header, pins, code): the run whose end starts that state
@@ -105,7 +106,7 @@ def deck(title, body, code=0, params=None, ladder=None, netlist=None, klu=True, 
         f".include {netlist or env('SIGNOFF_NETLIST')}",
         *[f".include {path}" for path in levels.values()],
         ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
-        f".include {ROOT}/benches/fixture.inc",
+        f".include {FIXTURE}",
         KLU if klu else "* the default solver: this deck runs .noise",
         *start,
         body,
@@ -269,16 +270,16 @@ def simulate(name, title, body, code=0, pins="", **kw):
         return ngspice(name, deck(title, body, code, pins=pins, **kw))
 
 
-def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100):
-    """.ac at trim codes 0..7: {code: (f, H)}, H the differential output over
-    the differential source EMF. One deck steps the trim drivers from code 0
-    through 7, each .ac from the nodeset of the bench's power-up."""
+def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100, probe="v(outp,outn)"):
+    """.ac at trim codes 0..7: {code: (f, H)}, H the probe (the differential
+    output) over the differential source EMF. One deck steps the trim drivers
+    from code 0 through 7, each .ac from the nodeset of the bench's power-up."""
     vdd = float(env("SIGNOFF_VDD"))
     steps = []
     for code in range(8):
         bits = code_bits(code)
         steps += [f"alter vtr{k} dc = {bits[f'b{k}'] * vdd:g}" for k in range(3)]
-        steps += [f"ac dec {per_decade} {lo:g} {hi:g}", f"wrdata {name}_{code}.txt v(outp,outn)"]
+        steps += [f"ac dec {per_decade} {lo:g} {hi:g}", f"wrdata {name}_{code}.txt {probe}"]
     body = "\n".join([pins, ".control", "set num_threads=1", *steps, ".endc"])
     try:
         ngspice(name, deck(f"{name}: .ac at trim codes 0 to 7", body, 0, pins=pins, any_code=True))
@@ -288,7 +289,7 @@ def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100):
         print(f"# {name}: an operating point failed in the stepped sweep ({err}); each code on its own")
         for code in range(8):
             body = "\n".join([pins, ".control", "set num_threads=1", f"ac dec {per_decade} {lo:g} {hi:g}",
-                              f"wrdata {name}_{code}.txt v(outp,outn)", ".endc"])
+                              f"wrdata {name}_{code}.txt {probe}", ".endc"])
             simulate(f"{name}_{code}", f"{name}: .ac at trim code {code}", body, code, pins)
     out = {}
     for code in range(8):
@@ -355,14 +356,28 @@ def settled_window(names, values, nodes, what):
     return col, mean
 
 
-def test_pins(en=0, short=0, sel=0):
-    """The test pins driven through 1 kOhm."""
+def test_pins(en=0, short=0, sel=0, en_i=None, en_q=None):
+    """The test pins driven through 1 kOhm; the pair's channel enables too
+    where en_i and en_q are given."""
     level = {0: "0", 1: "{vdd}"}
-    return "\n".join([
-        f"* test pins driven through 1 kOhm: test_en {en}, test_short {short}, test_sel {sel}",
-        f"Vten ten 0 dc {level[en]}", "Rten ten test_en 1k",
-        f"Vtsh tsh 0 dc {level[short]}", "Rtsh tsh test_short 1k",
-        f"Vtsl tsl 0 dc {level[sel]}", "Rtsl tsl test_sel 1k"])
+    lines = [f"* test pins driven through 1 kOhm: test_en {en}, test_short {short}, test_sel {sel}",
+             f"Vten ten 0 dc {level[en]}", "Rten ten test_en 1k",
+             f"Vtsh tsh 0 dc {level[short]}", "Rtsh tsh test_short 1k",
+             f"Vtsl tsl 0 dc {level[sel]}", "Rtsl tsl test_sel 1k"]
+    if en_i is not None:
+        lines += [f"* channel enables: test_en_i {en_i}, test_en_q {en_q}",
+                  f"Vtei tei 0 dc {level[en_i]}", "Rtei tei test_en_i 1k",
+                  f"Vteq teq 0 dc {level[en_q]}", "Rteq teq test_en_q 1k"]
+    return "\n".join(lines)
+
+
+def use_top(levels, fixture, **params):
+    """Every deck of this run on another top level (the I/Q pair): the
+    levels above the leaf cells that it needs, children first, its fixture,
+    and that fixture's own parameters."""
+    global LEVELS, FIXTURE
+    LEVELS, FIXTURE = tuple(levels), Path(fixture)
+    PARAMS.update(params)
 
 
 def main(bench):
