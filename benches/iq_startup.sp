@@ -6,11 +6,10 @@ iq_startup: the I/Q pair from supply ramps of 1 us and 1 ms, 0 -> {vdd}; the sha
 .include $ROOT/benches/fixture_iq.inc
 * bias_ok's load: an input buffer and its wire, as in the testctl_powerup bench
 Cok bias_ok 0 5f
-* IREF from a copy of the ibn master on the pair's bus, its drain held at v(ibn)
-xmc d xdut.ibn s 0 sg13_lv_nmos w=4u l=2u
-xrc s 0 0 rhigh w=1u l=35u
-edrv dd 0 xdut.ibn 0 1
-vmeas dd d 0
+* IREF from the drop on nl_bias's ibn master resistor, copied onto a twin
+eref rs 0 xdut.xbias.sn3 0 1
+vmeas rs rt 0
+xrt rt 0 0 rhigh w=1u l=35u
 .option klu rshunt=1e12
 .option method=gear reltol=1e-4
 .save i(vmeas) v(vdd) v(bias_ok) v(xdut.ibn)
@@ -53,8 +52,10 @@ set risesa = $&rises
 set fa = $&fmin
 
 * RAMP OF 1 MS
-alter @vdd[pwl] = [ 0 0 1m $vfin ]
-alter @vcm[pwl] = [ 0 0 1m $vh ]
+* the fixture's ramps rebuilt at 1 ms: an altered pwl lost the step at
+* bias_ok's rise (failure notes, nl_chan / nl_iq 3)
+alterparam tramp=1m
+reset
 tran 1u 1.4m 0 10u
 let ir = i(vmeas)
 meas tran ib avg ir from=1.3m to=1.4m

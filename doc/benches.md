@@ -69,6 +69,33 @@ The headroom of nl_input is op_margins' (the whole circuit, every device of
 the netlist simulated): device names are the schematic's only, and the
 extracted netlist that signoff/nesbit.toml simulates renumbers them.
 
+### iq_power.sp
+
+Title: iq_power: supply power of the I/Q pair, test paths off, from a settled transient
+
+nl_iq in fixture_iq.inc, powered up as power.sp powers nl_top (supply
+straight to vdd, test pins open, trim code 3), with steps up to 10 us
+since only the settled end is read. Power is vdd times the mean supply
+current over the last 100 us of 1 ms, once the ibn bus is alive. A run
+takes 103 / 92 / 64 s of CPU time at tt / slow / fast (`signoff sim`,
+one core).
+
+### iq_startup.sp
+
+Title: iq_startup: the I/Q pair from supply ramps of 1 us and 1 ms, 0 -> {vdd}; the shared bias and bias_ok
+
+The whole pair in fixture_iq.inc, so nl_bias drives both channels' real
+gates on ibn, ibp and vcm (startup.sp loads nl_bias alone with 20 pF a
+bus). IREF is the drop on nl_bias's ibn master resistor (sn3), copied by
+a VCVS onto a twin rhigh w=1u l=35u and read through the 0 V ammeter
+vmeas. bias_ok carries 5 fF. The second ramp rebuilds the fixture at
+tramp = 1 ms with alterparam and reset (failure notes, nl_chan / nl_iq 3).
+Figures: iref_ua (the lower of the two ramps' settled values), ok_rises
+(the most rises of bias_ok through vdd/2 in one ramp) and ok_ibn_frac
+(v(ibn) over its settled value at each rise, the least). A ramp in which
+bias_ok never rises, or ends low, leaves the flag's figures unprinted. A
+run takes 142 / 145 / 126 s of CPU time at tt / slow / fast.
+
 ### power.sp
 
 Title: power: supply power of the whole circuit, test path off, from a settled transient
@@ -156,14 +183,27 @@ bench's own business (left open unless a bench drives them).
 The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
 
 
+### fixture_iq.inc
+
+fixture_iq.inc: nl_iq as the receiver sees it, shared by the pair's
+benches. It is fixture.inc for two channels: each has its own mixer
+(channel I's EMF v(vin) from vin1 and vin2, channel Q's v(vqin) from
+vqin1) at vdd/2 behind 1 kOhm a side, 2 pF on each output and 10 pF a
+pad. Both sources carry ac 1, so an .ac drives both channels, each from
+its own EMF, unless the bench sets one to 0 (failure notes, nl_chan / nl_iq
+2). With rsup above 0 the supply reaches vdd through that resistance. The
+including deck sets the parameters of fixture.inc and rsup.
+
+
 ## Command benches
 
 ### The shared module
 
 benches/circuit.py writes every whole-circuit deck: signoff's header and
-netlist, the levels above the leaf cells (nl_ladder, nl_top), the fixture,
-KLU with the 1 TOhm shunt unless the deck runs .noise, then the bench's
-lines. A deck that falls back to ngspice's transient operating point
+netlist, the levels above the leaf cells (nl_ladder, nl_chan, nl_top), the
+fixture, KLU with the 1 TOhm shunt unless the deck runs .noise, then the
+bench's lines. The pair's benches call use_top first, so that every deck
+of the run holds nl_iq and fixture_iq.inc instead. A deck that falls back to ngspice's transient operating point
 fails.
 
 Operating points start from a power-up, once a bench run. The first state
@@ -206,3 +246,5 @@ benches/loops.py.
 | skew | op_margins and gm_cell under headers of its own (benches/skews.py) |
 | testctl_powerup | the sweep, then a power-up with nl_testctl in Icarus through d_cosim |
 | blocker | no row: the sweep, then 3 ms transients with the adjacent tone raised by steps of sqrt(2) |
+| iq | the pair with the supply through 10 Ohm: the sweep from 2 to 40 kHz at 25 points a decade, both channels driven, the pick on their mean in dB; then .ac from 2 to 25 kHz in 1 kHz steps, each channel driven alone; 219 to 248 s of CPU time a run at tt, 222 s at slow, 244 s at fast, so its 10 samples cost about 2200 s |
+| iq_testpath | the pair: the sweep with channel I's path on; then .ac at 4 kHz with each channel's path on in turn (the other state reached by switching the enables), each channel driven alone; 277 / 286 / 249 s of CPU time at tt / slow / fast |

@@ -639,6 +639,43 @@ LVS, or by the script's own check of touching nets):
    -1.6787 dB at tt / slow / fast against -1.6781 / -1.7257 / -1.6791 dB
    without it, with short_rel_db unchanged (`signoff sim`, schematic, on
    71f7c92 and on this branch after merging it).
+2. **The pair's code pick read channel Q's crosstalk as its response.** The
+   first pair fixture drove channel Q's source with ac 0, and the pick took
+   the mean of both channels' outputs in dB, so half of it was Q's output at
+   about -94 dB. The -3 dB table came out shifted (code 0 at 23.6 kHz, code
+   3 at 9.985 kHz) and the pick landed on code 3 only by chance (iq bench at
+   tt, nominal, on the uncommitted tree that 83387f5 mended). Fix: the
+   fixture drives both channels from their own EMF in every .ac, and a
+   bench turns one source off where it needs one channel alone. The table
+   now reads 18.151 kHz at code 0 and 8.392 kHz at code 3, against nl_top's
+   18.368 and 8.465 kHz on the ac bench's finer grid.
+3. **The pair's 1 ms ramp stopped at bias_ok's rise.** iq_startup first
+   ran its second ramp by altering the supply's and common mode's pwl, and
+   read IREF from startup.sp's copy of the ibn master, its drain held at
+   v(ibn) by a VCVS. At slow and fast the transient stopped with Timestep
+   too small at 0.809 and 0.791 ms, where the supply crosses bias_ok's
+   rising threshold (`signoff sim`, schematic). The same pair ramped in
+   1 ms by the fixture's own pwl ran through at slow and fast (scratch
+   decks). Reading IREF from the master resistor's drop mended slow only,
+   and rebuilding the ramp with alterparam tramp=1m and reset mended both.
+   Fix: both. The bench now reads IREF 1.4406 / 4.8615 uA and one rise at
+   slow / fast.
+4. **The channels' gains do not match to the pair's rows.** iq with 10
+   samples at tt (schematic, `signoff sim`, on 83387f5) read G_I - G_Q
+   mean +/- 3 sigma at 0.49 dB at 2 kHz and 0.68 dB at 7 kHz, against
+   0.2 and 0.3 dB; the phase row (2.89 deg against 3) and the crosstalk
+   row (-145 dB against -60) hold. Each channel's gain spreads by
+   0.12 to 0.15 dB sigma, and the ladder's passband gain is a product of
+   cell Gu ratios. nl_gm's Gu is set by its degeneration XRD, rhigh
+   w=1u l=25.5u, whose kit mismatch is 1.09 % sigma (40 instances in one
+   scratch deck); 30 cells in one deck gave Gu 0.85 % sigma (0.75 % with
+   resistor mismatch alone, 0.06 % with MOS mismatch alone). With XRD
+   at w=4u l=109u (the same nominal Gu, 19.809 uS) the cells gave 0.24 %,
+   and iq on a patched copy met all four rows: 0.174 dB, 0.238 dB,
+   0.99 deg and -145.6 dB. Open: that copy's gm_cell bench lost its
+   operating point at tt and 1.32 V, and the change reaches every locked
+   row through nl_gm, so it is not made here. The two gain rows stand in
+   signoff/pending.
 
 ## Model
 
