@@ -17,11 +17,11 @@ COP outp 0 2p
 CON outn 0 2p
 CPP tpadp 0 10p
 CPN tpadn 0 10p
-* trim drivers: CMOS outputs, 10 ns edges, through 1 kOhm
+* trim drivers: CMOS outputs on the same supply, through 1 kOhm
 .if (ramp == 1)
-Vtr2 tr2s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b2*vdd})
-Vtr1 tr1s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b1*vdd})
-Vtr0 tr0s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b0*vdd})
+Vtr2 tr2s 0 dc 0 pwl(0 0 {tramp} {b2*vdd})
+Vtr1 tr1s 0 dc 0 pwl(0 0 {tramp} {b1*vdd})
+Vtr0 tr0s 0 dc 0 pwl(0 0 {tramp} {b0*vdd})
 .else
 Vtr2 tr2s 0 dc {b2*vdd}
 Vtr1 tr1s 0 dc {b1*vdd}

@@ -54,26 +54,59 @@ def block_bench(name):
     return found
 
 
-def input_offset():
-    """The input stage's offset as input_block reads it (its circuit, the
-    settled transient over the gain at 2 kHz), in mV, without its noise
-    and transfer runs."""
+def input_stage(name, control, klu=True):
+    """A deck of input_block's circuit (nl_input with nl_bias, the source
+    and the ladder's estimated input) with its own .control lines; KLU
+    unless it runs .noise. Returns the log."""
     lines = (ROOT / "benches/input_block.sp").read_text().split("\n")
     circuit = lines[1:lines.index(".control")]
-    control = """.control
-set num_threads=1
-tran 0.2u 200u 0 1u
+    text = "\n".join([f"{name}: input_block's circuit", f".include {env('SIGNOFF_HEADER')}",
+                      f".include {env('SIGNOFF_NETLIST')}", *circuit, KLU if klu else "", ".control",
+                      "set num_threads=1", control, ".endc", ".end", ""])
+    return ngspice(name, text)
+
+
+def input_parameters():
+    """input_block's figures that the model takes: the gain and phase from
+    the EMF at 2 kHz, the input-referred noise (1-8 kHz, and its density at
+    1 and 8 kHz, from .noise) and the .dc transfer (input_dc.txt), as the
+    block bench reads them; .noise alone on the default solver."""
+    log = input_stage("input_ac_dc", """ac dec 20 100 1e7
+let ad = v(outp,outn)
+meas ac g2k find vdb(ad) at=2k
+let phd = 180/pi*cph(ad)
+meas ac ph2k find phd at=2k
+echo "gain_db = $&g2k"
+echo "phase_2k_deg = $&ph2k"
+dc vsig -0.15 0.15 0.005
+let vod = v(outp,outn)
+wrdata input_dc.txt vod""")
+    noise = input_stage("input_noise", """noise v(outp,outn) vsig lin 71 1k 8k
+setplot noise2
+let nx = 1e6*inoise_total
+echo "in_uvrms = $&nx"
+setplot noise1
+let e1 = 1e9*inoise_spectrum[0]
+let e8 = 1e9*inoise_spectrum[70]
+echo "en_1k_nv = $&e1"
+echo "en_8k_nv = $&e8"
+""", klu=False)
+    return ([logged(log, k, "input_ac_dc") for k in ("gain_db", "phase_2k_deg")]
+            + [logged(noise, k, "input_noise") for k in ("en_1k_nv", "en_8k_nv", "in_uvrms")])
+
+
+def input_offset():
+    """The input stage's offset as input_block reads it: the settled
+    transient's output over the gain at 2 kHz, in mV."""
+    log = input_stage("input_offset", """tran 0.2u 200u 0 1u
 let vod = v(outp)-v(outn)
 meas tran vo avg vod from=150u to=200u
 set vo = $&vo
 ac lin 1 2k 2k
 let vos_mv = 1e3*$vo/abs(v(outp,outn))
 echo "vos_mv = $&vos_mv"
-.endc
-.end"""
-    text = "\n".join(["input_offset: the input stage's offset, input_block's circuit", f".include {env('SIGNOFF_HEADER')}",
-                      f".include {env('SIGNOFF_NETLIST')}", *circuit, KLU, control, ""])
-    return logged(ngspice("input_offset", text), "vos_mv", "input_offset")
+""")
+    return logged(log, "vos_mv", "input_offset")
 
 
 def need(figures, bench, *names):
@@ -169,9 +202,7 @@ def parameters():
         gm, "gm_cell", "gu_us", "rout_mohm", "c_out_ff", "c_in_ff", "noise_nv", "hd3_dbc")
     cb = block_bench("capbank")
     ccode = need(cb, "capbank", *[f"c_code{k}_pf" for k in range(8)])
-    ib = block_bench("input_block")
-    gain_db, phase_deg, en1, en8, in_uv = need(
-        ib, "input_block", "gain_db", "phase_2k_deg", "en_1k_nv", "en_8k_nv", "in_uvrms")
+    gain_db, phase_deg, en1, en8, in_uv = input_parameters()
     vlin = fit_vlin(10 ** (gain_db / 20))
     with using_header(mismatch_header(SEED)):
         vos_mv = input_offset()

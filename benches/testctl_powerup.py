@@ -89,11 +89,11 @@ RTSH short_drv test_short 1k
 RTSE sel_drv test_sel 1k
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
-* steps up to 2 us (the PWL edges and the bridges' events set their own
-* steps): at tt every figure read as with 0.5 us, gain_db to 0.0001 dB
+* steps up to 5 us (the PWL edges and the bridges' events set their own
+* steps): at tt every figure read as with 2 us, gain_db to 0.001 dB
 .control
 set num_threads=1
-tran 0.5u {STOP:.9g} 0 2u
+tran 0.5u {STOP:.9g} 0 5u
 wrdata testctl_powerup.txt v(outp,outn) v(xdut.ibn) v(bias_ok) v(test_en) v(unknown)
 .endc"""
     text = run.deck("testctl_powerup: power-up with nl_testctl (d_cosim, Icarus), trst_n high, "

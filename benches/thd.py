@@ -3,7 +3,7 @@ import measure  # noqa: E402
 
 # the tone starts on the settled circuit at t = 0; four periods are read
 # after 1.5 ms (the ladder's slowest mode is about 0.3 ms)
-STOP, SETTLE, STEP = "3.5m", 1.5e-3, "2u"
+STOP, SETTLE, STEP, METHOD = "3.5m", 1.5e-3, "4u", "trap"
 
 
 def bench():
@@ -12,7 +12,8 @@ def bench():
     f, h = responses[code]
     amp = 0.1 / 10 ** (measure.gain_at_db(f, db(h), 2e3) / 20)    # 200 mVpp differential at the output
     t, v = tran("thd", "thd: 2 kHz for 200 mVpp differential output, from the operating point", code,
-                dict(a1=f"{amp:.6g}"), STOP, "v(outp) v(outn) v(xdut.ibn)", ramp=False, step=STEP)
+                dict(a1=f"{amp:.6g}"), STOP, "v(outp) v(outn) v(xdut.ibn)", ramp=False, step=STEP,
+                method=METHOD)
     thd, hd = measure.thd_dbc(t, v, 2e3, harmonics=5, settle=SETTLE)
     emit("thd_dbc", thd)
     emit("hd3_dbc", hd[3])

@@ -150,7 +150,9 @@ The mixer model: a differential EMF v(vin) split about a common mode of
 vdd/2 (which follows the supply ramp, as the mixer's own does), 1 kOhm a
 side (2 kOhm differential source). Loads: 2 pF a side on
 the outputs, 10 pF a pad. Trim pins are driven through 1 kOhm by CMOS
-drivers that rise with 10 ns edges once the supply is up (at {tramp}).
+drivers on the same supply, so a high bit rises with it; an edge 10 ns
+after the ramp cost the power-up about 90 time points at every code, its
+bits low included (the PWL's corners are breakpoints).
 Test pins are the
 bench's own business (left open unless a bench drives them).
 The including deck sets .param ramp tramp f1 a1 f2 a2 tdel b2 b1 b0.
