@@ -5,8 +5,10 @@
 * slow; low Vgs leaves the tail its headroom); 1024 um2 for 1/f noise and offset
 XM1 fn inp s1 vss sg13_lv_nmos w=256u l=4u ng=32
 XM2 fp inn s2 vss sg13_lv_nmos w=256u l=4u ng=32
-* degeneration: Gu = 1/(R + 2/gm) = 20 uS with the fold losses; no DC flows, no 1/f
-XRD s1 s2 vss rhigh w=1u l=25.5u
+* degeneration: Gu = 1/(R + 2/gm) = 20 uS with the fold losses; no DC flows, no 1/f.
+* 6 um wide, about 990 um2: R sets 70 % of 1/Gu, and Gu's spread sets the I/Q gain
+* match (0.28 % sigma over 8 samples, against 1.06 % at w=1u l=25.5u)
+XRD s1 s2 vss rhigh w=6u l=164.6u
 * tails, 7 IU = 8.75 uA (I/Gu = 0.44 V: HD3 < -50 dBc at 150 mV peak, slow included):
 * 7 units of the tail master (16u/8u in 8u fingers over rhigh 1u/82u, 0.15 V at tt);
 * 8u long, 900 um2, for 1/f noise. 0.15 V of degeneration (twice the second cut's)

@@ -256,6 +256,18 @@ Figures name the run that showed them (all schematic unless said).
     `--at vdd=1.14`: gm_v 0.0252 V, XMGT (0.0274 before), and its ten
     mismatch samples there 0.0019 to 0.0215 V (0.0031 to 0.0234 before;
     the margins_matched row runs at tt only).
+19. **Gu's spread set the I/Q gain match.** The pair's first 10 samples at
+    tt read G_I - G_Q at 2 kHz from -0.20 to +0.28 dB (the iq bench), with
+    3 sigma about 0.5 dB against the own row's 0.2 dB. The input stage's
+    gain spreads 0.011 dB (input_block, 8 samples); a channel's whole gain
+    0.114 dB (the offset bench's 30 samples of the clean-clone CI run of
+    3fe570b). At DC the ladder's gain is the ratio of the input cells' Gu
+    to the terminations' and gyrators', about 1.4 times one cell's spread,
+    and one cell's Gu spread 1.06 % (gm_cell, 8 samples), most of it from
+    RD (rhigh 1 um wide: 1 % from its width and 1 % from its area). Fix:
+    RD 6 um wide and 164.6 um long, the same Gu (19.815 uS), noise, HD3 and
+    r_out at tt; Gu spreads 0.28 % over the same 8 samples (0.35 % at 4 um
+    wide, where the tails' share begins to rule).
 
 ## nl_ladder
 
