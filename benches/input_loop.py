@@ -10,12 +10,12 @@ def bench():
     """nl_input from the netlist simulated (extracted where drawn), fed by
     nl_bias, driven from the mixer's 2 kOhm differential source at vdd/2 and
     loaded as in the receiver: the ladder's two input cells (outputs held at
-    the common mode), the test path off and nl_top's estimated wires; blocks
-    the configuration does not list come from cells/. The differential loop
-    is broken at the gate stoppers; the closed-loop gain from the EMF at
-    2 kHz is compared with the schematic's in the same fixture, where a
-    drawn Rf or Rin of the wrong length shows (LVS lets a straight resistor
-    differ from a bent one by 2 w a bend)."""
+    the common mode), the test path off and nl_chan's and nl_top's estimated
+    wires; blocks the configuration does not list come from cells/. The
+    differential loop is broken at the gate stoppers; the closed-loop gain
+    from the EMF at 2 kHz is compared with the schematic's in the same
+    fixture, where a drawn Rf or Rin of the wrong length shows (LVS lets a
+    straight resistor differ from a bent one by 2 w a bend)."""
     netlist = Path(env("SIGNOFF_NETLIST"))
     listed = read_subckts(netlist)
     if "nl_input" not in listed:
@@ -52,7 +52,7 @@ def bench():
             "XTP vdd 0 inp inn aop aon cmsrc cmsrc tpadp tpadn 0 0 0 tbias nl_testpath",
             "CPP tpadp 0 10p",
             "CPN tpadn 0 10p",
-            "* nl_top's estimated wires on these nets",
+            "* nl_chan's and nl_top's estimated wires on these nets",
             "CWAP aop 0 32f", "CWAN aon 0 32f", "CWIP inp 0 16f", "CWIN inn 0 16f",
             "CWBN ibn 0 40f", "CWBP ibp 0 40f", "CWCM vcm 0 40f",
             KLU, *start, body, ".end", ""])

@@ -32,7 +32,7 @@ print all
         if any(name[:i] in found for i in cuts):
             continue
         v = float(value)
-        m = re.search(r"xdut\.(x\w+)", name)
+        m = re.search(r"xdut\.(?:xch\.)?(x\w+)", name)
         block = BLOCKS.get(m.group(1), m.group(1)) if m else "source"
         share[block] = share.get(block, 0.0) + v * v
     if not total:

@@ -1,6 +1,6 @@
 import re
 
-from circuit import BenchError, ROOT, emit, env, logged, main, simulate, test_pins
+from circuit import LEVELS, BenchError, ROOT, emit, env, logged, main, simulate, test_pins
 from netlist import mos_paths, read_subckts
 
 # Devices with no Vds - Vdsat to keep: (pattern on the device path, reason).
@@ -20,11 +20,13 @@ EXEMPT = [
     (r"\.xtp\.xmm[01][pn][pn]\.", "nl_testpath: the mux, transmission gates in triode or off"),
     (r"\.xtp\.xmpk\w*\.", "nl_testpath: the park switches, in triode in normal mode, off in test mode"),
     (r"\.xtp\.xslp\.", "nl_testpath: the pad-load switch, in triode when on"),
+    (r"\.xtp\.xmc0s\.", "nl_testpath: the tbias copy's switch, in triode when on"),
 ]
 # devices that carry current only in test mode, judged at its operating point
-TEST_MODE = r"^n\.xdut\.xtp\.|^n\.xdut\.xbias\.xm(pt|nt)\."
+TEST_MODE = r"^n\.xdut\.xch\.xtp\.|^n\.xdut\.xbias\.xm(pt|nt)\."
 BLOCK_OF = [(r"^n\.xdut\.xbias\.xm(pt|nt)\.", "testpath"), (r"^n\.xdut\.xbias\.", "bias"),
-            (r"^n\.xdut\.xin\.", "input"), (r"^n\.xdut\.xlad\.xg", "gm"), (r"^n\.xdut\.xtp\.", "testpath")]
+            (r"^n\.xdut\.xch\.xin\.", "input"), (r"^n\.xdut\.xch\.xlad\.xg", "gm"),
+            (r"^n\.xdut\.xch\.xtp\.", "testpath")]
 
 
 def devices(netlist):
@@ -32,7 +34,7 @@ def devices(netlist):
     counts: not dummies, not diodes (saturated by construction; PSP's vdss
     reads a false miss in weak inversion), not exempt. An exemption that
     names no device fails."""
-    subckts = read_subckts(netlist, ROOT / "cells/nl_ladder.spice", ROOT / "cells/nl_top.spice")
+    subckts = read_subckts(netlist, *(ROOT / "cells" / f"{name}.spice" for name in LEVELS))
     every = mos_paths(subckts, "nl_top", "xdut")
     stale = [rx for rx, _ in EXEMPT if not any(re.search(rx, p) for p, _ in every)]
     if stale:

@@ -46,7 +46,7 @@ def bench():
         path = folder() / f"ladder_cmbreak_{group}.spice"
         text, count = ladder_with_break(nodes)
         path.write_text(text)
-        ends = {n: (f"xdut.xlad.{n}p", f"xdut.xlad.{n}n") if n != "v5" else ("outp", "outn") for n in nodes}
+        ends = {n: (f"xdut.xch.xlad.{n}p", f"xdut.xch.xlad.{n}n") if n != "v5" else ("outp", "outn") for n in nodes}
         ret = " + ".join(f"{count[n]}*(v({p})+v({q}))/2" for n, (p, q) in ends.items())
         steps = []
         for code in CODES:

@@ -4,7 +4,7 @@ from loops import emit_loop, whole_circuit_loop
 # the differential loop, broken at both gate stoppers and driven
 # antisymmetrically; T at 2 kHz is DR-1's figure
 PAIRS = [("gx", "g1x"), ("gy", "g1y")]
-PROBES = [("xdut.xin.g1x", +1), ("xdut.xin.g1y", -1)]
+PROBES = [("xdut.xch.xin.g1x", +1), ("xdut.xch.xin.g1y", -1)]
 
 
 def bench():

@@ -4,7 +4,7 @@ from loops import emit_loop, whole_circuit_loop
 
 def bench():
     # the common-mode loop, broken at the CMFB pair's gate stopper
-    f, t = whole_circuit_loop("stab_input_cm", [("cms", "cmg")], [("xdut.xin.cmg", +1)])
+    f, t = whole_circuit_loop("stab_input_cm", [("cms", "cmg")], [("xdut.xch.xin.cmg", +1)])
     emit_loop(f, t, 1e3, "t_1k")
 
 

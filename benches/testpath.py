@@ -34,7 +34,7 @@ echo "gopen = $&gopen"
 .control
 set num_threads=1
 ac lin 1 4k 4k
-let rel1_db = 20*log10(abs(v(tpadp,tpadn)) / abs(v(xdut.aop,xdut.aon)))
+let rel1_db = 20*log10(abs(v(tpadp,tpadn)) / abs(v(xdut.xch.aop,xdut.xch.aon)))
 echo "rel_gain_sel1_db = $&rel1_db"
 .endc"""
     log = simulate("testpath_sel1", "testpath_sel1: pad gain over the input stage's output at 4 kHz, test_en and "
@@ -64,7 +64,7 @@ echo "short_onoise_uvrms = $&onz"
     # held for 100 us in a transient.
     cut = folder() / "cells_testpath_vos.spice"
     cut.write_text(break_stoppers(env("SIGNOFF_NETLIST"), "nl_input", [("gx", "g1x")]))
-    source = "Vos xdut.xin.g1x xdut.xin.brk_g1x dc 0"
+    source = "Vos xdut.xch.xin.g1x xdut.xch.xin.brk_g1x dc 0"
     body = short + f"""
 {source}
 .option method=gear
