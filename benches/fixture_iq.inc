@@ -25,9 +25,9 @@ Esp sp cmsrc vin 0 0.5
 Esn sn cmsrc vin 0 -0.5
 Rsp sp inip 1k
 Rsn sn inin 1k
-* channel Q: its own mixer, .ac input vqin1; each .ac drives both
+* channel Q: its own mixer, the wanted tone as channel I's, .ac input vqin1; each .ac drives both
 * channels unless a bench turns one source off
-Vqin1 vqin 0 dc 0 ac 1
+Vqin1 vqin 0 dc 0 ac 1 sin(0 {a1} {f1} {tdel})
 Esqp sqp cmsrc vqin 0 0.5
 Esqn sqn cmsrc vqin 0 -0.5
 Rsqp sqp inqp 1k
@@ -39,11 +39,11 @@ COQP outqp 0 2p
 COQN outqn 0 2p
 CPP tpadp 0 10p
 CPN tpadn 0 10p
-* trim drivers: CMOS outputs, 10 ns edges, through 1 kOhm
+* trim drivers: CMOS outputs on the same supply, through 1 kOhm
 .if (ramp == 1)
-Vtr2 tr2s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b2*vdd})
-Vtr1 tr1s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b1*vdd})
-Vtr0 tr0s 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10n} {b0*vdd})
+Vtr2 tr2s 0 dc 0 pwl(0 0 {tramp} {b2*vdd})
+Vtr1 tr1s 0 dc 0 pwl(0 0 {tramp} {b1*vdd})
+Vtr0 tr0s 0 dc 0 pwl(0 0 {tramp} {b0*vdd})
 .else
 Vtr2 tr2s 0 dc {b2*vdd}
 Vtr1 tr1s 0 dc {b1*vdd}
