@@ -77,8 +77,8 @@ nl_iq in fixture_iq.inc, powered up as power.sp powers nl_top (supply
 straight to vdd, test pins open, trim code 3), with steps up to 10 us
 since only the settled end is read. Power is vdd times the mean supply
 current over the last 100 us of 1 ms, once the ibn bus is alive. A run
-takes 103 / 92 / 64 s of CPU time at tt / slow / fast (`signoff sim`,
-one core).
+takes 70 / 105 / 63 s of CPU time at tt / slow / fast (`signoff sim`, one
+core, on the merge 1ae76bd).
 
 ### iq_startup.sp
 
@@ -94,7 +94,7 @@ Figures: iref_ua (the lower of the two ramps' settled values), ok_rises
 (the most rises of bias_ok through vdd/2 in one ramp) and ok_ibn_frac
 (v(ibn) over its settled value at each rise, the least). A ramp in which
 bias_ok never rises, or ends low, leaves the flag's figures unprinted. A
-run takes 142 / 145 / 126 s of CPU time at tt / slow / fast.
+run takes 140 / 148 / 118 s of CPU time at tt / slow / fast (same runs).
 
 ### power.sp
 
@@ -248,5 +248,5 @@ benches/loops.py.
 | skew | op_margins and gm_cell under headers of its own (benches/skews.py) |
 | testctl_powerup | the sweep, then a power-up with nl_testctl in Icarus through d_cosim |
 | blocker | no row: the sweep, then 3 ms transients with the adjacent tone raised by steps of sqrt(2) |
-| iq | the pair with the supply through 10 Ohm: the sweep from 2 to 40 kHz at 25 points a decade, both channels driven, the pick on their mean in dB; then .ac from 2 to 25 kHz in 1 kHz steps, each channel driven alone; 219 to 248 s of CPU time a run at tt, 222 s at slow, 244 s at fast, so its 10 samples cost about 2200 s |
-| iq_testpath | the pair: the sweep with channel I's path on; then .ac at 4 kHz with each channel's path on in turn (the other state reached by switching the enables), each channel driven alone; 277 / 286 / 249 s of CPU time at tt / slow / fast |
+| iq | the pair with the supply through 10 Ohm: the sweep from 2 to 40 kHz at 25 points a decade, both channels driven, the pick on their mean in dB; then .ac from 2 to 25 kHz in 1 kHz steps, each channel driven alone; 240 / 238 / 221 s of CPU time at tt / slow / fast (one run each on 1ae76bd), and 2191 s for the 10 samples at tt on 83387f5 |
+| iq_testpath | the pair: the sweep with channel I's path on; then .ac at 4 kHz with each channel's path on in turn (the other state reached by switching the enables), each channel driven alone; 240 / 249 / 214 s of CPU time at tt / slow / fast (on 1ae76bd) |

@@ -672,22 +672,16 @@ LVS, or by the script's own check of touching nets):
    and rebuilding the ramp with alterparam tramp=1m and reset mended both.
    Fix: both. The bench now reads IREF 1.4406 / 4.8615 uA and one rise at
    slow / fast.
-4. **The channels' gains do not match to the pair's rows.** iq with 10
+4. **The channels' gains did not match to the pair's rows.** iq with 10
    samples at tt (schematic, `signoff sim`, on 83387f5) read G_I - G_Q
    mean +/- 3 sigma at 0.49 dB at 2 kHz and 0.68 dB at 7 kHz, against
-   0.2 and 0.3 dB; the phase row (2.89 deg against 3) and the crosstalk
-   row (-145 dB against -60) hold. Each channel's gain spreads by
-   0.12 to 0.15 dB sigma, and the ladder's passband gain is a product of
-   cell Gu ratios. nl_gm's Gu is set by its degeneration XRD, rhigh
-   w=1u l=25.5u, whose kit mismatch is 1.09 % sigma (40 instances in one
-   scratch deck); 30 cells in one deck gave Gu 0.85 % sigma (0.75 % with
-   resistor mismatch alone, 0.06 % with MOS mismatch alone). With XRD
-   at w=4u l=109u (the same nominal Gu, 19.809 uS) the cells gave 0.24 %,
-   and iq on a patched copy met all four rows: 0.174 dB, 0.238 dB,
-   0.99 deg and -145.6 dB. Open: that copy's gm_cell bench lost its
-   operating point at tt and 1.32 V, and the change reaches every locked
-   row through nl_gm, so it is not made here. The two gain rows stand in
-   signoff/pending.
+   0.2 and 0.3 dB, while the phase (2.89 deg against 3) and crosstalk
+   (-145 dB against -60) rows held. Each channel's gain spread 0.12 to
+   0.15 dB sigma. In scratch decks the kit gave rhigh 1u x 25.5u, nl_gm's
+   degeneration, 1.09 % sigma (40 instances), and 30 cells in one deck
+   gave Gu 0.85 % sigma, 0.75 % of it from the resistors. Fix: nl_gm's RD
+   widened at the same Gu (nl_gm 19). On RD 6u x 164.6u the same 10
+   samples read 0.152 dB, 0.201 dB, 0.83 deg and -145.6 dB (on 1ae76bd).
 
 ## Model
 
