@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow", "fast"]
-BENCHES = {"power": "nl_top, one channel"}
+BENCHES = {"power": "nl_top, one channel", "iq_power": "nl_iq, the pair"}
 
 
 def figures(folder):

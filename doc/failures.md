@@ -686,8 +686,12 @@ LVS, or by the script's own check of touching nets):
    and iq on a patched copy met all four rows: 0.174 dB, 0.238 dB,
    0.99 deg and -145.6 dB. Open: that copy's gm_cell bench lost its
    operating point at tt and 1.32 V, and the change reaches every locked
-   row through nl_gm, so it is not made here. The two gain rows stand in
-   signoff/pending.
+   row through nl_gm, so it was not made on the pair's branch. Mend
+   (nl_gm 19): XRD 6 um wide and 164.6 um long, the same Gu; gm_cell meets
+   every row at every corner and at 1.14 and 1.32 V, and iq with 10
+   samples at tt reads 0.152 dB at 2 kHz, 0.201 dB at 7 kHz, 0.83 deg and
+   -145.6 dB at 3 sigma (`signoff sim` of commit 7960777 with the pair's
+   cells).
 
 ## Model
 
