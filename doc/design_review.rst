@@ -177,3 +177,97 @@ limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
      - the skew bench writes its own model header for ss MOS with bcs passives (-20 C, 1.14 V) and ff MOS with wcs passives (85 C, 1.32 V) and runs op_margins and gm_cell there
      - own rows skew_margins_ssbcs, skew_margins_ffwcs, skew_gm_rout_ssbcs, skew_gm_rout_ffwcs
      - met with the input stage extracted: least margin 0.0126 V at ss MOS with bcs passives (the input stage) and 0.0697 V at ff MOS with wcs passives; gm r_out 105.0 and 83.9 MOhm (``signoff sim`` of the skew bench on 4aaebed). The operating point now starts from a power-up (.nodeset from its end, each trim bank's switch nodes in their own state), so Newton finds the powered-up state at ss MOS with bcs passives too (failure notes, Benches 12, 13). The crossings record (commit eb17ea7) has every row met at the four crossings but gm_noise at ff MOS with wcs passives, 81.95 nV/rtHz against 80; nl_gm's fourth cut reads 76.7 there (the skew bench, own row skew_gm_noise_ffwcs; failures nl_gm 18), and the record of f34b4bf has every row met at the four crossings
+
+Review of the landed brief, and of the plan for the I/Q pair
+------------------------------------------------------------
+
+R3-1 to R3-10 were found in the landed circuit (bca66a0) and are mended
+here; R3-11 to R3-15, found in the plan for offset cancellation, are marked
+for that work, which stands in signoff/pending as parts not built yet.
+Figures are from the clean-clone ``.ci/run`` of the commit named in README
+(``signoff run`` of both configurations, input stage extracted) unless a
+row names another run; tt / slow / fast unless said.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - finding
+     - fix here
+     - guarded by
+     - shows now
+   * - R3-1
+     - fast-hot sat on the last trim code and its 27 C pick lay under 1 % from the next; fixed_trim could not show the case
+     - Cu = 0.40 C0 with typical matched between codes 2 and 3 (model/synth.py, ``make synth``); fixed_trim judges the 27 C pick's neighbour across the nearer code boundary and prints the 25 kHz rejection at both (failure notes, nl_ladder 3)
+     - own rows fixed_trim_rej25_pick and fixed_trim_rej25_alt (at least 50 dB, every corner); the ac bench's code table
+     - picks 3 / 1 / 6; code 7 spare at fast-hot by 4.8 % (5.9 % at 1.14 V), code 0 at slow-cold by 11.1 %; rejection at 25 kHz 75.1 / 82.4 / 63.1 dB at the pick and 63.9 / 62.2 / 76.0 dB at its neighbour (``signoff sim`` of the trim branch, 5463865)
+   * - R3-2
+     - bias_ok's supply detector had no hysteresis: a droop under the threshold reset nl_testctl
+     - RH in series with the detector's rhigh, shorted by MHY while bias_ok is high (failure notes, nl_bias 10); the bias_ok_threshold bench ramps the supply up and down
+     - own rows bias_ok_rise_vdd (at most 1.12 V) and bias_ok_fall_vdd (at most 1.10 V), 10 samples at every corner, 3 sigma; startup rows at ff, 85 C, 1.14 V
+     - rise 0.964 / 0.947 / 1.089 V and fall 0.880 / 0.878 / 0.978 V at 3 sigma (``signoff sim`` of 53ec2b8); startup at fast and 1.14 V: ok_ibn 0.984, one rise
+   * - R3-3
+     - Rin was not interdigitated and RSX, RSY had no dummies
+     - Rin drawn ABBA in two segments a side with end dummies of its length, Rf's group with its own end dummies, rhigh dummies beside RSX and RSY (layout/nl_input.py; failure notes, Layout of nl_input 12, 13)
+     - input_gain_match; the layout fault
+     - DRC and LVS clean, 259.6 x 385.7 um; input_gain_match 0.0016 / 0.0014 / 0.0018 dB; the layout fault caught (-0.300 dB at slow)
+   * - R3-4
+     - op_margins exempted devices nl_gm no longer has, and MPU as a switch though it is a saturated source
+     - one exemption a device group with its reason (benches/op_margins.py); MPU counted; an exemption that names no device fails the bench
+     - tests/test_margins.py (every exemption names a device of the netlist, a stale one fails, every counted device has a block)
+     - the tests pass; margins as before (0.040 V at tt, 1.14 V, ``signoff sim``)
+   * - R3-5
+     - the two-loop probe test passed probes of one sign
+     - a fully differential ideal loop whose differential (5, 1 MHz) and common-mode (2, 3 MHz) loop gains differ; stab_input's own probe signs must read the differential loop's magnitude and phase
+     - tests/test_loop.py
+     - passes; probes of one sign read the common-mode loop, which the test would reject
+   * - R3-6
+     - the model's offset was the nominal stage's, zero against zero
+     - the model bench runs the transistors as the corner's mismatch sample of seed 1 (the offset bench's first sample) and takes the model's vos from input_block's circuit under the same seed; fault_circuit_a's note refreshed (RD now 6 um wide)
+     - the model bench's vos_tr_mv and vos_model_mv; model_f3db
+     - at tt vos_tr -0.332 mV (the offset bench's sample 1: -0.332 mV) and vos_model -0.236 mV (the input stage's share; the ladder's makes the rest); with fault_circuit_a the model's noise rises from 1.995 to 2.279 uVrms
+   * - R3-7
+     - three one-line slips in the test procedure passed its tests; no parts, repeated parts and unit case were not handled
+     - new cases (negative residual mean, unequal pad windows, each noise candidate least in turn); exit 2 with no parts; a repeated part id is not judged; units matched as written
+     - tests/test_procedure.py; tests/test_procedure_slips.py applies each slip to a copy
+     - each slip fails (2, 3 and 1 tests); the unpatched copy passes
+   * - R3-8
+     - README's figures named no run or view; the blocker record was two cuts old; power at fast in no document
+     - the block table names each figure's run and view; ``make blocker`` and ``make power`` run on this circuit; the datasheet gives power at every corner
+     - reading; doc/blocker.md and doc/power.md
+     - see README and the datasheet
+   * - R3-9
+     - headers, long comments, one 1,215-line bench file, a dead expression
+     - one command bench a file over benches/circuit.py, benches/netlist.py and benches/loops.py; the records that are make targets in records/; no file header outside the RTL; the dead expression and two unused assignments gone
+     - reading
+     - done
+   * - R3-10
+     - CI near its 30-minute aim, the pair still to come
+     - one power-up a bench (the eight codes in one deck, other test pins reached by a switching transient), a looser first power-up, longer trapezoidal steps where the figures stay, the model's input stage on KLU (failure notes, Benches 26 to 29)
+     - CI's printed time (README)
+     - see README
+   * - R3-11
+     - the DAC's unit current from IREF spreads 2.9:1 with rppd
+     - for the offset cancellation: the unit referred to rppd
+     - oc_range, oc_step, oc_residual (not built: signoff/pending)
+     - not built yet
+   * - R3-12
+     - nl_occtl reset by trst_n or tck never leaves reset in a receiver
+     - for the offset cancellation: reset by bias_ok alone, released on clk
+     - its logic bench (not built)
+     - not built yet
+   * - R3-13
+     - calibrating with 2 mV rms of noise leaves 0.72 mV sigma
+     - for the offset cancellation: calibrate with the LNA off; the record gives the residual against n_win
+     - ``make oc-record`` (not built)
+     - not built yet
+   * - R3-14
+     - n_settle cut to fit a short transient leaves 5 mV
+     - for the offset cancellation: n_settle 48, the calibration from the operating point; CI measured before it lands
+     - CI's printed time
+     - not built yet; CI's time with the pair is in README
+   * - R3-15
+     - weak-inversion DAC units give 0.6 uVrms at full code
+     - for the offset cancellation: 0.6 uVrms budgeted, oc_noise at most 2.5 uVrms
+     - oc_noise (not built)
+     - not built yet

@@ -37,6 +37,18 @@ ROWS = [
     ("startup_ok_ibn", "ibn at bias_ok's rise, over its settled value", "ramps of 1 us, 10 us and 1 ms"),
     ("model_f3db", "Model -3 dB frequency against the transistors'", "same corner and code"),
 ]
+# the I/Q pair's rows, in order
+PAIR_ROWS = [
+    ("iq_gain_2k", "G_I - G_Q at 2 kHz (3 sigma)", "10 fixed-seed samples, code picked on the pair"),
+    ("iq_gain_7k", "G_I - G_Q at 7 kHz (3 sigma)", "10 fixed-seed samples"),
+    ("iq_phase_7k", "Phase of I minus phase of Q at 7 kHz (3 sigma)", "10 fixed-seed samples"),
+    ("iq_xtalk", "Crosstalk, worst way, 2 and 25 kHz (mean + 3 sigma)", "supply through 10 Ohm"),
+    ("iq_power", "Pair supply power, test paths off", ""),
+    ("iq_startup_iref", "Shared bias current after start-up", "1 us and 1 ms ramps"),
+    ("iq_testpath", "Each channel's pad gain, the other parked", "4 kHz"),
+    ("iq_testpath_parked", "Parked channel's signal at the pads", "4 kHz"),
+    ("iq_testctl_gain_i", "Channel I's gain with the register in normal mode", "power-up with nl_testctl"),
+]
 
 
 def corner_folder(run, bench, corner):
@@ -54,10 +66,10 @@ def figures(folder):
             for m in re.finditer(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M)}
 
 
-def electrical(run, values, netlist, limits):
+def electrical(run, values, netlist, limits, rows=ROWS):
     out = ["| parameter | conditions | min | typ (tt) | max | limit | unit | netlist | bench |",
            "|---|---|---|---|---|---|---|---|---|"]
-    for row, words, cond in ROWS:
+    for row, words, cond in rows:
         r = limits.get(row)
         if r is None:
             raise SystemExit(f"datasheet: no row {row} in the configuration")
@@ -119,6 +131,17 @@ def plots(run, curves):
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(img / "noise_density.png", dpi=90)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for folder in sorted((run / "spec/iq").glob("tt_sample_*"), key=lambda d: int(d.name.split("_")[-1])):
+        f, (hi, _) = measure.read_wrdata(folder / "iq_i.txt", complex_data=True)
+        fq, (_, hq) = measure.read_wrdata(folder / "iq_q.txt", complex_data=True)
+        ax.plot(f / 1e3, np.degrees(np.angle(hi / hq)), lw=0.8)
+    ax.set(xlabel="frequency (kHz)", ylabel="phase of I minus phase of Q (deg)", xlim=(2, 9),
+           title="the pair at tt, 10 fixed-seed samples (iq bench)")
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(img / "iq_phase.png", dpi=90)
     plt.close(fig)
     t, (v, _) = measure.read_wrdata(corner_folder(run, "thd", "tt") / "thd.txt")
     keep = t >= 2.5e-3
@@ -182,6 +205,21 @@ def main(build):
                   "| corner | code | 1 dB level (mV peak) | fall at each level (dB) |", "|---|---|---|---|", *rows]
     else:
         lines += ["Not recorded yet (`make blocker`)."]
+    power = ROOT / "doc/power.md"
+    lines += ["", "### Supply power at every corner", ""]
+    if power.exists():
+        rows = [ln for ln in power.read_text().split("\n") if ln.startswith("| ") and not ln.startswith("| circuit")]
+        commit_line = record_line(power, r"^- commit .*$")
+        lines += ["Test paths off, from the power bench's settled transient, from the record doc/power.md "
+                  f"({commit_line[2:]}; `make power`, transistors, input stage extracted); the specification's "
+                  "row and the pair's judge tt alone:", "",
+                  "| circuit | corner | supply (V) | power (mW) | current (uA) |", "|---|---|---|---|---|", *rows]
+    else:
+        lines += ["Not recorded yet (`make power`)."]
+    lines += ["", "### The I/Q pair", "",
+              "nl_iq: two channels on one nl_bias, one trim code and one pad pair, from the same run:", ""]
+    lines += electrical(run, values, netlist, limits, PAIR_ROWS)
+    lines += ["", "![I/Q phase difference](img/iq_phase.png)"]
     lines += ["", "### Area", "",
               f"The drawn input stage: {area:,.0f} um2 (nl_input.area_um2 of the same run, layout), reported, "
               "not binding.",
