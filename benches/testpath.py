@@ -10,6 +10,15 @@ STEP = 2e-3    # the offset source's step, V
 HOLD = 100e-6  # the shorted state held from its operating point
 
 
+def stepped(name, expr):
+    """.control lines: `expr` at the operating point with the offset source
+    at 0, +STEP and -STEP, echoed as NAME_z, NAME_p, NAME_m."""
+    lines = []
+    for tag, value in (("z", 0), ("p", STEP), ("m", -STEP)):
+        lines += [f"alter vos dc = {value:g}", "op", f"let {name}_{tag} = {expr}", f'echo "{name}_{tag} = $&{name}_{tag}"']
+    return "\n".join(lines)
+
+
 def bench():
     open_, sel1, short = test_pins(en=1), test_pins(en=1, sel=1), test_pins(en=1, short=1)
     code = pick(sweep_codes("testpath_pick", pins=open_, lo=1e3, hi=1e5, per_decade=50))
@@ -80,16 +89,7 @@ let padp_op = v(tpadp)
 echo "padp_op = $&padp_op"
 let padn_op = v(tpadn)
 echo "padn_op = $&padn_op"
-let pad_z = v(tpadp) - v(tpadn)
-echo "pad_z = $&pad_z"
-alter vos dc = {STEP}
-op
-let pad_p = v(tpadp) - v(tpadn)
-echo "pad_p = $&pad_p"
-alter vos dc = {-STEP}
-op
-let pad_m = v(tpadp) - v(tpadn)
-echo "pad_m = $&pad_m"
+{stepped("pad", "v(tpadp) - v(tpadn)")}
 .endc"""
     log = simulate("testpath_vos", "testpath_vos: the shorted state's pad DC per volt of a DC source in series with "
                    "one gate of the input pair, and its pads held", body, code, short, netlist=cut)
@@ -101,16 +101,7 @@ set num_threads=1
 op
 let vbn_open = v(xdut.ibn)
 echo "vbn_open = $&vbn_open"
-let out_z = v(outp) - v(outn)
-echo "out_z = $&out_z"
-alter vos dc = {STEP}
-op
-let out_p = v(outp) - v(outn)
-echo "out_p = $&out_p"
-alter vos dc = {-STEP}
-op
-let out_m = v(outp) - v(outn)
-echo "out_m = $&out_m"
+{stepped("out", "v(outp) - v(outn)")}
 alter vos dc = 0
 ac lin 1 200 200
 let gdb = vdb(outp,outn)

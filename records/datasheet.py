@@ -167,6 +167,16 @@ def record_line(path, pattern):
     return m.group(0) if m else None
 
 
+def record_table(name, words):
+    """The table of the record doc/NAME.md under `words` ({commit}: its
+    commit line), or a line saying it is not recorded yet."""
+    path = ROOT / f"doc/{name}.md"
+    if not path.exists():
+        return [f"Not recorded yet (`make {name}`)."]
+    table = [ln for ln in path.read_text().split("\n") if ln.startswith("|")]
+    return [words.format(commit=record_line(path, r"^- commit .*$")[2:]), "", *table]
+
+
 def main(build):
     build = Path(build)
     run = build / "nesbit"
@@ -194,28 +204,14 @@ def main(build):
               "(input stage extracted); in bold the code each corner picks (the code nearest 9.15 kHz on a log "
               f"scale): {', '.join(f'{c} {picked[c]}' for c in CORNERS)}.", ""]
     lines += trim
-    blocker = ROOT / "doc/blocker.md"
     lines += ["", "### Adjacent channel", ""]
-    if blocker.exists():
-        rows = [ln for ln in blocker.read_text().split("\n") if ln.startswith("| ") and not ln.startswith("| corner")]
-        commit_line = record_line(blocker, r"^- commit .*$")
-        lines += ["The 25 kHz level (peak EMF of the 2 kOhm source) that lowers a 1 mV wanted tone at "
-                  f"2 kHz by 1 dB (design review R2-3), from the record doc/blocker.md ({commit_line[2:]}; "
-                  "`make blocker`, transients, layout netlist):", "",
-                  "| corner | code | 1 dB level (mV peak) | fall at each level (dB) |", "|---|---|---|---|", *rows]
-    else:
-        lines += ["Not recorded yet (`make blocker`)."]
-    power = ROOT / "doc/power.md"
+    lines += record_table("blocker", "The 25 kHz level (peak EMF of the 2 kOhm source) that lowers a 1 mV wanted "
+                          "tone at 2 kHz by 1 dB (design review R2-3), from the record doc/blocker.md ({commit}; "
+                          "`make blocker`, transients, layout netlist):")
     lines += ["", "### Supply power at every corner", ""]
-    if power.exists():
-        rows = [ln for ln in power.read_text().split("\n") if ln.startswith("| ") and not ln.startswith("| circuit")]
-        commit_line = record_line(power, r"^- commit .*$")
-        lines += ["Test paths off, from the power bench's settled transient, from the record doc/power.md "
-                  f"({commit_line[2:]}; `make power`, transistors, input stage extracted); the specification's "
-                  "row and the pair's judge tt alone:", "",
-                  "| circuit | corner | supply (V) | power (mW) | current (uA) |", "|---|---|---|---|---|", *rows]
-    else:
-        lines += ["Not recorded yet (`make power`)."]
+    lines += record_table("power", "Test paths off, from the power bench's settled transient, from the record "
+                          "doc/power.md ({commit}; `make power`, transistors, input stage extracted); the "
+                          "specification's row and the pair's judge tt alone:")
     lines += ["", "### The I/Q pair", "",
               "nl_iq: two channels on one nl_bias, one trim code and one pad pair, from the same run:", ""]
     lines += electrical(run, values, netlist, limits, PAIR_ROWS)

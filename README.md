@@ -186,19 +186,21 @@ the shared documents, on 8 cores:
 | before the pair's benches joined | 3fe570b | one channel, benches split, one power-up a bench | 1369 s, with one other simulation on the machine |
 | with the pair | 95194b3 | the channel and the pair | 1752 s, with one other simulation on the machine for about the first half |
 
-CI is over its 20 minutes by about 9 minutes with the pair. The bench time
-of the run of 95194b3 was 12,208 s, the sum over the runs of each bench
-folder's first and last file times. The channel's benches took 7,519 s
-(offset's 30 samples 1,364 s, op_margins' 16 runs 897 s, func 747 s), the
-same benches as the run of bca66a0, whose bench time was 7,510 s on the CI
-machine and about 10,200 s on this one. The pair's benches took 4,689 s:
+CI is over its 20 minutes by about 9 minutes with the pair, and the run
+before the pair joined was over by about 3 minutes. The bench time of the
+run of 95194b3 was 12,208 s, the sum over the runs of each bench folder's
+first and last file times. The channel's benches took 7,519 s (offset's 30
+samples 1,364 s, op_margins' 16 runs 897 s, func 747 s) against 7,510 s on
+the CI machine and about 10,200 s on this one for bca66a0, though they now
+include the new threshold and trim rows. The pair's benches took 4,689 s:
 iq's 10 samples, each a whole pair with its own power-up and code sweep,
-2,719 s, iq_testpath 926 s, iq_startup 498 s, the pair's power-up with the
-logic 455 s and iq_power 91 s. Eight cores hold about 1,000 s of bench
-time in 17 minutes, so the channel alone fits in 20 minutes and the pair
-does not; what would bring it back is fewer pair samples or a cheaper
-pick on the pair, which the rows do not allow (failure notes, Benches 26
-to 29, and doc/benches.md say where the time went).
+2,719 s, iq_testpath 926 s, iq_startup 498 s, the pair's power-up with
+the logic 455 s and iq_power 91 s. Eight cores get through about 8,000 s
+of bench time in the 17 minutes left after the setup, the tests and the
+faults, so the channel alone would fit in 20 minutes (an estimate from
+these figures, not a run) and the pair cannot at one power-up and one code
+sweep a sample. doc/benches.md and the failure notes (Benches 26 to 29)
+say where the time went.
 
 ## How it works
 
