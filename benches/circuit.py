@@ -45,8 +45,7 @@ _CODE_NODES = re.compile(r"(^|\.)(t[012]b|trim[012]|tr[012]s)$")
 _PIN_NODES = re.compile(r"(^|\.)xtp\.|(^|\.)(tbias|tpadp|tpadn|test_en\w*|test_short|test_sel|ten|tei|teq|tsh|tsl)$|"
                         r"\.xbias\.(spt|tsw|snt)$")
 
-_powerups = {}          # (header, pins, code): the run whose end starts that state
-_powerups_names = {}
+_powerups = {}          # (header, pins, code): (names, values, the run's words) of the run that starts that state
 _nodesets = {}
 # a test pin's driver in a bench's pins: its source line
 _SOURCE = re.compile(r"^(V\w+) (\w+) 0 dc (\S+)$", re.M)
@@ -151,8 +150,8 @@ def power_up(pins="", code=0, stop=POWER_UP_S, keep=None):
     code, a transient to `stop`. Returns (names, values) of the raw file:
     the points from `keep` to `stop`, or the last 1 % without it."""
     key = (env("SIGNOFF_HEADER"), pins, code)
-    if key in _powerups and keep is None:
-        return _powerups[key]
+    if powered(key) and keep is None:
+        return _powerups[key][:2]
     name = f"powerup{len(_powerups)}"
     start = keep if keep is not None else 0.99 * stop
     even = "\nlinearize" if keep is not None else ""
@@ -185,9 +184,13 @@ write {name}.raw
     vbn = values[-1, names.index("v(xdut.ibn)")]
     if vbn < 0.25:
         raise BenchError(f"{name}: the bias is dead at the end of the power-up (ibn {vbn:.4g} V)")
-    _powerups[key] = (names, values)
-    _powerups_names[key] = f"{name} (power-up at code {code})"
+    _powerups[key] = (names, values, f"{name} (power-up at code {code})")
     return names, values
+
+
+def powered(key):
+    """Whether the state `key` has a power-up of its own."""
+    return key in _powerups and _powerups[key][2].startswith("powerup")
 
 
 def nodeset(pins="", code=0, any_code=False, any_pins=False):
@@ -214,14 +217,14 @@ def nodeset(pins="", code=0, any_code=False, any_pins=False):
             switch_pins(base, pins)
         if source not in _powerups:
             source = base
-    names, values = _powerups[source]
+    names, values, words = _powerups[source]
     drop = [rx for rx, differs in ((_CODE_NODES, any_code or source[2] != code),
                                    (_PIN_NODES, any_pins and source[1] != pins)) if differs]
     keep = [k for k, n in enumerate(names)
             if not any(rx.search(n[2:-1] if n.startswith("v(") else n) for rx in drop)]
     lines = measure.nodesets([names[k] for k in keep], values[-1, keep])
     path = folder() / f"nodeset{len(_nodesets)}.inc"
-    path.write_text(f"* the end of the run in state {_powerups_names[source]}" +
+    path.write_text(f"* the end of the run in state {words}" +
                     (", less the nodes that the code or pins set" if drop else "") + ", as .nodeset\n"
                     + "\n".join(lines) + "\n")
     _nodesets[key] = path
@@ -234,9 +237,11 @@ def switch_pins(base, pins, hold=30e-6):
     circuit settles for `hold`."""
     header, base_pins, code = base
     before = {m.group(1).lower(): m.group(3) for m in _SOURCE.finditer(base_pins)}
-    stepped = _SOURCE.sub(lambda m: f"{m.group(1)} {m.group(2)} 0 dc {before.get(m.group(1).lower(), '0')} "
-                                    f"pwl(0 {before.get(m.group(1).lower(), '0')} 1u "
-                                    f"{before.get(m.group(1).lower(), '0')} 1.01u {m.group(3)})", pins)
+
+    def step(m):
+        was = before.get(m.group(1).lower(), "0")
+        return f"{m.group(1)} {m.group(2)} 0 dc {was} pwl(0 {was} 1u {was} 1.01u {m.group(3)})"
+    stepped = _SOURCE.sub(step, pins)
     name = f"switch{len(_powerups)}"
     body = f"""{stepped}
 .option method=gear
@@ -251,8 +256,7 @@ write {name}.raw
     _, names, values = measure.read_raw(folder() / f"{name}.raw")
     if values[-1, names.index("v(xdut.ibn)")] < 0.25:
         raise BenchError(f"{name}: the bias is dead after the pins stepped")
-    _powerups[(header, pins, code)] = (names, values)
-    _powerups_names[(header, pins, code)] = f"{name} (test pins stepped at code {code})"
+    _powerups[(header, pins, code)] = (names, values, f"{name} (test pins stepped at code {code})")
 
 
 def simulate(name, title, body, code=0, pins="", **kw):
@@ -262,11 +266,12 @@ def simulate(name, title, body, code=0, pins="", **kw):
     try:
         return ngspice(name, deck(title, body, code, pins=pins, **kw))
     except BenchError as err:
-        if (env("SIGNOFF_HEADER"), pins, code) in _powerups or not op_failed((folder() / f"{name}.log").read_text()):
+        if powered((env("SIGNOFF_HEADER"), pins, code)) or not op_failed((folder() / f"{name}.log").read_text()):
             raise
         print(f"# {name}: no operating point from the other state's nodeset ({err}); power up in this state")
         power_up(pins, code)
-        _nodesets.pop((env("SIGNOFF_HEADER"), pins, code, False, False), None)
+        for key in [k for k in _nodesets if k[:3] == (env("SIGNOFF_HEADER"), pins, code)]:
+            del _nodesets[key]
         return ngspice(name, deck(title, body, code, pins=pins, **kw))
 
 
