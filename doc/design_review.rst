@@ -3,7 +3,8 @@ Review table
 
 The project's own record of each fault found in the plan and in the landed
 circuit: the ten findings of the design review of the architecture (DR-1 to
-DR-10), the three cases of the second review of the plan, and R2-1 to R2-10.
+DR-10), the three cases of the second review of the plan, R2-1 to R2-10 and
+R3-1 to R3-15.
 Each names the fix in this design, the run or row that guards it, and what
 that run shows now. Figures of the first two tables are from the whole
 ``signoff run signoff/nesbit.toml`` of commit eb20c70, run by .ci/run on a
@@ -245,7 +246,7 @@ row names another run; tt / slow / fast unless said.
      - CI near its 30-minute aim, the pair still to come
      - one power-up a bench (the eight codes in one deck, other test pins reached by a switching transient), a looser first power-up, longer trapezoidal steps where the figures stay, the model's input stage on KLU (failure notes, Benches 26 to 29)
      - CI's printed time (README)
-     - see README
+     - 1369 s before the pair's benches joined (clean-clone CI of 3fe570b, with one other simulation running) and 1752 s with them (95194b3): over the 20 minutes by about 3 and 9 minutes. The channel's benches took 7,519 s against about 10,200 s on this machine for bca66a0; the pair's 4,689 s, iq's 10 samples of a whole pair 2,719 s of them
    * - R3-11
      - the DAC's unit current from IREF spreads 2.9:1 with rppd
      - for the offset cancellation: the unit referred to rppd
@@ -265,7 +266,7 @@ row names another run; tt / slow / fast unless said.
      - n_settle cut to fit a short transient leaves 5 mV
      - for the offset cancellation: n_settle 48, the calibration from the operating point; CI measured before it lands
      - CI's printed time
-     - not built yet; CI's time with the pair is in README
+     - not built yet; CI with the pair already takes 1752 s (README)
    * - R3-15
      - weak-inversion DAC units give 0.6 uVrms at full code
      - for the offset cancellation: 0.6 uVrms budgeted, oc_noise at most 2.5 uVrms
