@@ -142,7 +142,7 @@ limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
      - the 20 dB input stage passes the adjacent channel at full level: desensitisation by a blocker
      - the blocker bench: a 1 mV wanted tone at 2 kHz and a 25 kHz tone (peak EMF of the 2 kOhm source) raised by steps of sqrt(2) until the wanted tone falls 1 dB, interpolated; ``make blocker`` records it at tt, slow and fast
      - no row (a recorded figure of the datasheet, as the review asks): doc/blocker.md
-     - 1 dB of desensitisation at 24.4 / 21.4 / 32.9 mV peak of the 25 kHz tone's EMF at tt / slow / fast (the record of commit 500c82c, transients, input stage extracted; the review's hand estimate was about 20 mV at slow). The fall jumps from 0.2 to 3 dB between 20 and 28 mV at tt (0.6 to 5.9 at slow), where the ladder's first cells leave their linear range, so the interpolated level is known only to lie between those two levels
+     - 1 dB of desensitisation at 24.9 / 22.2 / 33.0 mV peak of the 25 kHz tone's EMF at tt / slow / fast, at codes 3 / 1 / 6 (the record of commit 7adac8a, transients, input stage extracted; the review's hand estimate was about 20 mV at slow). The fall jumps from 0.2 to 2.4 dB between 20 and 28 mV at tt (0.5 to 5.3 at slow), where the ladder's first cells leave their linear range, so the interpolated level is known only to lie between those two levels
    * - R2-4
      - every bench picks its code at its own temperature; the part is trimmed once at 27 C
      - fixed_trim bench: the code picked at 27 C in the corner's process and supply, the response judged at the corner's temperature; notch_adjacent says it is a figure of the corner's own pick
@@ -236,7 +236,7 @@ row names another run; tt / slow / fast unless said.
      - README's figures named no run or view; the blocker record was two cuts old; power at fast in no document
      - the block table names each figure's run and view; ``make blocker`` and ``make power`` run on this circuit; the datasheet gives power at every corner
      - reading; doc/blocker.md and doc/power.md
-     - see README and the datasheet
+     - the blocker record of commit 7adac8a (24.9 / 22.2 / 33.0 mV peak at tt / slow / fast) and the power record (nl_top 0.777 / 0.422 / 1.68 mW, nl_iq 1.54 / 0.837 / 3.34 mW at tt / slow / fast), both transients with the input stage extracted; README's block table and the datasheet give them
    * - R3-9
      - headers, long comments, one 1,215-line bench file, a dead expression
      - one command bench a file over benches/circuit.py, benches/netlist.py and benches/loops.py; the records that are make targets in records/; no file header outside the RTL; the dead expression and two unused assignments gone
