@@ -286,8 +286,9 @@ def sweep_codes(name, pins="", lo=100, hi=1e6, per_decade=100, probe="v(outp,out
         steps += [f"alter vtr{k} dc = {bits[f'b{k}'] * vdd:g}" for k in range(3)]
         steps += [f"ac dec {per_decade} {lo:g} {hi:g}", f"wrdata {name}_{code}.txt {probe}"]
     body = "\n".join([pins, ".control", "set num_threads=1", *steps, ".endc"])
+    text = deck(f"{name}: .ac at trim codes 0 to 7", body, 0, pins=pins, any_code=True)
     try:
-        ngspice(name, deck(f"{name}: .ac at trim codes 0 to 7", body, 0, pins=pins, any_code=True))
+        ngspice(name, text)
     except BenchError as err:
         if not op_failed((folder() / f"{name}.log").read_text()):
             raise

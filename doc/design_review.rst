@@ -118,7 +118,7 @@ run); the clean-clone CI runs of 648d8bc and f34b4bf (1687 s) end SIGNOFF
 PASS on both configurations with it, and README's table comes from the
 second. R2-7 to R2-9 are
 built (the test procedure and the test-control logic); the procedure's
-limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
+limits come from the mismatch record of commit 7adac8a (doc/test_procedure.md).
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +162,12 @@ limits come from the mismatch record of commit 99a3960 (doc/test_procedure.md).
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)
      - tests/test_procedure.py (case 3 in both orders of the pads, on the hand-written table and at every corner of the committed one)
-     - short_offset_gain 9.62 / 9.33 / 9.78 (signoff sim of 99a3960, input stage extracted); guard 7.46 / 2.02 / 2.11 mV from the mismatch record (30 seeds, 99a3960); pad offset limit 31.03 / 35.28 / 37.01 mV; case 3 fails at every corner
+     - short_offset_gain 9.62 / 9.33 / 9.77 (signoff sim of 000520b, input stage extracted); guard 7.33 / 1.64 / 1.64 mV from the mismatch record (30 seeds, 7adac8a); pad offset limit 31.17 / 35.67 / 37.45 mV; case 3 fails at every corner
    * - R2-8
      - upper-only limits pass dead parts
      - a lower noise limit (half the least simulated pad noise), a window of 0.1 V on each pad's simulated DC, and a failure for any missing or non-finite reading
      - tests/test_procedure.py: (0 mV, 2 uV) and (NaN, NaN) fail, and a missing reading, a pad out of its window
-     - the tests pass on a hand-written table and the committed one; pad DC 0.944 / 0.977 / 0.935 V and pad noise 19.0 / 18.4 / 19.8 uVrms simulated (99a3960, .noise); lower noise limits 9.17 / 8.19 / 9.50 uV, upper 55.85 / 53.99 / 56.91 uV
+     - the tests pass on a hand-written table and the committed one; pad DC 0.944 / 0.977 / 0.935 V and pad noise 19.2 / 18.3 / 19.8 uVrms simulated (000520b, .noise); lower noise limits 9.43 / 8.08 / 9.70 uV, upper 56.94 / 55.19 / 58.12 uV
    * - R2-9
      - d_cosim drives 0 V for X: a never-reset register reads as reset
      - the reset test's case with trst_n high and only bias_ok rising; the d_cosim wrapper's $isunknown flag of the four outputs; the release shown by one pattern loaded after bias_ok rises; the power-up starts unpowered (the fixture's dc values set to 0 V for the t = 0 operating point)
@@ -188,6 +188,14 @@ for that work, which stands in signoff/pending as parts not built yet.
 Figures are from the clean-clone ``.ci/run`` of the commit named in README
 (``signoff run`` of both configurations, input stage extracted) unless a
 row names another run; tt / slow / fast unless said.
+
+The pair itself was no finding. Its rows are met in CI (10 seeds at tt),
+and ``make mismatch`` on 7adac8a recorded it with 30 seeds at tt, slow and
+fast (doc/mismatch.md): I minus Q at 7 kHz within 3 sigma of -0.14..0.15 /
+-0.15..0.16 / -0.14..0.14 dB and -0.78..0.84 / -0.72..0.78 / -0.56..0.60
+deg, crosstalk at most -149.7 / -147.1 / -152.7 dB (mean + 3 sigma). One
+fast sample's power-up did not end and was stopped by hand (29 of 30 at
+fast; failure notes, Benches 30).
 
 .. list-table::
    :header-rows: 1

@@ -166,17 +166,17 @@ which holds every enable low until bias_ok and trst_n are high. With the inputs
 shorted the tester reads the pads' DC and rms noise (1 to 8 kHz); the test
 procedure (testproc/nesbit_testproc.py, doc/test_procedure.md) turns them
 into limits at a corner: the offset referred by the shorted state's offset
-transfer (9.62 / 9.33 / 9.78 at tt / slow / fast), the noise by the
+transfer (9.62 / 9.33 / 9.77 at tt / slow / fast), the noise by the
 simulated pad noise against the input-referred noise, dead parts rejected
 by a lower noise limit and a window on each pad's level, guard bands from
 the mismatch record (30 fixed seeds). Its limits, from the table of commit
-99a3960 (doc/test_procedure.md, Where the figures come from; schematic
+000520b (doc/test_procedure.md, Where the figures come from; schematic
 blocks with the input stage extracted, noise from .noise):
 
 | limit | tt | slow | fast |
 |---|---|---|---|
-| pad offset, short on, at most (mV) | 31.03 | 35.28 | 37.01 |
-| pad noise 1-8 kHz, short on (uV) | 9.17 to 55.85 | 8.19 to 53.99 | 9.50 to 56.91 |
+| pad offset, short on, at most (mV) | 31.17 | 35.67 | 37.45 |
+| pad noise 1-8 kHz, short on (uV) | 9.43 to 56.94 | 8.08 to 55.19 | 9.70 to 58.12 |
 | each pad's DC, short on (V) | 0.844 to 1.044 | 0.877 to 1.077 | 0.835 to 1.035 |
 
 ## Design notes

@@ -545,6 +545,19 @@ Figures name the run that showed them (all schematic unless said).
     circuit at code 0). The power-up tries reltol 3e-4 first, since it
     only starts Newton, and the header's 1e-4 where the step collapses
     (note 22 saw 3e-4 collapse in two of four samples at slow).
+30. **A power-up of the pair that did not end, and an error that hid it.**
+    In `make mismatch` on 7adac8a, fast sample 6 of the iq bench ran its
+    first power-up try (reltol 3e-4, steps up to 10 us) for 32 CPU-minutes
+    without ending, where the other 89 samples took a few minutes for the
+    whole bench. The run was ended by hand, and the bench then stopped
+    with "No such file iq_pick.log": sweep_codes built its deck, and so
+    reached the power-up, inside the try that reads its own log for a
+    failed operating point, so the power-up's error was reported as a
+    missing file. Fix: the sweep builds its deck before that try, so a
+    failed power-up reports itself. The record holds 29 of 30 samples at
+    fast for the pair, with that sample's error. Open: a power-up that runs
+    on with ever smaller steps has no limit of its own; ngspice counts no
+    total of time points, so only the bench's time-out ends it.
 
 ## nl_testctl
 
