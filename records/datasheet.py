@@ -136,9 +136,12 @@ def plots(run, curves):
     for folder in sorted((run / "spec/iq").glob("tt_sample_*"), key=lambda d: int(d.name.split("_")[-1])):
         f, (hi, _) = measure.read_wrdata(folder / "iq_i.txt", complex_data=True)
         fq, (_, hq) = measure.read_wrdata(folder / "iq_q.txt", complex_data=True)
-        ax.plot(f / 1e3, np.degrees(np.angle(hi / hq)), lw=0.8)
-    ax.set(xlabel="frequency (kHz)", ylabel="phase of I minus phase of Q (deg)", xlim=(2, 9),
-           title="the pair at tt, 10 fixed-seed samples (iq bench)")
+        band = f <= 9e3
+        ax.plot(f[band] / 1e3, np.degrees(np.angle(hi[band] / hq[band])), lw=0.8, marker=".")
+    ax.axhspan(-3, 3, color="0.9", zorder=0, label="iq_phase_7k's limit at 7 kHz")
+    ax.set(xlabel="frequency (kHz)", ylabel="phase of I minus phase of Q (deg)", xlim=(2, 9), ylim=(-3.5, 3.5),
+           title="the pair at tt, 10 fixed-seed samples (iq bench, .ac at 1 kHz steps)")
+    ax.legend(fontsize=8, loc="lower left")
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(img / "iq_phase.png", dpi=90)
