@@ -254,7 +254,7 @@ fast; failure notes, Benches 30).
      - CI near its 30-minute aim, the pair still to come
      - one power-up a bench (the eight codes in one deck, other test pins reached by a switching transient), a looser first power-up, longer trapezoidal steps where the figures stay, the model's input stage on KLU (failure notes, Benches 26 to 29)
      - CI's printed time (README)
-     - 1369 s before the pair's benches joined (clean-clone CI of 3fe570b, with one other simulation running) and 1752 s with them (95194b3): over the 20 minutes by about 3 and 9 minutes. The channel's benches took 7,519 s against about 10,200 s on this machine for bca66a0; the pair's 4,689 s, iq's 10 samples of a whole pair 2,719 s of them
+     - 1369 s before the pair's benches joined (clean-clone CI of 3fe570b, with one other simulation running) and 1752 s with them (95194b3), 1636 s on the CI machine for 7adac8a and 2027 s here for 8b7199a with another worker's simulation running: over the 20 minutes by about 3 and 7 minutes (CI machine). The channel's benches took 7,519 s against about 10,200 s on this machine for bca66a0; the pair's 4,689 s, iq's 10 samples of a whole pair 2,719 s of them
    * - R3-11
      - the DAC's unit current from IREF spreads 2.9:1 with rppd
      - for the offset cancellation: the unit referred to rppd
