@@ -162,7 +162,7 @@ limits come from the mismatch record of commit 7adac8a (doc/test_procedure.md).
      - the test procedure would refer the pad offset by the source signal's leak through the short
      - the testpath bench prints the shorted state's offset transfer (short_offset_gain: a DC source in series with one input gate, pad DC over the input-referred offset it makes); testproc/nesbit_testproc.py refers the pad offset by it, with a guard band from the mismatch record's spread of the pad DC that the input offset does not explain (doc/test_procedure.md)
      - tests/test_procedure.py (case 3 in both orders of the pads, on the hand-written table and at every corner of the committed one)
-     - short_offset_gain 9.62 / 9.33 / 9.77 (signoff sim of 000520b, input stage extracted); guard 7.33 / 1.64 / 1.64 mV from the mismatch record (30 seeds, 7adac8a); pad offset limit 31.17 / 35.67 / 37.45 mV; case 3 fails at every corner
+     - short_offset_gain 9.62 / 9.33 / 9.77 (signoff sim of 000520b, input stage extracted); guard 7.33 / 1.64 / 1.63 mV from the mismatch record (30 seeds, 7adac8a); pad offset limit 31.17 / 35.67 / 37.45 mV; case 3 fails at every corner
    * - R2-8
      - upper-only limits pass dead parts
      - a lower noise limit (half the least simulated pad noise), a window of 0.1 V on each pad's simulated DC, and a failure for any missing or non-finite reading

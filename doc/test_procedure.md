@@ -78,7 +78,7 @@ At the stated corner (tt, slow or fast), with the figures of the table:
   R2-8, a hand estimate; a stuck-open short also reads low, says the
   review). The half is a choice: it leaves room for the tester's own error
   on an 18 uV reading and stays about four times above that dead-part
-  estimate (half of the least simulated 16.4 to 19.0 uV).
+  estimate (half of the least simulated 16.2 to 19.4 uV).
 - **Pad levels.** Each pad's DC within 0.1 V of its simulated level with
   the short on (a settled transient, testpath.short_padp_v and
   short_padn_v). It is there for parts whose pads are not biased as
@@ -141,7 +141,7 @@ seeds, commit 7adac8a, run 2026-12-21; every sample of the benches used
 here gave its figures): the offset at slow and fast, and the shorted state's pad DC and
 pad noise (short_noise: trim code 3, where the testpath bench uses the
 code it picks) at every corner. The residual's guard G is 1.64 mV at slow
-and 1.64 mV at fast (seed by seed); at tt, with no offset in the record,
+and 1.63 mV at fast (seed by seed); at tt, with no offset in the record,
 the pad DC's own spread stands in: 7.33 mV. The pad noise's sigma/mean is
 0.56 / 0.71 / 0.48 %.
 
