@@ -3,8 +3,8 @@ Review table
 
 The project's own record of each fault found in the plan and in the landed
 circuit: the ten findings of the design review of the architecture (DR-1 to
-DR-10), the three cases of the second review of the plan, R2-1 to R2-10 and
-R3-1 to R3-15.
+DR-10), the three cases of the second review of the plan, R2-1 to R2-10,
+R3-1 to R3-15 and PU-1.
 Each names the fix in this design, the run or row that guards it, and what
 that run shows now. Figures of the first two tables are from the whole
 ``signoff run signoff/nesbit.toml`` of commit eb20c70, run by .ci/run on a
@@ -280,3 +280,8 @@ fast; failure notes, Benches 30).
      - for the offset cancellation: 0.6 uVrms budgeted, oc_noise at most 2.5 uVrms
      - oc_noise (not built)
      - not built yet
+   * - PU-1
+     - nl_gm's cascode-gate generator has no start-up device: after a fast ramp at slow and cold, the ladder stays dead long after bias_ok rises
+     - documents: channel read from 1.5 ms after the ramp
+     - func bench's window
+     - circuit unchanged

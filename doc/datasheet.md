@@ -46,7 +46,7 @@ nl_top, one channel, in order:
 | test_short | in | shorts the inputs (only while test_en) |
 | test_sel | in | test mux: 0 the ladder's output, 1 the input stage's output |
 | tpadp, tpadn | out | test pads through source followers, 10 pF a pad; high impedance with test_en low |
-| bias_ok | out | high once the bias loop runs: the test register's power-on reset |
+| bias_ok | out | high once the bias loop runs: the test register's power-on reset. It does not mean the channel is ready: read the channel from 1.5 ms after the supply ramp, where the func bench reads it |
 
 ## Operating conditions
 
@@ -289,6 +289,13 @@ CMFB: gate-sensed, proportional: two NMOS pairs compare cmsp and cmsn with vcm;
 their summed current, with a fixed 1.5 IU, mirrored 2:1 into the sink master MND,
 sets both N sinks, so CMFB noise is common mode only. Gain about 18 uA/V a side,
 set by ratios and I/(n*UT), so alike at every corner.
+Start-up: the cascode-gate generator is a self-biased loop with no start-up
+device (vnc gates MPMK, the P master's only current path; MGT, a copy of that
+master, feeds MGH and RGP, which hold vnc up). After a fast supply ramp at slow
+and cold the ladder can stay at zero current well after bias_ok rises, and
+leaves that state on its devices' own leakage. Read earlier than 1.5 ms after
+the ramp at slow and cold, the channel can fail its gain row; the func bench
+reads it from 1.5 ms and meets its rows at every corner.
 
 ### nl_input
 

@@ -65,6 +65,8 @@ has no room under 1.14 V: about 0.3 V of Vgs plus the sink's 0.28 V).
   testctl_powerup 1.00 (failure notes, nl_bias 3).
   nl_testctl resets on it (asynchronously while it or trst_n is low,
   released on tck); the power-up bench reads it at one threshold, vdd/2.
+  It does not mean the channel is ready: the channel is read from 1.5 ms
+  after the supply ramp, where the func bench reads it.
 - tbias: gate voltage for the PMOS current sources of nl_testpath's
   followers, made like ibp (same master, same degeneration rule); it is
   pulled to vdd (sources off) while test_en is low.

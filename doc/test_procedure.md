@@ -13,7 +13,9 @@ generated) and from the mismatch record's spread (architecture, Mismatch).
 
 ## What the tester reads
 
-The part powered at its supply, test pins set through the test register:
+The part powered at its supply for at least 1.5 ms before the pads are
+read (bias_ok's rise does not mean the channel is ready; datasheet, Pins),
+test pins set through the test register:
 test_en and test_short high, test_sel low. The input short joins inp and
 inn, the mux sends the ladder's output to the source followers, and the
 pads carry the whole channel's own offset and noise (architecture, Rules
