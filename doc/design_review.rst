@@ -281,7 +281,7 @@ fast; failure notes, Benches 30).
      - oc_noise (not built)
      - not built yet
    * - PU-1
-     - nl_gm's cascode-gate generator has no start-up device: after a fast ramp at slow and cold, the ladder stays dead long after bias_ok rises
+     - nl_gm's cascode-gate generator has no start-up device: after a fast ramp at slow and cold, the ladder stays unbiased after bias_ok rises
      - documents: channel read from 1.5 ms after the ramp
      - func bench's window
-     - circuit unchanged
+     - func_gain met at every corner

@@ -294,8 +294,7 @@ device (vnc gates MPMK, the P master's only current path; MGT, a copy of that
 master, feeds MGH and RGP, which hold vnc up). After a fast supply ramp at slow
 and cold the ladder can stay at zero current well after bias_ok rises, and
 leaves that state on its devices' own leakage. Read earlier than 1.5 ms after
-the ramp at slow and cold, the channel can fail its gain row; the func bench
-reads it from 1.5 ms and meets its rows at every corner.
+the ramp at slow and cold, the channel can fail its gain row.
 
 ### nl_input
 
